@@ -1,0 +1,58 @@
+# GEMBAR build: netlists from the xschem leaf cells, the d_cosim logic build,
+# the main job (make trim) and the tests (make test).
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all netlists clean test trim blocks
+all: netlists cosim build/model/tb_model_sweep.vvp
+
+include rtl/rtl.mk
+include flow/flow.mk
+include model/model.mk
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder: make it first.
+# top_is_subckt writes the leaf cell as a .subckt with its pins in schematic order
+# (lvs_netlist would too, but it turns the kit's rppd into a bare R line).
+build/cells/%.spice: cells/%.sch Makefile
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/cells -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# The main job: the whole circuit trims itself at the typical corner (transistors, the
+# logic under d_cosim); prints the code found and VOUT after trim.
+trim: netlists cosim
+	signoff sim signoff/gembar.toml trim --corner tt --samples 0
+
+# The tests: the measurement code's unit tests, the logic's Icarus benches, and the
+# typed-out schematics against their scripts.
+test: schematics-check
+	python3 -m pytest -q tests
+	$(MAKE) -s logic-test
+	$(MAKE) -s build/model/tb_model_sweep.vvp
+
+# The blocks' own benches at the three corners (design work, not sign-off).
+blocks: all
+	signoff sim benches/blocks.toml prereg buf trimdrv cosim --samples 0
+
+clean:
+	rm -rf build
+
+# Three leaf schematics are typed out by short scripts in cells/gen/ from device tables;
+# this regenerates them into build/gen/ and fails if a committed one differs.
+.PHONY: schematics-check
+schematics-check:
+	@mkdir -p build/gen
+	python3 cells/gen/gembar_preamp.py 330e-6 build/gen/gembar_preamp.sch > /dev/null
+	python3 cells/gen/gembar_latch.py build/gen/gembar_latch.sch > /dev/null
+	python3 cells/gen/gembar_prereg_base.py build/gen/gembar_prereg_base.sch > /dev/null
+	python3 cells/gen/gembar_prereg_edit.py build/gen/gembar_prereg_base.sch build/gen/gembar_prereg.sch
+	cmp build/gen/gembar_preamp.sch cells/gembar_preamp.sch
+	cmp build/gen/gembar_latch.sch cells/gembar_latch.sch
+	cmp build/gen/gembar_prereg.sch cells/gembar_prereg.sch

@@ -1,0 +1,74 @@
+GEMBAR buffer loop: return ratio of the output buffer's loop with its real load
+* The analog chain from VDD at transistor level: preregulator, core, buffer (gain k),
+* filter, 10 pF and the powered-down preamplifier at VOUT. The buffer's loop (OUT, the
+* divider R5/R6 in the core, FB, the inverting input) is broken between the buffer's
+* output vbuf and the divider's top fbt with Tian's probe: a zero-volt source vp from vbuf
+* to fbt and a current ip into vbuf; run 1 drives vp, run 2 drives ip, and
+* T = -1 / (1 - 1/(2 (i1 v2 - v1 i2) + v1 + i2)) with v = v(vbuf), i = i(vp). The DC point
+* is untouched; the filter stays on vbuf. Code 10000, HALF in. The same is run again with
+* the 10 pF load taken off (the filter and the preamplifier's input only).
+* Figures: pm_deg, ugf_hz, gain_db (|T| at 10 Hz); pm_nocl_deg, ugf_nocl_hz.
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+vvdd vdds 0 {vdd}
+rvdd vdds vdd 10
+vvddd vddd 0 {vddd}
+xpre vdd 0 vps ibuf icmp pxa pxa gembar_prereg
+xcore vps 0 vbg fbt fb g4 g3 g2 g1 g0 gh lx lx gembar_core
+xbuf vps 0 vbg fb vbuf ibuf gembar_buf
+xfilt vbuf vout 0 gembar_filt
+cload vout 0 10p
+* the comparator's preamplifier, powered down, as VOUT's last load
+vreft vreft 0 1.2
+vlo lo 0 0
+xpa vdd vddd 0 vout vreft pap pan lo icmp gembar_preamp
+* switch gates: code 10000, HALF in
+vg4 g4 0 0
+vgh gh 0 0
+rg3 vps g3 1k
+rg2 vps g2 1k
+rg1 vps g1 1k
+rg0 vps g0 1k
+* probe
+vp vbuf fbt dc 0 ac 1
+ip 0 vbuf dc 0 ac 0
+.nodeset v(vps)=2.3 v(pxa)=1.25 v(xpre.k)=0
+.nodeset v(vbg)=1.04 v(vout)=1.2 v(fb)=1.04
+
+.control
+op
+alter cload c=10p
+alter vp acmag=1
+alter ip acmag=0
+ac dec 20 1 1g
+alter vp acmag=0
+alter ip acmag=1
+ac dec 20 1 1g
+let t = -1/(1 - 1/(2*(ac1.i(vp)*v(vbuf) - ac1.v(vbuf)*i(vp)) + ac1.v(vbuf) + i(vp)))
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac gdc find tdb at=10
+meas ac ugf when tdb=0 fall=1
+meas ac phu find tph when tdb=0 fall=1
+let pm = 180 + phu
+echo "pm_deg = $&pm"
+echo "ugf_hz = $&ugf"
+echo "gain_db = $&gdc"
+alter cload c=1f
+alter vp acmag=1
+alter ip acmag=0
+ac dec 20 1 1g
+alter vp acmag=0
+alter ip acmag=1
+ac dec 20 1 1g
+let t = -1/(1 - 1/(2*(ac3.i(vp)*v(vbuf) - ac3.v(vbuf)*i(vp)) + ac3.v(vbuf) + i(vp)))
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac gdc find tdb at=10
+meas ac ugf when tdb=0 fall=1
+meas ac phu find tph when tdb=0 fall=1
+let pm = 180 + phu
+echo "pm_nocl_deg = $&pm"
+echo "ugf_nocl_hz = $&ugf"
+.endc
+.end

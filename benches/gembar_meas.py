@@ -1,0 +1,99 @@
+"""GEMBAR measurements used by the command benches (drift, trim_mc).
+
+Product code: each function takes simulated values and returns one figure, and raises
+MeasureError on a missing, short or garbled input rather than return a number.
+
+- sar_code: the code that the trim search (gembar_sar) picks from VOUT against code,
+  HALF shorted, for a comparator whose input-referred offset is vos.
+- box_drift_ppm: the box method, (max - min) / (vnom * (Tmax - Tmin)).
+- steps_lsb: the smallest and largest step of a 32-code sweep in units of the mean LSB.
+- read_figures: "name = number" lines from ngspice's output.
+"""
+
+import math
+import re
+
+NBITS = 5
+NCODES = 1 << NBITS
+RESET_CODE = 1 << (NBITS - 1)
+
+
+class MeasureError(ValueError):
+    """A measurement that can't be made from its input."""
+
+
+def _finite(values, what):
+    out = []
+    for v in values:
+        try:
+            f = float(v)
+        except (TypeError, ValueError):
+            raise MeasureError(f"{what}: not a number: {v!r}")
+        if not math.isfinite(f):
+            raise MeasureError(f"{what}: not finite: {v!r}")
+        out.append(f)
+    return out
+
+
+def sar_code(vout_by_code, vref, vos=0.0):
+    """Code chosen by the successive-approximation search.
+
+    vout_by_code: VOUT for codes 0..31 with HALF shorted. Bit 4 down to 0: the bit is set,
+    and cleared again when the comparator says VOUT > VREFT, i.e. when
+    VOUT - vos > vref (vos: the comparator's input-referred offset, VOUT side positive).
+    """
+    v = _finite(vout_by_code, "vout_by_code")
+    if len(v) != NCODES:
+        raise MeasureError(f"vout_by_code: {len(v)} values, want {NCODES}")
+    vref, vos = _finite([vref, vos], "vref/vos")
+    code = 0
+    for bit in reversed(range(NBITS)):
+        code |= 1 << bit
+        if v[code] - vos > vref:
+            code &= ~(1 << bit)
+    return code
+
+
+def box_drift_ppm(temps, vout, vnom=1.2):
+    """Box-method drift in ppm/C over the temperatures given."""
+    t = _finite(temps, "temps")
+    v = _finite(vout, "vout")
+    if len(t) != len(v):
+        raise MeasureError(f"{len(t)} temperatures but {len(v)} values")
+    if len(t) < 2:
+        raise MeasureError("fewer than two temperatures")
+    span = max(t) - min(t)
+    if span <= 0:
+        raise MeasureError("temperatures span nothing")
+    if vnom <= 0:
+        raise MeasureError("vnom must be positive")
+    return (max(v) - min(v)) / (vnom * span) * 1e6
+
+
+def steps_lsb(vout_by_code):
+    """(smallest, largest) step between neighbouring codes, in mean LSBs."""
+    v = _finite(vout_by_code, "vout_by_code")
+    if len(v) != NCODES:
+        raise MeasureError(f"vout_by_code: {len(v)} values, want {NCODES}")
+    lsb = (v[-1] - v[0]) / (NCODES - 1)
+    if lsb <= 0:
+        raise MeasureError("VOUT does not rise with the code")
+    steps = [(b - a) / lsb for a, b in zip(v, v[1:])]
+    return min(steps), max(steps)
+
+
+_FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def read_figures(text, names):
+    """The named "name = number" figures from ngspice's output. Each must be printed,
+    as a finite number; where a name is printed more than once the last value counts."""
+    found = {}
+    for line in text.splitlines():
+        m = _FIG.match(line)
+        if m and m.group(1) in names:
+            found[m.group(1)] = m.group(2)
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise MeasureError("missing figures: " + ", ".join(missing))
+    return {n: _finite([found[n]], n)[0] for n in names}

@@ -1,0 +1,111 @@
+"""Short tests of the measurements in benches/gembar_meas.py: known answers tight enough
+to catch a factor of two or a swapped sign, both orders where a worst is picked, and
+missing or garbled inputs, which must raise."""
+
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import gembar_meas as gm  # noqa: E402
+
+LSB = 0.0027
+
+
+def ramp(v0, lsb=LSB):
+    return [v0 + lsb * c for c in range(32)]
+
+
+def test_sar_code_known_answer():
+    # VOUT(code) <= 1.2 V up to code 14 (1.1978 V), code 15 gives 1.2005 V
+    assert gm.sar_code(ramp(1.16), 1.2) == 14
+
+
+def test_sar_code_matches_largest_code_not_above_vref():
+    for v0 in (1.118, 1.15, 1.1777, 1.2, 1.21):
+        v = ramp(v0)
+        want = max([c for c in range(32) if v[c] <= 1.2], default=0)
+        assert gm.sar_code(v, 1.2) == want
+
+
+def test_sar_code_offset_sign():
+    # a comparator offset of +1 LSB (VOUT side) lets the search go one code higher
+    assert gm.sar_code(ramp(1.16), 1.2, vos=LSB) == 15
+    assert gm.sar_code(ramp(1.16), 1.2, vos=-LSB) == 13
+
+
+def test_sar_code_ends():
+    assert gm.sar_code(ramp(1.25), 1.2) == 0
+    assert gm.sar_code(ramp(1.05), 1.2) == 31
+
+
+def test_sar_code_bad_input():
+    with pytest.raises(gm.MeasureError):
+        gm.sar_code(ramp(1.16)[:31], 1.2)
+    bad = ramp(1.16)
+    bad[7] = float("nan")
+    with pytest.raises(gm.MeasureError):
+        gm.sar_code(bad, 1.2)
+    bad[7] = "1.2x"
+    with pytest.raises(gm.MeasureError):
+        gm.sar_code(bad, 1.2)
+
+
+def test_box_drift_known_answer():
+    temps = [-40, 27, 125]
+    vout = [1.2, 1.2 + 0.00198, 1.2 + 0.001]
+    assert gm.box_drift_ppm(temps, vout) == pytest.approx(10.0, rel=1e-9)
+
+
+def test_box_drift_both_orders():
+    temps = [-40, 0, 27, 80, 125]
+    vout = [1.2003, 1.2010, 1.2012, 1.2001, 1.1995]
+    a = gm.box_drift_ppm(temps, vout)
+    b = gm.box_drift_ppm(temps[::-1], vout[::-1])
+    assert a == pytest.approx(b)
+    assert a == pytest.approx((1.2012 - 1.1995) / (1.2 * 165) * 1e6)
+
+
+def test_box_drift_bad_input():
+    with pytest.raises(gm.MeasureError):
+        gm.box_drift_ppm([27], [1.2])
+    with pytest.raises(gm.MeasureError):
+        gm.box_drift_ppm([-40, 125], [1.2])
+    with pytest.raises(gm.MeasureError):
+        gm.box_drift_ppm([-40, 125], [1.2, math.inf])
+    with pytest.raises(gm.MeasureError):
+        gm.box_drift_ppm([27, 27], [1.2, 1.21])
+
+
+def test_steps_lsb_both_orders():
+    v = ramp(1.16)
+    v[16:] = [x + 0.5 * LSB for x in v[16:]]  # one step of 1.5 LSB at 15 -> 16
+    lo, hi = gm.steps_lsb(v)
+    mean = (v[-1] - v[0]) / 31
+    assert hi == pytest.approx(1.5 * LSB / mean)
+    assert lo == pytest.approx(LSB / mean)
+    w = ramp(1.16)
+    w[16:] = [x - 0.5 * LSB for x in w[16:]]  # one step of 0.5 LSB
+    lo2, hi2 = gm.steps_lsb(w)
+    assert lo2 < 0.6 and hi2 > 1.0
+
+
+def test_steps_lsb_bad_input():
+    with pytest.raises(gm.MeasureError):
+        gm.steps_lsb(ramp(1.16)[::-1])
+    with pytest.raises(gm.MeasureError):
+        gm.steps_lsb([1.2] * 32)
+
+
+def test_read_figures():
+    text = "x = 1\nerr_mv = 2.5e-01\nnoise\nerr_mv = 0.3\ncode = 17\n"
+    got = gm.read_figures(text, ["err_mv", "code"])
+    assert got == {"err_mv": 0.3, "code": 17.0}
+    with pytest.raises(gm.MeasureError):
+        gm.read_figures(text, ["ppm_c"])
+    with pytest.raises(gm.MeasureError):
+        gm.read_figures("ppm_c = nan\n", ["ppm_c"])
+    with pytest.raises(gm.MeasureError):
+        gm.read_figures("ppm_c = 1.2.3\n", ["ppm_c"])

@@ -1,0 +1,103 @@
+# GEMBAR design notes
+
+Each design failure met while building the first cut: what failed, its cause, its fix.
+Figures are from the schematic (transistors, estimated wire loads) unless a note says
+otherwise; the run that showed each is named.
+
+## Core (gembar_core)
+
+- **A latched high state at fast_hot.** The first core drove VCORE from a PMOS common-source
+  stage with R5/R6 at VCORE. Its operating point at fast_hot and a start-up transient at
+  125 C ended at VCORE = 2.24 V with both npns saturated. Cause: with the start-up pulling
+  the loop node to ground the PMOS lifted VCORE to VPS, the bases to 1.85 V, and the cascode
+  gate (VCORE plus a diode) clipped at VPS, so the collectors could no longer rise above the
+  emitters and the differential sense was lost. Fix: an NMOS follower MNO drives the bases
+  directly (VBG can't exceed VPS - V_SD - V_GS, about 1.4 V), the cascode gates sit on the
+  loop node LX, and the scaling k = 1 + R5/R6 moved to the buffer, with R5/R6 still in the
+  core beside R3/R4. Runs: hand decks of the core at tt, slow_cold, fast_hot (start-up from a
+  10 us VPS ramp); now benches/core_loop.sp and benches/startup.sp.
+- **A stuck low state after start-up release.** With the cascode gates fed by a small PMOS
+  copy of the Q11 current into a diode on VBG, the core stopped at VBG = 0.62 V (tt) with
+  the collectors at 15 mV. Cause: no collector current, so no copy current, so no cascode
+  gate: a deadlock that the start-up could not break. Fix: the cascode gates on LX itself
+  (collectors at VBG + V_GS(MNO) - V_GS(MN1), so V_CE = V_BE), which rise with the start-up.
+- **Low loop gain with the follower at first (22 dB).** The follower's body effect put LX at
+  2.06 V with VPS at 2.3 V, leaving the mirror's output device 0.24 V. Fix: MNO and the
+  cascodes 40u/0.5u, and the follower's load raised to 320 kOhm: LX at 1.83 V (tt) and
+  1.94 V at slow_cold with VPS = 2.15 V; loop gain 33 to 57 dB, phase margin 93 deg.
+- **First zero-state detector drew current and released too early.** The start-up is now
+  an inverter on VBG (long PMOS, tens of nA) and a second inverter driving a PMOS that pulls
+  LX up; released, the injector has V_GS = 0.
+
+## Preregulator (gembar_prereg)
+
+- **Loop would not compensate with a pole on the error node alone** (40 to 100 pF needed).
+  Cause: high gain from the error node to VPS. Fix: 0.73 MOhm degeneration under MNC and a
+  zero (RZ in series with CC); phase margin 81 to 92 deg.
+- **Start-up released too early.** It sensed the error node through a PMOS gate, which the
+  cascode's drain-to-well diode clamps at VPS + 0.6 V. Fix: a start-up on node K (coupling
+  cap, I0-copy discharge, follower into the error node) with a static pull-up from VDD.
+- **VPS spread 2.08 to 2.47 V over 20 mismatch samples.** Cause: VPS follows I0 through the
+  resistor term, and I0 moved 8.8 % with the npn's 10 % IS draw at a density ratio of 2.
+  Fix: the PTAT pair at a current-density ratio of 16 (QA 2 units, QB 8 units at a quarter
+  of the current): VPS sigma 25 mV, 2.236 to 2.325 V (benches/prereg.sp, 20 samples, tt).
+- **Loop probe by editing the netlist at run time.** Fragile on any other netlist. Fix: the
+  error node XA and MNC's gate XAG are pins; the top ties them, the loop bench probes them.
+
+## Whole-circuit operating points
+
+- **Operating points of the whole macro failed or took minutes** (NaN at an npn13G2 thermal
+  node, then gmin and source stepping and the transient fallback failing). Causes: the
+  kit's self-heating node, and a start-up network with sub-pA nodes. Fixes: npn13G2 with
+  selft=0 (each unit carries at most a few uW, which would heat it by under 20 mK and move
+  V_BE by under 40 uV: 20 uV at VOUT measured on the core at tt); `noopiter itl1=1000` and a
+  1e14 S shunt in every operating point (rshunt=1e14 moved VOUT by under 10 uV at tt); the
+  working point given as nodesets; DC sweeps over temperature started at 27 C and stepped
+  1 C at a time; an operating point that still fails is run once more with a 1e12 shunt.
+  A 1e13 shunt once converged to a wrong point (VOUT 1.166 V at 0 C), so a shunt is never
+  trusted silently: the code sweep's steps are printed (trim_mc) and the drift would show it.
+- **A DC sweep over the code through a discontinuous behavioural mapping failed** at the
+  first code jump. Fix: one operating point a code, with the code lines as plain sources.
+
+## Buffer and filter (gembar_buf, gembar_filt)
+
+- **Systematic offset +0.8 mV.** The mirror's V_SG was 1.54 V against 1.05 V for the second
+  stage. Fix: M6's W/L four times the mirror's for four times its current.
+- **Phase margin 59 to 62 deg at fast_hot** with a 20 kOhm nulling resistor (a right-half-
+  plane zero near 2 to 3 MHz). Fix: 35 kOhm.
+- **Offset sigma 0.75 mV** with a 300 um2 pair. Fix: 40u/12u pair, 12u/12u mirror: 0.59 mV
+  over 20 samples.
+- **Filter 38.01 dB at 10 MHz at fast_hot** (bcs R and C). Fix: R_F 52 kOhm.
+
+## Comparator (gembar_preamp, gembar_latch)
+
+- **Gain below 10.** gm/ID of the 200 um2 hv PMOS pair is about 21 at L = 1 um, and the
+  swing limit (tail x load ≤ 1.0 V) caps the load: gain 9. Accepted; the latch's offset was
+  made small instead.
+- **Latch inputs over 1.0 V** from the StrongARM's clock kickback into 85 kOhm loads
+  (1.24 V). Fix: 1 pF cap_cmim on each preamplifier output: about ±17 mV of kick.
+- **Systematic offset -1.1 mV** from a NOR set-reset latch loading the two sides unequally
+  by its state. Fix: equal inverters ahead of a NAND set-reset latch: 0.05 to 0.12 mV.
+- **Latch offset sigma about 6 mV** from 0.5 um2 cross-coupled NMOS. Fix: 16 um2 NMOS, 8 um2
+  PMOS, 16 um2 inputs: about 2 mV; the comparator's sigma went from 0.96 to 0.80 mV.
+- **EN kick of 27 mV on VOUT** (the pair's gate charge changing between accumulation and
+  weak inversion). Not fixed: VOUT is back within 0.04 mV 10 us after the edge; the search
+  waits 32 us after powering the comparator and VOUT is read after DONE. Listed as open.
+
+## Trim logic and drivers
+
+- `>` in an ngspice `let` is output redirection: use `gt`/`lt`.
+- A level shifter's VDDD inverters with L = 0.4 um leaked more at fast_hot than minimum L
+  (125 nA against 59 nA). Fix: minimum L, W = 0.3 um: 35 nA for all six.
+- A reset test with rst_n declared at 0 never gave a falling edge, so the flops stayed X
+  until the first clock. Fix: start rst_n at X and drive it to 0.
+- Icarus 13 ignores `unique case` and has no unpacked array parameters: plain `case` and a
+  module-level array.
+
+## Flow
+
+- The router's DRC check run after extraction inside the final step reported 496 markers
+  that a fresh OpenROAD run on the same database did not. Fix: the DRC and antenna checks run
+  before extraction.
+- `set_timing_derate -early 0.95 -late 1.05` in one command fails (STA-0110): two commands.
+- A core of 20 20 120 120 snapped under 100 um: die and core on the site and row grid.
