@@ -115,18 +115,16 @@ def run_deck(name, body, control, options=OPTIONS, tolerate_op_misses=False, mac
 
 def run_points(name, body, control, names):
     """Run a deck whose control prints one "name = value" line an operating point; where
-    some points did not converge, run it once more with RETRY_OPTIONS and take those
-    points from the second run. Returns {name: value}; RunError if any is still missing."""
+    some points did not converge, or fell back on a transient, run it once more with
+    RETRY_OPTIONS and take those points from the second run. Returns {name: value};
+    RunError if any is still missing."""
     out = run_deck(name, body, control, tolerate_op_misses=True)
-    found = {} if FALLBACK in out.lower() else read_points(out, names)
+    found = read_points(out, names)
     missing = [n for n in names if n not in found]
     if missing:
         out = run_deck(name + "_retry", body, control, RETRY_OPTIONS,
                        tolerate_op_misses=True)
-        if FALLBACK in out.lower():
-            raise RunError(f"{name}: an operating point fell back on a transient in both runs")
-        again = read_points(out, missing)
-        found.update(again)
+        found.update(read_points(out, missing))
         missing = [n for n in names if n not in found]
     if missing:
         raise RunError(f"{name}: no operating point for " + ", ".join(missing))
@@ -134,19 +132,27 @@ def run_points(name, body, control, names):
 
 
 def read_points(text, names):
-    """The finite "name = number" values of NAMES printed in TEXT."""
+    """The finite "name = number" values of NAMES printed in TEXT, leaving out any value
+    printed after ngspice fell back on a transient operating point (since the previous
+    value printed)."""
     wanted = set(names)
     found = {}
+    fell_back = False
     for line in text.splitlines():
+        if FALLBACK in line.lower():
+            fell_back = True
+            continue
         parts = line.split("=")
         if len(parts) != 2:
             continue
         key, value = parts[0].strip(), parts[1].strip()
-        if key in wanted:
-            try:
-                v = float(value)
-            except ValueError:
-                continue
-            if math.isfinite(v):
-                found[key] = v
+        if key not in wanted:
+            continue
+        trusted, fell_back = not fell_back, False
+        try:
+            v = float(value)
+        except ValueError:
+            continue
+        if trusted and math.isfinite(v):
+            found[key] = v
     return found

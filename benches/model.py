@@ -21,8 +21,8 @@ Block runs at the corner give the model's parameters (model/fit_params.py):
 The parameters go to $SIGNOFF_DIR/params.txt. The model then runs in Icarus
 (model/tb_model_sweep.sv reads that file) from -40 to 125 C in 5 C steps at code 16 with
 HALF in and the corner's VDD, and the whole macro runs at transistor level at the same
-code and VDD over the same temperatures (model_macro, one DC temperature sweep, as
-benches/drift.py does).
+code and VDD over the same temperatures (model_macro: two DC temperature sweeps from
+25 C, up and down, as benches/drift.py does).
 
 Prints err_mv = max |VOUT(model) - VOUT(transistors)| and, as extra figures, the worst
 temperature, the fit residuals and the fitted parameters. Any failed simulation, fit or
@@ -42,6 +42,7 @@ import gembar_meas as gm  # noqa: E402
 import gembar_run as gr  # noqa: E402
 
 TEMPS = list(range(-40, 126, 5))           # the comparison
+T_MID = 25                                 # where the macro's two sweeps start
 FIT_TEMPS = list(range(-40, 126, 1))       # the core's temperature sweeps
 CODE, HALF_IN = 16, 1                      # the compared code: reset code, HALF in
 FIT_CODES = ((0, 0), (16, 1), (31, 0))     # (code, half_in) of the temperature sweeps
@@ -215,11 +216,13 @@ def psrr_control(vddd):
 
 
 def macro_control(vddd):
-    """VOUT from -40 to 125 C at the compared code, one DC sweep."""
-    return "\n".join(gr.code_alters(CODE, vddd) + [
-        f"alterparam hs={0 if HALF_IN else 1}", "reset", NEWTON,
+    """VOUT from -40 to 125 C at the compared code: two DC sweeps that start at 25 C (an
+    operating point that converges at every corner) and go up and down in 5 C steps."""
+    return "\n".join([
+        f"alterparam hs={0 if HALF_IN else 1}", "reset", NEWTON] + gr.code_alters(CODE, vddd) + [
         "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
-        f"dc temp {TEMPS[0]} {TEMPS[-1]} {TEMPS[1] - TEMPS[0]}", "wrdata macro_t.txt v(vout)"])
+        f"dc temp {T_MID} {TEMPS[-1]} {TEMPS[1] - TEMPS[0]}", "wrdata macro_up.txt v(vout)",
+        f"dc temp {T_MID} {TEMPS[0]} {TEMPS[0] - TEMPS[1]}", "wrdata macro_dn.txt v(vout)"])
 
 
 # ---- fit --------------------------------------------------------------------------------
@@ -312,10 +315,15 @@ def run_model(params_file, vdd):
 
 
 def run_macro(vddd):
-    fresh("macro_t.txt")
+    fresh("macro_up.txt", "macro_dn.txt")
     settled("model_macro", gr.run_deck("model_macro", "", macro_control(vddd)))
-    t, vout = read_table("macro_t.txt", 1, len(TEMPS))
-    if max(abs(a - b) for a, b in zip(t, TEMPS)) > 1e-6:
+    up = [t for t in TEMPS if t >= T_MID]
+    dn = [t for t in reversed(TEMPS) if t <= T_MID]
+    t_up, v_up = read_table("macro_up.txt", 1, len(up))
+    t_dn, v_dn = read_table("macro_dn.txt", 1, len(dn))
+    t = list(reversed(t_dn))[:-1] + t_up
+    vout = list(reversed(v_dn))[:-1] + v_up
+    if len(t) != len(TEMPS) or max(abs(a - b) for a, b in zip(t, TEMPS)) > 1e-6:
         raise BenchError("macro sweep: temperatures are not the ones asked for")
     return vout
 

@@ -109,3 +109,18 @@ def test_read_figures():
         gm.read_figures("ppm_c = nan\n", ["ppm_c"])
     with pytest.raises(gm.MeasureError):
         gm.read_figures("ppm_c = 1.2.3\n", ["ppm_c"])
+
+
+def test_read_points_keeps_only_finite_values():
+    import gembar_run as gr
+    text = "vc_0 = 1.2\nvc_1 = \nvc_2 = nan\nvc_3 = 1.2x\nvc_4 = 1.25\nother = 3\n"
+    got = gr.read_points(text, [f"vc_{i}" for i in range(5)])
+    assert got == {"vc_0": 1.2, "vc_4": 1.25}
+
+
+def test_read_points_drops_a_point_after_a_transient_fallback():
+    import gembar_run as gr
+    text = ("vc_0 = 1.2\nNote: Transient op started\nvc_1 = 1.3\n"
+            "Note: Transient op started\nError: Transient op failed\nvc_2 = \nvc_3 = 1.25\n")
+    got = gr.read_points(text, [f"vc_{i}" for i in range(4)])
+    assert got == {"vc_0": 1.2, "vc_3": 1.25}
