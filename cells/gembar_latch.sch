@@ -147,12 +147,12 @@ C {lab_pin.sym} 500 1400 0 0 {name=l86 lab=OAB}
 C {lab_pin.sym} 540 1430 0 1 {name=l87 lab=QBI}
 C {lab_pin.sym} 540 1400 0 1 {name=l88 lab=VDDD}
 T {MS5: NAND (OAB, QI)} 630 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1400 0 0 {name=MS6 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1400 0 0 {name=MS6 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1370 0 1 {name=l89 lab=VDDD}
 C {lab_pin.sym} 1020 1400 0 0 {name=l90 lab=QI}
 C {lab_pin.sym} 1060 1430 0 1 {name=l91 lab=QBI}
 C {lab_pin.sym} 1060 1400 0 1 {name=l92 lab=VDDD}
-T {MS6: NAND (OAB, QI)} 1150 1360 0 0 0.2 0.2 {}
+T {MS6: NAND (OAB, QI); twice MS2's width so that the latch powers up with QBI high (Q = 0) rather than resting at its balance point with both NANDs conducting} 1150 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1400 0 0 {name=MS7 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1370 0 1 {name=l93 lab=QBI}
 C {lab_pin.sym} 1540 1400 0 0 {name=l94 lab=OAB}

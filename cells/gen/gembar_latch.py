@@ -42,7 +42,7 @@ devs = [
     ("lvn", "MS3", ("1e-6", "0.13e-6", 1), dict(D="QI", G="OBB", S="NA", B="VSS"), "NAND (OBB, QBI), series NMOS"),
     ("lvn", "MS4", ("1e-6", "0.13e-6", 1), dict(D="NA", G="QBI", S="VSS", B="VSS"), "NAND (OBB, QBI), series NMOS"),
     ("lvp", "MS5", ("1e-6", "0.13e-6", 1), dict(S="VDDD", G="OAB", D="QBI", B="VDDD"), "NAND (OAB, QI)"),
-    ("lvp", "MS6", ("1e-6", "0.13e-6", 1), dict(S="VDDD", G="QI", D="QBI", B="VDDD"), "NAND (OAB, QI)"),
+    ("lvp", "MS6", ("2e-6", "0.13e-6", 1), dict(S="VDDD", G="QI", D="QBI", B="VDDD"), "NAND (OAB, QI); twice MS2's width so that the latch powers up with QBI high (Q = 0) rather than resting at its balance point with both NANDs conducting"),
     ("lvn", "MS7", ("1e-6", "0.13e-6", 1), dict(D="QBI", G="OAB", S="NB", B="VSS"), "NAND (OAB, QI), series NMOS"),
     ("lvn", "MS8", ("1e-6", "0.13e-6", 1), dict(D="NB", G="QI", S="VSS", B="VSS"), "NAND (OAB, QI), series NMOS"),
     # output buffer: Q = QI through two inverters, so the logic's load stays off the latch

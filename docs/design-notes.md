@@ -80,6 +80,12 @@ otherwise; the run that showed each is named.
   by its state. Fix: equal inverters ahead of a NAND set-reset latch: 0.05 to 0.12 mV.
 - **Latch offset sigma about 6 mV** from 0.5 um2 cross-coupled NMOS. Fix: 16 um2 NMOS, 8 um2
   PMOS, 16 um2 inputs: about 2 mV; the comparator's sigma went from 0.96 to 0.80 mV.
+- **The latch's set-reset stage rested at its balance point after VDDD arrived late**
+  (startup bench at fast_hot: QI = QBI = 0.63 V, both NANDs conducting, 138 uA from VDDD,
+  supply current 179 uA instead of 41 uA). Cause: a symmetric NAND latch powered up with
+  both inputs inactive has an equilibrium in the middle, and a simulation without noise
+  stays on it. Fix: the feedback PMOS MS6 twice MS2's width, so that it powers up with
+  Q = 0; the startup bench then gives 41.4 uA at fast_hot (29.4 uA at tt, unchanged).
 - **EN kick of 27 mV on VOUT** (the pair's gate charge changing between accumulation and
   weak inversion). Not fixed: VOUT is back within 0.04 mV 10 us after the edge; the search
   waits 32 us after powering the comparator and VOUT is read after DONE. Listed as open.
