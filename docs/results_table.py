@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+"""Types out the README's table of results from one `signoff run` of
+signoff/gembar.toml: the rows of signoff/gembar.limits.toml, each with the worst figure,
+where it was met or missed and its status, as that run's spec/table.md gives them.
+
+Usage: python3 docs/results_table.py RUN_FOLDER "RUN NAME"  (RUN_FOLDER holds spec/table.md)
+A row that the table lacks stops the script.
+"""
+
+import os
+import sys
+import tomllib
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+LIMITS = os.path.join(HERE, "..", "signoff", "gembar.limits.toml")
+
+# before or after trim, for each row's figure
+TRIM = {
+    "trim_tt": "after", "trim": "after", "trim_mc": "after", "drift": "after",
+    "drift_mc": "after", "drift_tt_stretch": "after",
+    "psrr_1k": "before (code 10000)", "psrr_10m": "before (code 10000)",
+    "psrr_1k_stretch": "before (code 10000)", "buffer_pm": "before (code 10000)",
+    "prereg_pm": "no trim", "core_pm": "before (code 10000)",
+    "startup": "before (code 10000)", "startup_state": "before (code 10000)",
+    "idd": "before (code 10000)", "npn_vce": "before (code 10000)",
+    "cmp_offset": "no trim", "model": "before (code 10000)",
+    "logic_bench": "no trim", "logic_reset": "no trim", "flow_violations": "no trim",
+    "flow_slack_slow": "no trim", "flow_slack_fast": "no trim",
+}
+
+
+def table_rows(path):
+    rows = {}
+    with open(path) as f:
+        for line in f:
+            cells = [c.strip() for c in line.strip().strip("|").split(" | ")]
+            if len(cells) == 8 and cells[0] not in ("Row", "---"):
+                rows[cells[0].replace("\\|", "|")] = cells
+    return rows
+
+
+def main(run, name):
+    with open(LIMITS, "rb") as f:
+        limits = tomllib.load(f)
+    rows = table_rows(os.path.join(run, "spec", "table.md"))
+    out = ["| Row | Limit | Worst | Where | Trim | View, status | Run |",
+           "|---|---|---|---|---|---|---|"]
+    for spec in limits["spec"]:
+        about = spec["about"]
+        if about not in rows:
+            sys.exit(f"results_table: no row '{spec['name']}' in the run's table")
+        _, limit, worst, unit, where, _, _, status = rows[about]
+        if spec["name"] == "model":
+            view = status.replace("on the schematic", "").strip() + " (model against transistors)"
+        elif spec["name"].startswith("logic"):
+            view = status + " (RTL in Icarus)"
+        elif spec["name"].startswith("flow"):
+            view = status + " (routed netlist)"
+        else:
+            view = status
+        out.append(f"| {spec['name']} | {limit} {unit} | {worst or '-'} {unit if worst else ''} "
+                   f"| {where or '-'} | {TRIM[spec['name']]} | {view} | {name} |")
+    print("\n".join(out))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    main(sys.argv[1], sys.argv[2])

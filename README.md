@@ -43,7 +43,49 @@ hand-written SPICE; the logic is `rtl/gembar_sar.sv`; the real-number model is
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification's locked limits, from one run: `bash .ci/run` on a clean
+clone of commit 5665a49 (`signoff run signoff/gembar.toml -j 8`, 28 minutes on 8 cores,
+last line SIGNOFF PASS), at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C,
+wcs passives and npn) and fast_hot (ff, 3.6 V, 125 C, bcs), with 20 fixed-seed mismatch
+samples at tt where a row asks for them. "Schematic" is transistors with estimated wire
+loads: no block is drawn yet, so no figure is from extracted layout. "Before (code 10000)"
+is the untrimmed reset code with HALF in. The table is typed out by `docs/results_table.py`
+from that run's `spec/table.md`.
+
+| Row | Limit | Worst | Where | Trim | View, status | Run |
+|---|---|---|---|---|---|---|
+| trim_tt | at most 5 mV | 0.444 mV | tt temp=27 | after | met on the schematic | CI run of commit 5665a49 |
+| trim | at most 5 mV | 1.026 mV | fast_hot temp=27 | after | met on the schematic | CI run of commit 5665a49 |
+| trim_mc | at most 5 mV | 2.56 mV | tt sample 9 | after | met on the schematic | CI run of commit 5665a49 |
+| drift | at most 50 ppm/C | 6.2626 ppm/C | fast_hot | after | met on the schematic | CI run of commit 5665a49 |
+| drift_mc | at most 50 ppm/C | 12.828 ppm/C | tt sample 14 | after | met on the schematic | CI run of commit 5665a49 |
+| drift_tt_stretch | at most 25 ppm/C | 5.3535 ppm/C | tt | after | met on the schematic (stretch) | CI run of commit 5665a49 |
+| psrr_1k | at least 60 dB | 128.49 dB | slow_cold | before (code 10000) | met on the schematic | CI run of commit 5665a49 |
+| psrr_10m | at least 30 dB | 72.127 dB | fast_hot | before (code 10000) | met on the schematic | CI run of commit 5665a49 |
+| psrr_1k_stretch | at least 70 dB | 128.49 dB | slow_cold | before (code 10000) | met on the schematic (stretch) | CI run of commit 5665a49 |
+| buffer_pm | at least 55 deg | 66.677 deg | fast_hot | before (code 10000) | met on the schematic | CI run of commit 5665a49 |
+| prereg_pm | at least 45 deg | 81.061 deg | fast_hot | no trim | met on the schematic | CI run of commit 5665a49 |
+| core_pm | at least 45 deg | 92.523 deg | slow_cold | before (code 10000) | met on the schematic | CI run of commit 5665a49 |
+| startup | at most 1 % | 0 % | tt | before (code 10000) | met on the schematic | CI run of commit 5665a49 |
+| startup_state | at least 1.1 V | 1.1944 V | fast_hot | before (code 10000) | met on the schematic | CI run of commit 5665a49 |
+| idd | at most 60 uA | 29.367 uA | tt | before (code 10000) | met on the schematic | CI run of commit 5665a49 |
+| npn_vce | at most 1.2 V | 0.74674 V | slow_cold | before (code 10000) | met on the schematic | CI run of commit 5665a49 |
+| cmp_offset | at most 1 mV | 0.79359 mV | tt, sigma of 20 samples | no trim | met on the schematic | CI run of commit 5665a49 |
+| model | at most 2 mV | 0.4063 mV | slow_cold | before (code 10000) | met (model against transistors) | CI run of commit 5665a49 |
+| logic_bench | at most 0  | 0  | tt | no trim | met (RTL in Icarus) | CI run of commit 5665a49 |
+| logic_reset | at most 0  | 0  | tt | no trim | met (RTL in Icarus) | CI run of commit 5665a49 |
+| flow_violations | at most 0  | 0  | tt | no trim | met (routed netlist) | CI run of commit 5665a49 |
+| flow_slack_slow | at least 0 ns | 0.2784 ns | tt | no trim | met (routed netlist) | CI run of commit 5665a49 |
+| flow_slack_fast | at least 0 ns | 0.1173 ns | tt | no trim | met (routed netlist) | CI run of commit 5665a49 |
+
+SIGNOFF PASS here covers the locked rows only. The specification is not complete: the
+core's layout (DRC, LVS, extracted simulation), the four planted faults, the logic bench
+around the real-number model and the range-crossing runs are not built yet, and stand on
+`signoff/pending`, so no release can be cut. Other figures of the same run: the code found
+by the search is 16 / 14 / 17 at tt / slow_cold / fast_hot; under mismatch the untrimmed
+VOUT at code 10000 spreads from -16.5 to +17.2 mV (20 samples, no sample at code 0 or 31)
+and the comparator's offset from -1.43 to +1.85 mV; the supply current is 21.9 / 29.4 /
+41.4 uA (slow_cold / tt / fast_hot, comparator off).
 
 ## Commands
 

@@ -23,7 +23,33 @@ curve.
 
 ## Characteristics
 
-CHARACTERISTICS_TABLE
+All from the run of record (`bash .ci/run` on a clean clone of commit 5665a49), schematic.
+
+| Parameter | Condition | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|---|
+| VOUT after trim | search in the whole circuit's transient, 27 C | 1.19956 | 1.20019 | 1.19897 | V |
+| Trim error after trim | same | 0.44 | 0.19 | 1.03 | mV |
+| Code found | same | 16 | 14 | 17 | |
+| Trim error under mismatch, worst of 20 | tt, 27 C, DC code sweep and the sample's comparator offset | 2.56 | | | mV |
+| Untrimmed VOUT - 1.2 V under mismatch | tt, 27 C, code 10000, 20 samples | -16.5 to +17.2 | | | mV |
+| Drift after trim, box method | -40 to 125 C | 5.35 | 6.21 | 6.26 | ppm/C |
+| Drift after trim under mismatch, worst of 20 | tt | 12.8 | | | ppm/C |
+| PSRR, VDD to VOUT | 1 kHz, 10 pF, code 10000 | 133.0 | 128.5 | 137.8 | dB |
+| PSRR, VDD to VOUT | 10 MHz | 73.4 | 75.0 | 72.1 | dB |
+| Supply current, comparator off | VDD + VDDD, after start-up | 29.4 | 21.9 | 41.4 | uA |
+| Settling after a 10 us VDD ramp | 50 us after its end | < 0.001 | < 0.001 | < 0.001 | % |
+| Largest npn13G2 V_CE | start-up (10 us and 1 ms ramps) and steady state | 0.65 | 0.75 | 0.51 | V |
+| Buffer phase margin | with the filter, 10 pF and the comparator's input | 71.5 | 74.3 | 66.7 | deg |
+| Core loop phase margin | | 92.7 | 92.5 | 92.9 | deg |
+| Preregulator loop phase margin | | 84.8 | 87.2 | 81.1 | deg |
+| Comparator offset sigma | tt, 20 samples | 0.79 | | | mV |
+| Model against transistors | -40 to 125 C, code 10000 | 0.20 | 0.41 | 0.21 | mV |
+| Trim time | TRIM_EN to DONE, 1 MHz clock | 105 | 105 | 105 | us |
+
+The settling figure prints as 0: VOUT at 60 us and at 115 us agree to the six digits that
+ngspice's echo prints. The zero-TC base voltage VBG0 is 1.0403 V at tt (core bench:
+`signoff sim signoff/gembar.toml core --corner tt`), against 1.2 V / k = 1.0400 V for
+k = 15/13; one LSB is 2.62 mV at VOUT and HALF 0.53 to 0.56 LSB.
 
 ## Use
 
@@ -35,7 +61,7 @@ CHARACTERISTICS_TABLE
 - **Trim (27 C, tester drives VREFT = 1.2 V).** Raise TRIM_EN. The comparator powers up,
   HALF is shorted, and after 32 us the search sets bits 4 to 0 one at a time, 16 us each,
   clearing a bit when VOUT > VREFT; then HALF goes back in, the comparator powers down and
-  DONE rises, about 120 us after TRIM_EN. Read CODE for the fuses. Powering the comparator
+  DONE rises, 105 us after TRIM_EN. Read CODE for the fuses. Powering the comparator
   up and down kicks VOUT by up to 27 mV for a few microseconds (the preamplifier's input
   charge); it is back within 0.04 mV 10 us later, inside the search's 32 us wait and before
   VOUT is read.
@@ -49,6 +75,10 @@ CHARACTERISTICS_TABLE
 ![VOUT against trim code at 27 C](vout_code.png)
 
 ![PSRR against frequency](psrr.png)
+
+The rejection is least, about 41 dB, between 300 kHz and 1 MHz, where the preregulator's
+loop has run out of gain and the RC filter has not yet taken over (PSRR plot); the
+specification's rows are at 1 kHz and 10 MHz.
 
 ## Limits of this first cut
 

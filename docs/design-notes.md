@@ -37,10 +37,14 @@ otherwise; the run that showed each is named.
 - **Start-up released too early.** It sensed the error node through a PMOS gate, which the
   cascode's drain-to-well diode clamps at VPS + 0.6 V. Fix: a start-up on node K (coupling
   cap, I0-copy discharge, follower into the error node) with a static pull-up from VDD.
-- **VPS spread 2.08 to 2.47 V over 20 mismatch samples.** Cause: VPS follows I0 through the
-  resistor term, and I0 moved 8.8 % with the npn's 10 % IS draw at a density ratio of 2.
-  Fix: the PTAT pair at a current-density ratio of 16 (QA 2 units, QB 8 units at a quarter
-  of the current): VPS sigma 25 mV, 2.236 to 2.325 V (benches/prereg.sp, 20 samples, tt).
+- **VPS spread 2.08 to 2.47 V over 20 mismatch samples** (sigma 97 mV, benches/prereg.sp,
+  20 samples at tt). Cause: VPS follows I0 through the resistor term, and I0 moves 8.8 %
+  with the npn's 10 % IS draw at the pair's density ratio of 2. Tried: the pair at a
+  current-density ratio of 16 (QA 2 units, QB 8 at a quarter of the current), which gave
+  sigma 25 mV; taken back, because the specification sets the loop's pair at emitter ratio 2
+  with V_T ln 2 over one resistor. Open: the core and buffer work down to VPS = 2.15 V at
+  slow_cold, and the trim absorbs the rest at 27 C (trim_mc met on 20 samples), but the
+  spread is wider than the plan's ±0.15 V.
 - **Loop probe by editing the netlist at run time.** Fragile on any other netlist. Fix: the
   error node XA and MNC's gate XAG are pins; the top ties them, the loop bench probes them.
 
@@ -56,6 +60,15 @@ otherwise; the run that showed each is named.
   1 C at a time; an operating point that still fails is run once more with a 1e12 shunt.
   A 1e13 shunt once converged to a wrong point (VOUT 1.166 V at 0 C), so a shunt is never
   trusted silently: the code sweep's steps are printed (trim_mc) and the drift would show it.
+- **A false operating point with no error.** In one trim_mc sample the point at code 1
+  came out at 1.134 V between neighbours at 1.152 and 1.158 V. Not fixed: the search's path
+  did not use it; the bench prints the sweep's smallest and largest step, where it shows.
+- **alter before reset.** A code set with `alter` and then a `reset` (to apply a parameter)
+  was lost: reset re-reads the sources' values, and the first drift runs at slow_cold and
+  fast_hot measured code 16 instead of the code found. Fix: codes are set after every reset,
+  and the drift bench checks that its sweep's 27 C point equals the code sweep's.
+- **`set temp` does not set the temperature of an operating point after `reset`** (the
+  header's .temp stays): `option temp=27`.
 - **A DC sweep over the code through a discontinuous behavioural mapping failed** at the
   first code jump. Fix: one operating point a code, with the code lines as plain sources.
 
