@@ -63,8 +63,12 @@ def temp_sweep(code, expect):
     dn = [f"dn_{i}" for i in range(len(T_DOWN))]
     problem = ""
     for tag, options in (("drift_temps", gr.OPTIONS), ("drift_temps_retry", gr.RETRY_OPTIONS)):
-        out = gr.run_deck(tag, "", temp_sweep_control(code), options)
-        fig = gm.read_figures(out, up + dn)
+        try:
+            out = gr.run_deck(tag, "", temp_sweep_control(code), options)
+            fig = gm.read_figures(out, up + dn)
+        except (gr.RunError, gm.MeasureError) as err:
+            problem = str(err)
+            continue
         vout = [fig[n] for n in up + dn]
         jumps = [abs(b - a) for part in (up, dn)
                  for a, b in zip([fig[n] for n in part], [fig[n] for n in part][1:])]
