@@ -58,7 +58,7 @@ VVP = os.environ.get("VVP", "vvp")
 # ends before the core and preregulator loops settle, and alternated by up to 200 mV from
 # point to point with no error; its operating point at -40 C failed, and at fast_hot the
 # sweep stopped at -35 C. With 1000 all of them converge by Newton at every point, and
-# settled() refuses any run that still falls back.
+# gembar_run.run_deck refuses any run that still falls back.
 NEWTON = "option itl2=1000"
 
 
@@ -67,7 +67,7 @@ class BenchError(RuntimeError):
 
 
 # Block decks: no shunt conductance, and any fall-back on a transient operating point is
-# refused (gembar_run.run_deck's error check, and settled() below for the runs it reads).
+# refused (gembar_run.run_deck's error check).
 BLOCK_OPTIONS = "method=gear reltol=1e-4 noopiter itl1=1000"
 
 
@@ -75,14 +75,6 @@ def run_block(name, body, control):
     """Write NAME.sp in $SIGNOFF_DIR with the corner's models, the cells' netlists, BODY
     and a .control section (no macro around it), run ngspice and return its output."""
     return gr.run_deck(name, body, control, options=BLOCK_OPTIONS, macro=False)
-
-
-def settled(name, out):
-    """OUT of run NAME, refused where ngspice fell back on its transient operating point
-    (a state that need not be the DC solution)."""
-    if "transient op started" in out.lower():
-        raise BenchError(f"{name}: ngspice fell back on a transient operating point")
-    return out
 
 
 def fresh(*names):
@@ -229,7 +221,7 @@ def macro_control(vddd):
 
 def fit_core():
     fresh(*[f"core_t_{c}_{h}.txt" for c, h in FIT_CODES])
-    out = settled("model_core", run_block("model_core", CORE, core_control()))
+    out = run_block("model_core", CORE, core_control())
     temps, vbe, sweeps = [], [], []
     for code, half in FIT_CODES:
         t, vbg, ptat = read_table(f"core_t_{code}_{half}.txt", 2, len(FIT_TEMPS))
@@ -258,7 +250,7 @@ def fit_core():
 
 def fit_buffer():
     fresh("buf_t.txt")
-    out = settled("model_buf", run_block("model_buf", BUF, buf_control()))
+    out = run_block("model_buf", BUF, buf_control())
     fig = gm.read_figures(out, [f"{q}_{c}" for c in BUF_CODES for q in ("vbg", "vout")])
     p_k, res_k = fp.fit_gain_offset([fig[f"vbg_{c}"] for c in BUF_CODES],
                                     [fig[f"vout_{c}"] for c in BUF_CODES])
@@ -269,7 +261,7 @@ def fit_buffer():
 
 def fit_line(vddd):
     fresh("line.txt")
-    settled("model_line", gr.run_deck("model_line", "", line_control(vddd)))
+    gr.run_deck("model_line", "", line_control(vddd))
     n, vdd = sweep_points(*VDD_LINE)
     x, vout = read_table("line.txt", 1, n)
     if max(abs(a - b) for a, b in zip(x, vdd)) > 1e-9:
@@ -279,7 +271,7 @@ def fit_line(vddd):
 
 
 def fit_psrr(vddd):
-    out = settled("model_psrr", gr.run_deck("model_psrr", "", psrr_control(vddd)))
+    out = gr.run_deck("model_psrr", "", psrr_control(vddd))
     names = [f"g_{n}" for n in fp.PSRR_NAMES]
     fig = gm.read_figures(out, names + ["vout_op"])
     if not 1.0 < fig["vout_op"] < 1.4:
@@ -316,7 +308,7 @@ def run_model(params_file, vdd):
 
 def run_macro(vddd):
     fresh("macro_up.txt", "macro_dn.txt")
-    settled("model_macro", gr.run_deck("model_macro", "", macro_control(vddd)))
+    gr.run_deck("model_macro", "", macro_control(vddd))
     up = [t for t in TEMPS if t >= T_MID]
     dn = [t for t in reversed(TEMPS) if t <= T_MID]
     t_up, v_up = read_table("macro_up.txt", 1, len(up))
