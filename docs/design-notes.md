@@ -112,6 +112,27 @@ otherwise; the run that showed each is named.
   until the first clock. Fix: start rst_n at X and drive it to 0.
 - Icarus 13 ignores `unique case` and has no unpacked array parameters: plain `case` and a
   module-level array.
+- **The logic counted more clock edges than CLK had in the whole-circuit trim.** At tt the
+  trim bench gave DONE at 165.51 us where the RTL alone gives 179.5 us for TRIM_EN at
+  60 us (14.0 cycles early). With RST_N low from 100 to 102 us and TRIM_EN held high, the
+  restarted search ended at code 24 instead of 16 (err_mv = 20.554) after 110 cycles
+  instead of 119, and one CMP_CLK pulse lasted 1.3 ns, too short for the latch to resolve.
+  Cause: the adc_bridge between the pins and d_cosim had in_low = 0.4 VDDD and in_high =
+  0.6 VDDD, and it hands x to the logic at any time step that falls inside that band.
+  Verilog counts both 0 to x and x to 1 as a posedge, so an edge sampled inside the band
+  clocked the logic twice. The whole circuit's time steps land inside CLK's 5 ns edges
+  now and then; the cosim bench's steps fell on the source's corners and hid it. Fix: the
+  input bridges of both decks have a single threshold at VDDD / 2 (in_low = in_high), as a
+  CMOS input has, so every threshold crossing is exactly one edge. With 1 ns steps, a
+  1 MHz clock with 5 ns edges through 1 kOhm gave 80 posedges in 40.2 us through the old
+  bridge and 40 through the new one. The trim bench now gives DONE at 179.51 us at tt,
+  slow_cold and fast_hot (0.004 cycles after the RTL) with five CMP_CLK pulses of
+  0.9995 to 1.000 us, and the restart case ends at code 16 after 119 cycles. Runs:
+  `signoff sim signoff/gembar.toml trim` at each corner (at tt also once with the reset
+  pulse added to the deck) and `make test` (tests/test_cosim_inputs.py). The trim bench
+  prints DONE's offset from the RTL's cycle count and the CMP_CLK pulses (rows
+  trim_done_cycles and trim_cmp_clk_*), the cosim bench runs a search restarted by RST_N,
+  and the test counts the edges that each deck's bridge passes at the three VDDD levels.
 
 ## Flow
 
