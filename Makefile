@@ -51,8 +51,7 @@ schematics-check:
 	@mkdir -p build/gen
 	python3 cells/gen/gembar_preamp.py 330e-6 build/gen/gembar_preamp.sch > /dev/null
 	python3 cells/gen/gembar_latch.py build/gen/gembar_latch.sch > /dev/null
-	python3 cells/gen/gembar_prereg_base.py build/gen/gembar_prereg_base.sch > /dev/null
-	python3 cells/gen/gembar_prereg_edit.py build/gen/gembar_prereg_base.sch build/gen/gembar_prereg.sch
+	python3 cells/gen/gembar_prereg.py build/gen/gembar_prereg.sch
 	cmp build/gen/gembar_preamp.sch cells/gembar_preamp.sch
 	cmp build/gen/gembar_latch.sch cells/gembar_latch.sch
 	cmp build/gen/gembar_prereg.sch cells/gembar_prereg.sch
