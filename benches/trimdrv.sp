@@ -1,44 +1,57 @@
-GEMBAR trim-switch level shifters: VDDD-absent state, static current, delay
-* gembar_trimdrv with its inputs from kit standard cells (sg13g2_buf_1 on VDDD) and each
-* output loaded by one trim switch gate (hv NMOS 20/0.5 um) and 10 fF of wiring.
-* The outside world: VPS from a source through 1 kOhm at the preregulator's level for the
-* corner's VDD, 2.3 V + 0.5 * (VDD - 3.3 V) (2.15 / 2.3 / 2.45 V); VDDD from {vddd}; the logic
-* pattern from ideal sources at VDDD levels, 1 ns edges, through 1 kOhm into the cells.
-* Phases:
-*   0-10 us   VPS ramps 0 -> {vps_dc}, VDDD = 0 (absent)
-*   20-22 us  VDDD ramps 0 -> {vddd}; inputs hold the reset code 10000, DH = 0
-*   30 us     D = 11111, DH = 1      50 us  D = 00000, DH = 0      70 us  D = 11111, DH = 1
-* Figures:
-*   vddd_absent_ok  1 if, with VDDD = 0, G4 and GH stay below 10 % of VPS over 0-19.9 us
-*                   and G3..G0 are above 90 % of VPS at 10 us and 19.9 us; else 0
-*   vddd_late_ok    1 if the same reset levels hold from 20 us to 29.9 us, after VDDD arrives
-*   idd_static_na   largest of VPS + VDDD supply current, averaged over the last 5 us of each
-*                   held state (reset code; 11111/DH 1; 00000/DH 0), gembar_trimdrv alone;
-*                   the components follow, and idrv_cells_na is the six driver cells' own
-*   delay_ns        worst delay from D crossing VDDD/2 to G crossing VPS/2, all switching edges
+GEMBAR trim drivers on the preregulator's VPS: VDDD absent, lost and back, static current, delay
 
-.param vdd=3.3 vddd=1.2
-.param vps_dc={2.3+0.5*(vdd-3.3)}
-.options method=gear reltol=1e-4
+* Gear with the default trtol can stop with 'timestep too small' where latches flip on a
+* slow supply edge; the tighter step control avoids it.
+.options trtol=0.1
 
-Vps   vpss 0 PWL(0 0 10u {vps_dc})
-Rps   vpss vps 1k
-Vddd  vddd 0 PWL(0 0 20u 0 22u {vddd})
-* the standard cells of the logic have a supply source of their own, so that the figures
-* hold the level shifters' current alone
-Vdrv  vdrv 0 PWL(0 0 20u 0 22u {vddd})
+* supplies
+Vvdd vdds 0 pwl(0 0 10u {vdd})
+Rvdd vdds vdd 10
+Vddd vddds 0 pwl(0 0 60u 0 62u {vddd} 150u {vddd} 152u 0 170u 0 172u {vddd})
+Rddd vddds vddd 10
 
-* logic pattern (1 = high), then VDDD levels through 1 kOhm into the standard cells
-Vp4   p4 0 PWL(0 1 50u 1 50.001u 0 70u 0 70.001u 1)
-Vp0   p0 0 PWL(0 0 30u 0 30.001u 1 50u 1 50.001u 0 70u 0 70.001u 1)
-Bi4   i4s 0 V=v(p4)*v(vdrv)
-Bi0   i0s 0 V=v(p0)*v(vdrv)
-Ri4   i4s i4 1k
-Ri3   i0s i3 1k
-Ri2   i0s i2 1k
-Ri1   i0s i1 1k
-Ri0   i0s i0 1k
-RiH   i0s ih 1k
+* The standard cells of the logic and the preamplifier's enable inverter get a supply of
+* their own with the same waveform, so that i(Vddd) is the drivers' current alone.
+Vdrv vdrvs 0 pwl(0 0 60u 0 62u {vddd} 150u {vddd} 152u 0 170u 0 172u {vddd})
+Rdrv vdrvs vdrv 10
+
+* VPS as in the macro: the preregulator with its loop closed, the core, the buffer, the
+* filter with 10 pF and the powered-down preamplifier on its bias outputs
+xpre vdd 0 vps ibuf icmp pxa pxa gembar_prereg
+xcore vps 0 vbg vbuf fb g4 g3 g2 g1 g0 gh lx lx gembar_core
+xbuf vps 0 vbg fb vbuf ibuf gembar_buf
+xfilt vbuf vout 0 gembar_filt
+cload vout 0 10p
+Vreft vrefts 0 0
+Rreft vrefts vreft 1k
+Ren 0 cmpen 1k
+xpa vdd vdrv 0 vout vreft pap pan cmpen icmp gembar_preamp
+xw1 vps 0 cparasitic c=100f
+xw2 vbg 0 cparasitic c=30f
+xw3 vbuf 0 cparasitic c=30f
+xw4 fb 0 cparasitic c=20f
+xw5 vout 0 cparasitic c=50f
+xw6 ibuf 0 cparasitic c=20f
+xw7 icmp 0 cparasitic c=30f
+xw8 g4 0 cparasitic c=20f
+xw9 g3 0 cparasitic c=20f
+xw10 g2 0 cparasitic c=20f
+xw11 g1 0 cparasitic c=20f
+xw12 g0 0 cparasitic c=20f
+xw13 gh 0 cparasitic c=20f
+
+* logic pattern (1 = high): reset 10000 with HALF in, 11111 with HALF shorted at 80 us,
+* 00000 at 100 us, 11111 at 120 us, 01111 at 140 us, reset again while VDDD is absent
+Vp4 p4 0 pwl(0 1 100u 1 100.001u 0 120u 0 120.001u 1 140u 1 140.001u 0 160u 0 160.001u 1)
+Vp0 p0 0 pwl(0 0 80u 0 80.001u 1 100u 1 100.001u 0 120u 0 120.001u 1 160u 1 160.001u 0)
+Bi4 i4s 0 V=v(p4)*v(vdrv)
+Bi0 i0s 0 V=v(p0)*v(vdrv)
+Ri4 i4s i4 1k
+Ri3 i0s i3 1k
+Ri2 i0s i2 1k
+Ri1 i0s i1 1k
+Ri0 i0s i0 1k
+RiH i0s ih 1k
 xb4 d4 i4 vdrv 0 sg13g2_buf_1
 xb3 d3 i3 vdrv 0 sg13g2_buf_1
 xb2 d2 i2 vdrv 0 sg13g2_buf_1
@@ -46,101 +59,105 @@ xb1 d1 i1 vdrv 0 sg13g2_buf_1
 xb0 d0 i0 vdrv 0 sg13g2_buf_1
 xbh dh ih vdrv 0 sg13g2_buf_1
 
-xdut vddd vps 0 d4 d3 d2 d1 d0 dh g4 g3 g2 g1 g0 gh gembar_trimdrv
+* the drivers, their VPS current read by Vmps
+Vmps vps vpsd 0
+xdut vddd vpsd 0 d4 d3 d2 d1 d0 dh g4 g3 g2 g1 g0 gh gembar_trimdrv
 
-* loads: one trim switch gate and its wiring each
-xs4 0 g4 0 0 sg13_hv_nmos w=20u l=0.5u ng=1 m=1
-xs3 0 g3 0 0 sg13_hv_nmos w=20u l=0.5u ng=1 m=1
-xs2 0 g2 0 0 sg13_hv_nmos w=20u l=0.5u ng=1 m=1
-xs1 0 g1 0 0 sg13_hv_nmos w=20u l=0.5u ng=1 m=1
-xs0 0 g0 0 0 sg13_hv_nmos w=20u l=0.5u ng=1 m=1
-xsh 0 gh 0 0 sg13_hv_nmos w=20u l=0.5u ng=1 m=1
-xw4 g4 0 cparasitic c=10f
-xw3 g3 0 cparasitic c=10f
-xw2 g2 0 cparasitic c=10f
-xw1 g1 0 cparasitic c=10f
-xw0 g0 0 cparasitic c=10f
-xwh gh 0 cparasitic c=10f
-
-.save v(vps) v(vddd) v(d4) v(d3) v(d2) v(d1) v(d0) v(dh) v(g4) v(g3) v(g2) v(g1) v(g0) v(gh) i(Vps) i(Vddd) i(Vdrv)
+.save v(vps) v(vddd) v(vdd) v(d4) v(d3) v(d2) v(d1) v(d0) v(dh) v(g4) v(g3) v(g2) v(g1) v(g0) v(gh) i(Vmps) i(Vddd) i(Vdrv)
 
 .control
-tran 1n 90u 0 20n
+tran 2n 190u 0 20n uic
 
-* ---- VDDD absent: reset levels while VPS ramps and after -------------------------
-meas tran vpsend find v(vps) at=19.9u
-let vlo = 0.1 * vpsend
-meas tran g4max max v(g4) from=0 to=19.9u
-meas tran ghmax max v(gh) from=0 to=19.9u
-let ok = (g4max lt vlo) & (ghmax lt vlo)
-foreach t 10u 19.9u
-  meas tran vpst find v(vps) at=$t
-  foreach g g3 g2 g1 g0
-    meas tran vgt find v($g) at=$t
-    let ok = ok & (vgt gt 0.9 * vpst)
+meas tran vps_v avg v(vps) from=50u to=59.9u
+
+* reset levels (G4 and GH under 10 % of VPS, G3..G0 over 90 %) in each window:
+* VDDD absent as VPS starts, VDDD arrived, VDDD lost after 01111, VDDD back
+compose starts values 30e-6 62.5e-6 155e-6 175e-6
+compose stops values 59.9e-6 79.9e-6 169.9e-6 189.9e-6
+compose okw values 0 0 0 0
+let i = 0
+repeat 4
+  let ta = starts[i]
+  let tb = stops[i]
+  meas tran vpsmin min v(vps) from=$&ta to=$&tb
+  let ok = 1
+  foreach g g4 gh
+    meas tran gmax max v($g) from=$&ta to=$&tb
+    let ok = ok * (gmax lt 0.1 * vpsmin)
   end
+  foreach g g3 g2 g1 g0
+    meas tran gmin min v($g) from=$&ta to=$&tb
+    let ok = ok * (gmin gt 0.9 * vpsmin)
+  end
+  let okw[i] = ok
+  let i = i + 1
 end
-let vddd_absent_ok = ok
+meas tran g4rise max v(g4) from=0 to=30u
+meas tran ghrise max v(gh) from=0 to=30u
+let vddd_absent_ok = okw[0] * (g4rise lt 0.1 * vps_v) * (ghrise lt 0.1 * vps_v)
+let vddd_late_ok = okw[1]
+let vddd_lost_ok = okw[2]
+let vddd_back_ok = okw[3]
 echo "vddd_absent_ok = $&vddd_absent_ok"
-
-* ---- VDDD arriving later with the reset code ----------------------------------------
-meas tran g4max2 max v(g4) from=20u to=29.9u
-meas tran ghmax2 max v(gh) from=20u to=29.9u
-let ok = (g4max2 lt vlo) & (ghmax2 lt vlo)
-meas tran vpst2 min v(vps) from=20u to=29.9u
-foreach g g3 g2 g1 g0
-  meas tran vgmin min v($g) from=20u to=29.9u
-  let ok = ok & (vgmin gt 0.9 * vpst2)
-end
-let vddd_late_ok = ok
 echo "vddd_late_ok = $&vddd_late_ok"
+echo "vddd_lost_ok = $&vddd_lost_ok"
+echo "vddd_back_ok = $&vddd_back_ok"
 
-* ---- static current in each held state -----------------------------------------------
-meas tran ips_r avg i(Vps) from=25u to=29.9u
-meas tran idd_r avg i(Vddd) from=25u to=29.9u
-meas tran ips_1 avg i(Vps) from=45u to=49.9u
-meas tran idd_1 avg i(Vddd) from=45u to=49.9u
-meas tran ips_0 avg i(Vps) from=65u to=69.9u
-meas tran idd_0 avg i(Vddd) from=65u to=69.9u
-let i_r = -(ips_r + idd_r) * 1e9
-let i_1 = -(ips_1 + idd_1) * 1e9
-let i_0 = -(ips_0 + idd_0) * 1e9
-let imax = i_r
-if i_1 gt imax
-  let imax = i_1
+* the code applied before VDDD is lost
+meas tran g4opp find v(g4) at=149.9u
+meas tran g0opp find v(g0) at=149.9u
+meas tran ghopp find v(gh) at=149.9u
+let opposite_ok = (g4opp gt 0.9 * vps_v) * (g0opp lt 0.1 * vps_v) * (ghopp gt 0.9 * vps_v)
+echo "opposite_ok = $&opposite_ok"
+
+* static current in each held state, VPS and VDDD
+let istatic = i(Vmps) - i(Vddd)
+compose starts values 75e-6 95e-6 115e-6 145e-6
+let imax = 0
+let i = 0
+repeat 4
+  let ta = starts[i]
+  let tb = ta + 4.9u
+  meas tran iavg avg istatic from=$&ta to=$&tb
+  if iavg gt imax
+    let imax = iavg
+  end
+  let i = i + 1
 end
-if i_0 gt imax
-  let imax = i_0
-end
-let idd_static_na = imax
-let ivps_reset_na = -ips_r * 1e9
-let ivps_ones_na = -ips_1 * 1e9
-let ivps_zeros_na = -ips_0 * 1e9
-let ivddd_ones_na = -idd_1 * 1e9
-let ivddd_zeros_na = -idd_0 * 1e9
-meas tran idrv_1 avg i(Vdrv) from=45u to=49.9u
-let idrv_cells_na = -idrv_1 * 1e9
+let idd_static_na = imax * 1e9
 echo "idd_static_na = $&idd_static_na"
+meas tran ivps_r avg i(Vmps) from=75u to=79.9u
+meas tran ivddd_r avg i(Vddd) from=75u to=79.9u
+let ivps_reset_na = ivps_r * 1e9
+let ivddd_reset_na = -ivddd_r * 1e9
 echo "ivps_reset_na = $&ivps_reset_na"
-echo "ivps_ones_na = $&ivps_ones_na"
-echo "ivps_zeros_na = $&ivps_zeros_na"
-echo "ivddd_ones_na = $&ivddd_ones_na"
-echo "ivddd_zeros_na = $&ivddd_zeros_na"
-echo "idrv_cells_na = $&idrv_cells_na"
+echo "ivddd_reset_na = $&ivddd_reset_na"
 
-* ---- delay: every switching edge of every output --------------------------------------
+* VDDD absent with VPS up; the largest VPS current through loss and return, against that
+* of the logic writing 00000 (the same gates charged)
+meas tran ivps_a avg i(Vmps) from=160u to=169.9u
+let ivps_absent_na = ivps_a * 1e9
+echo "ivps_absent_na = $&ivps_absent_na"
+meas tran ipk max i(Vmps) from=150u to=190u
+meas tran ipc max i(Vmps) from=99.9u to=110u
+let ivps_peak_loss_ua = ipk * 1e6
+let ivps_peak_code_ua = ipc * 1e6
+echo "ivps_peak_loss_ua = $&ivps_peak_loss_ua"
+echo "ivps_peak_code_ua = $&ivps_peak_code_ua"
+
+* delay: every switching edge, D crossing VDDD/2 to G crossing VPS/2
 let vdh = 0.5 * v(vddd)[length(v(vddd)) - 1]
-let vph = 0.5 * v(vps)[length(v(vps)) - 1]
+let vph = 0.5 * vps_v
 let dmax = 0
 foreach k 3 2 1 0 h
-  foreach t 29.9u 49.9u 69.9u
+  foreach t 79.9u 99.9u 119.9u
     meas tran dl trig v(d$k) val=$&vdh td=$t cross=1 targ v(g$k) val=$&vph td=$t cross=1
     if dl gt dmax
       let dmax = dl
     end
   end
 end
-foreach t 49.9u 69.9u
+foreach t 99.9u 119.9u
   meas tran dl trig v(d4) val=$&vdh td=$t cross=1 targ v(g4) val=$&vph td=$t cross=1
   if dl gt dmax
     let dmax = dl

@@ -58,6 +58,12 @@ k = 15/13; one LSB is 2.62 mV at VOUT and HALF 0.53 to 0.56 LSB.
   part's untrimmed error, up to the process and mismatch spread of the table above). When
   VDDD comes up the logic resets to 10000 as well (VOUT does not move: vddd_step_mv), and
   the die then applies its stored code by a rising edge on LOAD.
+- **VDDD lost.** When VDDD falls below about 0.4 V (0.37 to 0.52 V over the corners) while
+  VDD stays up, the trim drivers return to 10000 with HALF in and VOUT to its untrimmed
+  value. They follow the logic again once VDDD is back above about 0.9 V. The logic restarts
+  from its reset code, and the die applies its stored code again by LOAD, as at power-up.
+  The comparator's latch can come back holding its last decision on CMP_OUT until the next
+  one (an open item).
 - **Trim (27 C, tester drives VREFT = 1.2 V).** Raise TRIM_EN. The comparator powers up,
   HALF is shorted, and after 32 us the search sets bits 4 to 0 one at a time, 16 us each,
   clearing a bit when VOUT > VREFT; then HALF goes back in, the comparator powers down and

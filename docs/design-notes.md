@@ -99,12 +99,62 @@ otherwise; the run that showed each is named.
   both inputs inactive has an equilibrium in the middle, and a simulation without noise
   stays on it. Fix: the feedback PMOS MS6 twice MS2's width, so that it powers up with
   Q = 0; the startup bench then gives 41.4 uA at fast_hot (29.4 uA at tt, unchanged).
+- **The latch comes back from a VDDD loss with its last decision.** In vddd_loss (VDD up,
+  the latch set to Q = 1 at 85 us, VDDD absent from 112 to 170 us) it returns with Q = 1 at
+  tt and slow_cold (latch_q_return_v 1.2 and 1.08 V, QI at VDDD and QBI at VSS) and with Q = 0
+  at fast_hot. Cause: QI and QBI are still a few millivolts apart when VDDD returns (4.7 and
+  -3.1 mV at tt), which outweighs MS6's 2:1 width. No current flows and CMP_OUT is read only
+  after a decision. Not fixed; row vddd_loss_latch is listed as open. Runs:
+  `signoff sim signoff/gembar.toml vddd_loss --corner tt` (and slow_cold, fast_hot).
 - **EN kick of 27 mV on VOUT** (the pair's gate charge changing between accumulation and
   weak inversion). Not fixed: VOUT is back within 0.04 mV 10 us after the edge; the search
   waits 32 us after powering the comparator and VOUT is read after DONE. Listed as open.
 
 ## Trim logic and drivers
 
+- **The reset code rested on a sizing imbalance.** On a 1 ms VPS ramp through 1 kOhm with
+  VDDD absent, the former cell powered up at code 17 (10001) in sample 12 of 20 at fast_hot
+  (trimdrv_preset, G0 low, preset_vps_v 2.3 V). Cause: with every pull-down off, each latch
+  took its state from a 0.6/0.4 um PMOS width ratio and 37 fF of cap_cmim on one node, and
+  the mismatch of its PMOS pair can outweigh both. Fix: a VDDD-absent detector turns on a
+  reset pull-down MF on each latch's reset-low node, so that with VDDD absent every latch has
+  a single stable state. The loads are now equal and the capacitors are gone. The detector's
+  node NR (MPB through the diode MPA, against MNA) is buffered to NA by an inverter pair, and
+  MPH latches NR once it trips. An NA driven by MPB alone dipped by 0.15 V through MF's
+  gate-drain capacitance when the first latch flipped, and the last one followed 0.3 us
+  later (fast_hot). Figures of trimdrv_preset: preset_vps_v, the highest VPS on the ramp with
+  an output on the wrong side of VPS/2, is 0.58 V at most over 20 fast_hot samples (0.64 V at
+  tt, 0.93 V at slow_cold). Latches left holding 01111 with HALF shorted at VPS = 1.0 V are
+  back at 10000 by VPS = 1.0, 1.08 and 1.46 V (force_vps_v at fast_hot, tt and slow_cold,
+  1.0 V in all 20 fast_hot samples), well below the preregulator's lowest VPS of 2.08 V. The
+  former cell never returns (force_errors 6 at every corner). Runs:
+  `signoff sim signoff/gembar.toml trimdrv_preset --corner fast_hot --samples 20 -j 2`, and
+  the same with `--corner tt` and `--corner slow_cold`; the former cell is that of commit
+  3201609.
+- **The drivers kept the last code while VDDD was absent.** This case had not been simulated.
+  The former cell held 01111 with HALF shorted down to VDDD = 0 V (release_vddd_v 0 V in
+  trimdrv_preset, vddd_lost_ok 0 in trimdrv at tt). The new cell returns to 10000 with HALF in
+  once VDDD falls below 0.37, 0.49 and 0.52 V (release_vddd_v at fast_hot, tt and slow_cold)
+  and follows the logic again from 0.64, 0.80 and 0.89 V on a 10 us VDDD ramp
+  (follow_vddd_v). In the whole macro (vddd_loss) the code goes from 01011 to 10000 when VDDD
+  is lost and stays there when VDDD returns with the logic in reset. VOUT is then back within
+  0.5 uV of its reset-code value, and the VDD current peaks 1.0 to 1.45 uA above its settled
+  value.
+- **The drivers' bench fed VPS from a formula.** It took 2.3 + 0.5 (VDD - 3.3) V through
+  1 kOhm, which is 2.15 V at slow_cold, where the preregulator gives 2.27 to 2.43 V and
+  spreads with mismatch. Fix: benches/trimdrv.sp runs the drivers on gembar_prereg (XA and
+  XAG tied, VDD ramped through 10 Ohm) loaded by the core, buffer, filter and powered-down
+  preamplifier, the core's trim switches being the drivers' own loads. VPS is 2.283, 2.265
+  and 2.328 V, the static current 0.18, 0.013 and 37.4 nA, and the delay 1.69, 1.83 and
+  1.78 ns (tt, slow_cold, fast_hot). The former cell's delay on the same bench is 5.37 ns at
+  tt, set by its 37 fF capacitors. Runs: `signoff sim benches/blocks.toml trimdrv --corner tt`
+  (and slow_cold, fast_hot).
+- **Gear stopped with 'timestep too small' on slow supply edges.** In trimdrv_preset,
+  trimdrv and vddd_loss the transient stopped where latches or the detector switched on a
+  slowly moving VDDD or VPS, with the former cell too (trimdrv at tt, 171 us). A 5 ns step
+  limit avoided it at 30 times the run time. Fix: trtol = 0.05 in trimdrv_preset, where 0.1
+  still failed 5 of 20 slow_cold samples and 0.05 ran all 60 samples of the three corners,
+  and trtol = 0.1 in trimdrv and vddd_loss.
 - `>` in an ngspice `let` is output redirection: use `gt`/`lt`.
 - A level shifter's VDDD inverters with L = 0.4 um leaked more at fast_hot than minimum L
   (125 nA against 59 nA). Fix: minimum L, W = 0.3 um: 35 nA for all six.
