@@ -1,30 +1,29 @@
-"""Runs one ngspice deck of the whole GEMBAR macro for the command benches.
+"""ngspice runs of the whole GEMBAR macro for the command benches.
 
 signoff hands a command bench the corner's model lines ($SIGNOFF_HEADER), the listed
-cells' netlists ($SIGNOFF_NETLIST) and a run folder ($SIGNOFF_DIR). This module writes a
-deck there around the top level cells/gembar.spice, runs ngspice on one thread with the
-kit's start-up file, and returns what it printed. Any ngspice error, or a missing
-environment variable or file, raises RunError: the bench then exits non-zero.
+cells' netlists ($SIGNOFF_NETLIST) and a run folder ($SIGNOFF_DIR). Every operating point
+starts from the macro's own power-up: a ramp of VDD and VDDD that settles in a transient,
+whose node voltages become the nodesets of the decks that follow. Those decks solve by
+Newton, gmin and source stepping, never by ngspice's transient fall-back, and the power-up
+point is solved again as a check. Any error, or a check that fails, raises RunError.
 """
 
 import math
 import os
+import re
 import subprocess
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
 STDCELL = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+RESET_CODE = 16
 
-# The macro at its pins, as the benches use it: VDD and VDDD from the corner, VREFT
-# through 1 kOhm, 10 pF at VOUT. The logic's outputs (L_*), at VDDD levels, hold code
-# 10000 (the sources vl4..vl0, which code_alters() sets), HALF shorted while hs = 1, the
-# comparator on while en = 1; lclk is the comparator's clock, still until a bench alters
-# its pulse; VREFT holds 1.2 V until a bench alters its PWL.
-MACRO = """
+# pins as the benches use them: the code lines (vl4..vl0, set by code_alters), HALF
+# shorted while hs = 1, the comparator on while en = 1, its clock still until a bench
+# alters the pulse, VREFT at 1.2 V through 1 kOhm until a bench alters the PWL
+PINS = """
 .param hs=0 en=0
-vvdd vdd 0 {vdd}
-vvddd vddd 0 {vddd}
 vreft vrefts 0 pwl(0 1.2 1 1.2)
 rreft vrefts vreft 1k
 vl4 lc4 0 {vddd}
@@ -38,15 +37,34 @@ vlc lclk 0 pulse(0 0 1u 1n 1n 499n 1u)
 vld ldone 0 0
 xg vdd vddd 0 vout vreft cmp_out done co4 co3 co2 co1 co0 lc4 lc3 lc2 lc1 lc0 lhs ldone lclk len gembar
 cload vout 0 10p
-.nodeset v(xg.vps)=2.3 v(xg.pxa)=1.25 v(xg.xpre.k)=0
-.nodeset v(xg.vbg)=1.04 v(xg.lx)=1.8 v(xg.vbuf)=1.2 v(vout)=1.2 v(xg.fb)=1.04
 """
+SUPPLIES = "vvdd vdd 0 {vdd}\nvvddd vddd 0 {vddd}\n"
 
+# power-up: VDD and VDDD ramp in 10 us and every logic line follows VDDD; the start-up row
+# holds VOUT within 1 % 50 us after the ramp, and the last 2 us must move it under 20 uV
+RAMP = "vvdd vdd 0 pwl(0 0 10u {vdd})\nvvddd vddd 0 pwl(0 0 10u {vddd})\n"
+POWER_UP_US = 60
+SETTLED_V = 20e-6
+AGREE_V = 0.2e-3
 
-def code_alters(code, vddd):
-    """Control lines that set the logic's code outputs to CODE at VDDD levels (after any
-    reset, which restores the sources' values of the deck)."""
-    return [f"alter vl{k} dc={vddd if (code >> k) & 1 else 0}" for k in range(5)]
+# The default transient stopped now and then with "timestep too small" in an npn13G2
+# while VPS rose at about 1 V/us (a smooth rise, shown with 5 ns steps); a 100 ns
+# step limit carries every power-up through.
+POWER_UP_STEP = "100n"
+
+# no nodeset on nets that the code, HALF or the comparator enable set, nor on the logic's
+# standard cells and the resistor chains' inner nets
+NO_NODESET = re.compile(
+    r"(\[|_\d+$|\.dt$|\.1$|^xg\.(xio|xla|xpa)\.|^xg\.xtd\.(x[12]|db)|^xg\.g[0-4h]$|^xg\.(halfs|cmpen|cmpclk|pap|pan)$"
+    r"|^(vdd|vddd|vrefts|lc\d|lhs|len|lclk|ldone|done|co\d|cmp_out)$|\.x\w+\.\w+\.)")
+
+SAME_STATE_SKIP = re.compile(r"(\[|_\d+$|\.dt$|\.1$|^xg\.xio\.|\.x\w+\.\w+\.|^(vdd|vddd|vrefts)$)")
+
+OPTIONS = "method=gear reltol=1e-4 itl1=200 itl2=1000 rshunt=1e14"
+# Newton first, then gmin and source stepping; no transient operating point, so that a
+# point that does not converge is an error and never a half-settled transient state
+NO_FALLBACK = "optran 1 1 1 0 10u 0\noption gminfactor=3"
+FALLBACK = "transient op started"
 
 
 class RunError(RuntimeError):
@@ -60,23 +78,17 @@ def env(name):
     return value
 
 
-OPTIONS = "method=gear reltol=1e-4 noopiter itl1=1000 itl2=1000 rshunt=1e14"
-# A second path for operating points that the first misses: a direct Newton step first,
-# then ngspice's own gmin and source stepping. (A larger shunt, 1e-12 S, was tried and
-# dropped: it can settle the preregulator in its zero-current state.)
-RETRY_OPTIONS = "method=gear reltol=1e-4 itl1=1000 itl2=1000 rshunt=1e14"
-# ngspice's last resort for an operating point, a transient from the supplies' values at
-# time zero, can end on an unsettled state with no error: a run that fell back on it is
-# not trusted.
-FALLBACK = "transient op started"
+def code_alters(code, vddd):
+    """Control lines that set the code lines to CODE (after any reset, which restores the
+    sources' values of the deck)."""
+    return [f"alter vl{k} dc={vddd if (code >> k) & 1 else 0}" for k in range(5)]
 
 
-def run_deck(name, body, control, options=OPTIONS, tolerate_op_misses=False, macro=True):
-    """Write NAME.sp in $SIGNOFF_DIR with the macro (or, with macro=False, only the
-    corner's models and the cells' netlists), BODY lines and a .control section, run
-    ngspice and return its output. Any error line fails the run, unless
-    tolerate_op_misses: then only a crash or a non-zero exit does (run_points checks that
-    every point it needs was printed)."""
+def run_deck(name, body, control, macro=True, nodesets=None, pins=None):
+    """Write NAME.sp in $SIGNOFF_DIR (corner models, the cells' netlists, with macro the top
+    level and its pins, at DC unless PINS says otherwise, the nodesets, BODY and a .control
+    section), run ngspice and return its output. Any error line or a transient fall-back
+    raises RunError."""
     folder = env("SIGNOFF_DIR")
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
@@ -84,20 +96,21 @@ def run_deck(name, body, control, options=OPTIONS, tolerate_op_misses=False, mac
     for path in (header, netlist) + ((STDCELL, top) if macro else ()):
         if not os.path.isfile(path):
             raise RunError(f"missing file {path}")
-    init = os.path.join(KIT, "libs.tech", "ngspice", ".spiceinit")
-    with open(init) as f:
+    with open(os.path.join(KIT, "libs.tech", "ngspice", ".spiceinit")) as f:
         spiceinit = f.read()
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write(spiceinit + "\nset num_threads=1\n")
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as f:
-        what = "macro" if macro else "block"
-        f.write(f"* {name}: GEMBAR {what}, corner {os.environ.get('SIGNOFF_CORNER', '?')}\n")
+        f.write(f"* {name}: GEMBAR, corner {os.environ.get('SIGNOFF_CORNER', '?')}\n")
         f.write(f".include {header}\n.include {netlist}\n")
         if macro:
             f.write(f".include {top}\n.include {STDCELL}\n")
-        f.write(f".options {options}\n")
-        f.write((MACRO if macro else "") + body + "\n.control\n" + control + "\n.endc\n.end\n")
+        f.write(f".options {OPTIONS}\n")
+        if nodesets:
+            f.write("".join(f".nodeset v({n})={v:.7g}\n" for n, v in sorted(nodesets.items())))
+        f.write(((pins or SUPPLIES + PINS) if macro else "") + body + "\n.control\n" + NO_FALLBACK + "\n" +
+                control + "\n.endc\n.end\n")
     envs = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
     proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=envs,
                           capture_output=True, text=True)
@@ -107,52 +120,153 @@ def run_deck(name, body, control, options=OPTIONS, tolerate_op_misses=False, mac
     errors = [l for l in out.splitlines()
               if l.lower().startswith("error") or "simulation interrupted" in l.lower()
               or "timestep too small" in l.lower() or FALLBACK in l.lower()]
-    if proc.returncode != 0 or (errors and not tolerate_op_misses):
-        raise RunError(f"{name}: ngspice failed ({proc.returncode}): " +
-                       "; ".join(errors[:3]))
+    if proc.returncode != 0 or errors:
+        raise RunError(f"{name}: ngspice failed ({proc.returncode}): " + "; ".join(errors[:3]))
     return out
 
 
-def run_points(name, body, control, names):
-    """Run a deck whose control prints one "name = value" line an operating point; where
-    some points did not converge, or fell back on a transient, run it once more with
-    RETRY_OPTIONS and take those points from the second run. Returns {name: value};
-    RunError if any is still missing."""
-    out = run_deck(name, body, control, tolerate_op_misses=True)
-    found = read_points(out, names)
+def read_last_point(path):
+    """Node voltages {net: volts} at the last point of an ascii raw file."""
+    if not os.path.isfile(path):
+        raise RunError(f"missing raw file {path}")
+    with open(path) as f:
+        text = f.read()
+    head, sep, values = text.partition("Values:")
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", head, re.M)
+    if not sep or not names:
+        raise RunError(f"{path}: not an ascii raw file")
+    tokens = values.split()
+    width = len(names) + 1
+    if len(tokens) < width or len(tokens) % width:
+        raise RunError(f"{path}: {len(tokens)} values for {len(names)} vectors")
+    out = {}
+    for name, token in zip(names, tokens[-len(names):]):
+        match = re.match(r"v\((.+)\)$", name)
+        if match:
+            value = float(token)
+            if not math.isfinite(value):
+                raise RunError(f"{path}: {name} = {token}")
+            out[match.group(1)] = value
+    return out
+
+
+def power_up(tag, code=RESET_CODE, hs=0, temp=None):
+    """Power the macro up at CODE and HALF setting HS (at TEMP, or at the corner's
+    temperature) and return its settled node voltages, for nodesets."""
+    follow = "".join(f"el{k} lc{k} 0 vddd 0 {1 if (code >> k) & 1 else 0}\n" for k in range(5))
+    pins = PINS.replace("vl4 lc4 0 {vddd}\nvl3 lc3 0 0\nvl2 lc2 0 0\nvl1 lc1 0 0\nvl0 lc0 0 0\n",
+                        follow).replace("vlh lhs 0 {hs*vddd}", f"elh lhs 0 vddd 0 {hs}")
+    if "vl4 lc4" in pins or "{hs*vddd}" in pins:
+        raise RunError("power_up: the code lines of PINS are not the ones expected")
+    end = POWER_UP_US * 1e-6
+    control = "\n".join(
+        ([f"option temp={temp}"] if temp is not None else []) +
+        ["set filetype=ascii",
+         f"tran {POWER_UP_STEP} {end} {end - 2e-6} {POWER_UP_STEP} uic",
+         f"write {tag}.raw",
+         "let n = length(time) - 1",
+         "meas tran vlate find v(vout) at=" + repr(end - 2e-6),
+         "let vend = v(vout)[n]",
+         'echo "power_up_vout = $&vend"',
+         'echo "power_up_drift = $&vlate"'])
+    out = run_deck(tag, "", control, pins=RAMP + pins)
+    nodes = read_last_point(os.path.join(env("SIGNOFF_DIR"), tag + ".raw"))
+    late = read_figures(out, ["power_up_drift"])["power_up_drift"]
+    if "vout" not in nodes or abs(nodes["vout"] - late) > SETTLED_V:
+        raise RunError(f"{tag}: VOUT still moves at the end of the power-up "
+                       f"({late:.6f} V 2 us before the end, {nodes.get('vout')} V at it)")
+    return nodes
+
+
+STEP_US = 12
+EDGE_NS = 2
+
+
+def replace_lines(pins, changes):
+    """PINS with whole lines replaced ({old line: new text}); RunError if one is missing."""
+    lines = pins.split("\n")
+    for old, new in changes.items():
+        if old not in lines:
+            raise RunError(f"pin line not found: {old}")
+        lines[lines.index(old)] = new
+    return "\n".join(lines)
+
+
+def schedule(tag, steps, start=(RESET_CODE, 0, 0), temp=None, pins_changes=None,
+             saves=(), control_tail=()):
+    """One transient: the power-up at START (code, hs, en), then STEPS, each (code, hs, en,
+    microseconds). Returns the deck's output and VOUT at the end of the power-up and of
+    every step (vstep_0 ...). The power-up must have settled."""
+    edge = EDGE_NS * 1e-9
+    lines = {f"b{k}": [] for k in range(5)}
+    lines.update(hs=[], en=[])
+    times = [POWER_UP_US * 1e-6]
+    for step in steps:
+        times.append(times[-1] + step[3] * 1e-6)
+    states = [start] + [s[:3] for s in steps]
+
+    def level(state, name):
+        code, hs, en = state
+        return {"hs": hs, "en": en}.get(name, (code >> int(name[1:])) & 1 if name[0] == "b" else 0)
+
+    for name in lines:
+        points = [f"0 {level(states[0], name)}"]
+        for t, old, new in zip(times, states, states[1:]):
+            points += [f"{t:.9g} {level(old, name)}", f"{t + edge:.9g} {level(new, name)}"]
+        lines[name] = " ".join(points)
+    sources = "".join(f"vp{k} p{k} 0 pwl({lines[f'b{k}']})\n" for k in range(5))
+    sources += f"vph ph 0 pwl({lines['hs']})\nvpe pe 0 pwl({lines['en']})\n"
+    changes = {f"vl{k} lc{k} 0 {{vddd}}" if k == 4 else f"vl{k} lc{k} 0 0":
+               f"bl{k} lc{k} 0 v=v(vddd)*v(p{k})" for k in range(5)}
+    changes["vlh lhs 0 {hs*vddd}"] = "blh lhs 0 v=v(vddd)*v(ph)"
+    changes["vle len 0 {en*vddd}"] = "ble len 0 v=v(vddd)*v(pe)"
+    changes.update(pins_changes or {})
+    pins = RAMP + replace_lines(PINS, changes) + sources
+    end = times[-1]
+    control = ([f"option temp={temp}"] if temp is not None else []) + [
+        f"tran {POWER_UP_STEP} {end:.9g} 0 {POWER_UP_STEP} uic",
+        f"meas tran vlate find v(vout) at={times[0] - 2e-6:.9g}"]
+    for i, t in enumerate(times):
+        control += [f"meas tran vstep_{i} find v(vout) at={t - 10e-9:.9g}"]
+    out = run_deck(tag, ".save v(vout) " + " ".join(saves), "\n".join(control + list(control_tail)),
+                   pins=pins)
+    fig = read_figures(out, ["vlate"] + [f"vstep_{i}" for i in range(len(times))])
+    if abs(fig["vstep_0"] - fig["vlate"]) > SETTLED_V:
+        raise RunError(f"{tag}: VOUT still moves at the end of the power-up "
+                       f"({fig['vlate']:.6f} V 2 us before, {fig['vstep_0']:.6f} V at it)")
+    return out, [fig[f"vstep_{i}"] for i in range(len(times))]
+
+
+def nodesets(nodes, same_state=False):
+    """The power-up's nets that seed an operating point; with same_state (the deck's code,
+    HALF and enable are the power-up's) the logic's and the trim drivers' nets too."""
+    if same_state:
+        return {n: v for n, v in nodes.items() if not SAME_STATE_SKIP.search(n)}
+    return {n: v for n, v in nodes.items() if not NO_NODESET.search(n)}
+
+
+def read_figures(text, names):
+    """The finite "name = number" values of NAMES printed in TEXT; RunError if one is
+    missing."""
+    found = {}
+    for line in text.splitlines():
+        key, sep, value = line.partition("=")
+        key = key.strip()
+        if sep and key in names:
+            try:
+                v = float(value.strip())
+            except ValueError:
+                continue
+            if math.isfinite(v):
+                found[key] = v
     missing = [n for n in names if n not in found]
     if missing:
-        out = run_deck(name + "_retry", body, control, RETRY_OPTIONS,
-                       tolerate_op_misses=True)
-        found.update(read_points(out, missing))
-        missing = [n for n in names if n not in found]
-    if missing:
-        raise RunError(f"{name}: no operating point for " + ", ".join(missing))
+        raise RunError("not printed: " + ", ".join(missing[:5]))
     return found
 
 
-def read_points(text, names):
-    """The finite "name = number" values of NAMES printed in TEXT, leaving out any value
-    printed after ngspice fell back on a transient operating point (since the previous
-    value printed)."""
-    wanted = set(names)
-    found = {}
-    fell_back = False
-    for line in text.splitlines():
-        if FALLBACK in line.lower():
-            fell_back = True
-            continue
-        parts = line.split("=")
-        if len(parts) != 2:
-            continue
-        key, value = parts[0].strip(), parts[1].strip()
-        if key not in wanted:
-            continue
-        trusted, fell_back = not fell_back, False
-        try:
-            v = float(value)
-        except ValueError:
-            continue
-        if trusted and math.isfinite(v):
-            found[key] = v
-    return found
+def check_agrees(tag, value, nodes):
+    """The operating point's VOUT against the power-up's, at the same code."""
+    if abs(value - nodes["vout"]) > AGREE_V:
+        raise RunError(f"{tag}: the operating point gives VOUT = {value:.6f} V, the power-up "
+                       f"{nodes['vout']:.6f} V")

@@ -1,71 +1,113 @@
 #!/usr/bin/env python3
-"""trim_mc: the trim under mismatch, one sample a run (command bench).
+"""trim_mc: the trim under mismatch, one sample a run.
 
-signoff runs this once for each fixed-seed mismatch sample at the typical corner; one
-ngspice run of the whole macro (transistors) holds the sample's mismatch throughout:
-  1. at 27 C, VOUT at DC for every code with HALF shorted (as the search sees it), and at
-     the reset code with HALF in: the HALF segment's step, which doesn't depend on the code
-     (the core's current is V_T ln 6 / R3 whatever R4 is);
-  2. the comparator powered up and clocked at 1 MHz while VREFT falls slowly from
-     VOUT + 4 mV to VOUT - 4 mV (0.1 mV a clock, after 20 us for the power-up kick to
-     settle): the sample's input-referred offset vos = VOUT - VREFT where the latch first
-     says VOUT > VREFT.
-The code is the one the search picks with that comparator (gembar_meas.sar_code), and
+At 27 C the macro is powered up at the reset code with HALF shorted, as the search starts;
+from that state VOUT is solved at DC for every code with HALF shorted, and at the reset
+code with HALF in (the HALF step does not depend on the code, since the core's current is
+V_T ln 6 / R3 whatever R4 is). The comparator, powered and clocked at 1 MHz, then sees
+VREFT fall past VOUT twice: 0.5 mV a clock over +-4 mV, then 0.05 mV a clock over
++-0.6 mV about the first crossing. Its offset vos = VOUT - VREFT where the latch first
+says VOUT > VREFT sets the code that the search picks (gembar_meas.sar_code), and
 err_mv = |VOUT(code, HALF shorted) + HALF step - 1.2 V|.
-Prints: err_mv, code, vos_mv, untrimmed_mv (VOUT - 1.2 V at the reset code 10000, HALF in),
-at_end (1 if the code is 0 or 31), step_min_lsb and step_max_lsb (the sweep's smallest and
-largest step in mean LSBs), half_lsb (the HALF step in mean LSBs).
+Prints: err_mv, code, vos_mv, untrimmed_mv (reset code, HALF in), at_end (1 at code 0 or
+31), step_min_lsb and step_max_lsb (in mean LSBs), half_lsb.
 """
 
+import os
+import subprocess
 import sys
 
 import gembar_meas as gm
 import gembar_run as gr
 
-RAMP_START_US = 20.0
-RAMP_US = 80.0
-SPAN_V = 4e-3
+SPAN_V = 8e-3
+BITS = 8
+CLOCK_US = 2
+SAMPLE_US = 0.7
+# the comparator is powered as the search powers it; its kick on VOUT reaches VREFT too,
+# since the tester's VREFT is VOUT less the search's offset code
+SETTLE_US = 20
 
 
-def control(vddd):
+def offset_sar_image():
+    """The tester's search (benches/offset_sar.v) compiled for d_cosim in the run folder."""
+    image = os.path.join(gr.env("SIGNOFF_DIR"), "offset_sar.vvp")
+    source = os.path.join(gr.ROOT, "benches", "offset_sar.v")
+    proc = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", image, source],
+                          capture_output=True, text=True)
+    if proc.returncode != 0 or proc.stderr.strip():
+        raise gr.RunError("iverilog: " + (proc.stderr.strip() or f"exit {proc.returncode}"))
+    return image
+
+
+def tester(vddd, start_us, image):
+    """VREFT = VOUT - SPAN_V / 2 + code * SPAN_V / 256 from the tester's 8-bit search,
+    which samples the comparator's output 0.7 us after each clock edge."""
+    bits = " ".join(f"b{k}" for k in reversed(range(BITS)))
+    levels = " ".join(f"a{k}" for k in reversed(range(BITS)))
+    weights = " + ".join(f"{1 << k}*v(a{k})" for k in reversed(range(BITS)))
+    lsb = SPAN_V / (1 << BITS)
+    changes = {
+        "vreft vrefts 0 pwl(0 1.2 1 1.2)":
+            f"bvreft vrefts 0 v=v(vout) - {SPAN_V / 2} + {lsb}*({weights})",
+        "vlc lclk 0 pulse(0 0 1u 1n 1n 499n 1u)":
+            f"vlc lclk 0 pulse(0 {vddd} {start_us}u 0.5n 0.5n 499.5n {CLOCK_US}u)\n"
+            f".model adc_tester adc_bridge in_low={vddd / 2} in_high={vddd / 2}\n"
+            f".model dac_tester dac_bridge out_low=0 out_high=1 t_rise=10n t_fall=10n\n"
+            f'.model sar_tester d_cosim simulation="ivlng" sim_args=["{image}"]\n'
+            f"vsample sample 0 pulse(0 {vddd} {start_us + SAMPLE_US}u 1n 1n {CLOCK_US / 2}u {CLOCK_US}u)\n"
+            f"atester_in [cmp_out sample] [dq dsample] adc_tester\n"
+            f"atester [dq dsample] [{bits}] sar_tester\n"
+            f"atester_out [{bits}] [{levels}] dac_tester"}
+    control = ["let n = length(time) - 1",
+               "let found = " + " + ".join(f"{1 << k}*v(a{k})[n]" for k in reversed(range(BITS))),
+               'echo "offset_code = $&found"']
+    saves = [f"v(a{k})" for k in range(BITS)]
+    return changes, control, saves, lsb
+
+
+def code_control(vddd):
     lines = ["alterparam hs=1", "reset", "option temp=27"]
     for code in range(gm.NCODES):
         lines += gr.code_alters(code, vddd) + ["op", f'echo "vs_{code} = $&v(vout)"']
-    # reset re-reads the sources' values: codes are set after it
-    lines += ["alterparam hs=0", "reset", "option temp=27"] + gr.code_alters(
-        gm.RESET_CODE, vddd) + ["op", 'echo "vi_16 = $&v(vout)"']
-    t0, t1 = RAMP_START_US * 1e-6, (RAMP_START_US + RAMP_US) * 1e-6
-    lines += ["alterparam hs=1", "alterparam en=1", "reset", "option temp=27"] + gr.code_alters(
-        gm.RESET_CODE, vddd) + ["op",
-        "let v0 = v(vout)",
-        f"let vhi = v0 + {SPAN_V}",
-        f"let vlo = v0 - {SPAN_V}",
-        f"alter @vreft[pwl] = [ 0 $&vhi {t0} $&vhi {t1} $&vlo {t1 + 10e-6} $&vlo ]",
-        f"alter @vlc[pulse] = [ 0 {vddd} 10u 0.5n 0.5n 499.5n 1u ]",
-        f"tran 10n {t1 + 2e-6}",
-        f"let vhalf = {vddd / 2}",
-        "let tq = -1",
-        f"meas tran tq when v(cmp_out)=vhalf rise=1 from={t0} to={t1}",
-        "if tq gt 0",
-        "  meas tran vq find v(vout) at=tq",
-        "  meas tran vr find v(vreft) at=tq",
-        "  let vos = vq - vr",
-        '  echo "vos_v = $&vos"',
-        "end",
-    ]
+    lines += ["alterparam hs=0", "reset", "option temp=27"] + gr.code_alters(gm.RESET_CODE, vddd) + [
+        "op", 'echo "vi_16 = $&v(vout)"']
     return "\n".join(lines)
+
+
+def offset_control(vddd, end_us):
+    return "\n".join(["alterparam hs=1", "reset", "option temp=27"] +
+                     gr.code_alters(gm.RESET_CODE, vddd) +
+                     [f"tran 10n {end_us}u 0 50n"])
 
 
 def main():
     vddd = float(gr.env("SIGNOFF_VDDD"))
+    reset = gm.RESET_CODE
+    nodes = gr.power_up("trim_mc_up", reset, hs=1, temp=27)
     vs_names = [f"vs_{c}" for c in range(gm.NCODES)]
-    fig = gr.run_points("trim_mc", "", control(vddd), vs_names + ["vi_16", "vos_v"])
+    out = gr.run_deck("trim_mc_codes", "", code_control(vddd), nodesets=gr.nodesets(nodes))
+    fig = gr.read_figures(out, vs_names + ["vi_16"])
     vs = [fig[n] for n in vs_names]
-    half = fig["vi_16"] - vs[gm.RESET_CODE]
-    vos = fig["vos_v"]
+    gr.check_agrees("trim_mc_codes", vs[reset], nodes)
+
+    start_us = 1 + SETTLE_US
+    changes, tail, saves, lsb = tester(vddd, start_us, offset_sar_image())
+    changes["vle len 0 {en*vddd}"] = f"vle len 0 pwl(0 0 1u 0 1.01u {vddd})"
+    pins = gr.SUPPLIES + gr.replace_lines(gr.PINS, changes)
+    end_us = start_us + (BITS + 0.5) * CLOCK_US
+    out = gr.run_deck("trim_mc_offset", ".save v(vout) " + " ".join(saves),
+                      offset_control(vddd, end_us) + "\n" + "\n".join(tail),
+                      nodesets=gr.nodesets(nodes, same_state=True), pins=pins)
+    found = gr.read_figures(out, ["offset_code"])["offset_code"]
+    if not 0.5 < found < (1 << BITS) - 1.5:
+        raise gr.RunError(f"trim_mc: the comparator's trip lies outside VOUT +- {SPAN_V / 2 * 1e3} mV")
+    vos = SPAN_V / 2 - (round(found) + 0.5) * lsb
+
+    half = fig["vi_16"] - vs[reset]
     code = gm.sar_code(vs, 1.2, vos)
     lo, hi = gm.steps_lsb(vs)
-    lsb = (vs[-1] - vs[0]) / (gm.NCODES - 1)
+    step = (vs[-1] - vs[0]) / (gm.NCODES - 1)
     print(f"err_mv = {abs(vs[code] + half - 1.2) * 1e3:.4f}")
     print(f"code = {code}")
     print(f"vos_mv = {vos * 1e3:.4f}")
@@ -73,7 +115,7 @@ def main():
     print(f"at_end = {1 if code in (0, gm.NCODES - 1) else 0}")
     print(f"step_min_lsb = {lo:.3f}")
     print(f"step_max_lsb = {hi:.3f}")
-    print(f"half_lsb = {half / lsb:.3f}")
+    print(f"half_lsb = {half / step:.3f}")
 
 
 if __name__ == "__main__":

@@ -23,6 +23,7 @@ T {vddd absent detector} -20 -860 0 0 0.25 0.25 {}
 T {VDDD absent: MPB lifts NR, MPH latches it at VPS and NA turns every MF on, so each shifter's reset-low node is pulled to VSS} -20 -830 0 0 0.2 0.2 {}
 T {and the outputs hold 10000 with HALF in, whatever state the latches powered up in. VDDD up: MNA holds NR at VSS, MPA keeps MPB} -20 -805 0 0 0.2 0.2 {}
 T {below threshold and MPH is off, so no static current flows in either state.} -20 -780 0 0 0.2 0.2 {}
+T {MNO is wide so that NA sits firmly at VSS: with a narrow pull-down the operating point did not converge on NA at ss} -20 -755 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -700 0 0 {name=MPA l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -730 0 1 {name=l1 lab=VPS}
 C {lab_pin.sym} 20 -670 0 1 {name=l2 lab=AP}
@@ -58,7 +59,7 @@ C {lab_pin.sym} 820 -430 0 1 {name=l25 lab=VPS}
 C {lab_pin.sym} 820 -370 0 1 {name=l26 lab=NA}
 C {lab_pin.sym} 780 -400 0 0 {name=l27 lab=NB}
 C {lab_pin.sym} 820 -400 0 1 {name=l28 lab=VPS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -400 0 0 {name=MNO l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -400 0 0 {name=MNO l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -430 0 1 {name=l29 lab=NA}
 C {lab_pin.sym} 1220 -370 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 1180 -400 0 0 {name=l31 lab=NB}
