@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""Types out label-per-pin xschem schematics from a device table: each device with a
-lab_pin on every pin and its reason as a text line beside it. Used by gembar_preamp.py and
-gembar_latch.py; their .sch files in cells/ are this script's output (make schematics-check)."""
 import sys
 
 PINS = {
@@ -16,6 +13,7 @@ SYM = {
     "lvp": ("sg13g2_pr/sg13_lv_pmos.sym", "pmos", "sg13_lv_pmos"),
     "rppd": ("sg13g2_pr/rppd.sym", "two", "rppd"),
     "cmim": ("sg13g2_pr/cap_cmim.sym", "two", "cap_cmim"),
+    "wire": ("sg13g2_pr/cap_cpara.sym", "two", "cparasitic"),
 }
 
 def write(path, ports, devices, notes=(), cols=4, dx=520, dy=260):
@@ -38,6 +36,8 @@ def write(path, ports, devices, notes=(), cols=4, dx=520, dy=260):
         elif kind == "cmim":
             w, l = params
             props = f"name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X"
+        elif kind == "wire":
+            props = f"name={name} model=cparasitic C={params} spiceprefix=X"
         else:
             w, l, ng = params
             props = f"name={name} l={l} w={w} ng={ng} m=1 model={model} spiceprefix=X"
