@@ -14,7 +14,7 @@ C {iopin.sym} -700 340 0 0 {name=p7 lab=OUTN}
 C {iopin.sym} -700 380 0 0 {name=p8 lab=EN}
 C {iopin.sym} -700 420 0 0 {name=p9 lab=IBIAS}
 T {gembar_preamp: hv PMOS pair with rppd loads ahead of the StrongARM latch; OUTP rises when INP > INN} -700 -180 0 0 0.25 0.25 {}
-T {The tail is PTAT (5 x ICMP), so tail x RL grows from 0.66 V at -40 C to 1.4 V at 125 C under mismatch.} -700 -150 0 0 0.25 0.25 {}
+T {The tail is PTAT (5 x ICMP), so tail x RL, 0.86 V at 27 C, passes 1.1 V at 125 C.} -700 -150 0 0 0.25 0.25 {}
 T {The clamp MCLP/MCLN limits a steered output to (tail x RL + clamp drop) / 2, under 1.0 V, and draws nothing near balance.} -700 -120 0 0 0.25 0.25 {}
 T {EN = 0: both supply switches open, tail and outputs held at VSS, so VDD cannot reach VOUT through the pair.} -700 -90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MI1 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

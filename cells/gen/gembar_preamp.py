@@ -10,7 +10,7 @@ PW, PL, PNG = "400e-6", "1e-6", 40
 ports = ["VDD", "VDDD", "VSS", "INP", "INN", "OUTP", "OUTN", "EN", "IBIAS"]
 notes = [
     "gembar_preamp: hv PMOS pair with rppd loads ahead of the StrongARM latch; OUTP rises when INP > INN",
-    "The tail is PTAT (5 x ICMP), so tail x RL grows from 0.66 V at -40 C to 1.4 V at 125 C under mismatch.",
+    "The tail is PTAT (5 x ICMP), so tail x RL, 0.86 V at 27 C, passes 1.1 V at 125 C.",
     "The clamp MCLP/MCLN limits a steered output to (tail x RL + clamp drop) / 2, under 1.0 V, and draws nothing near balance.",
     "EN = 0: both supply switches open, tail and outputs held at VSS, so VDD cannot reach VOUT through the pair.",
 ]

@@ -62,9 +62,11 @@ k = 15/13; one LSB is 2.62 mV at VOUT and HALF 0.53 to 0.56 LSB.
   HALF is shorted, and after 32 us the search sets bits 4 to 0 one at a time, 16 us each,
   clearing a bit when VOUT > VREFT; then HALF goes back in, the comparator powers down and
   DONE rises, 105 us after TRIM_EN. Read CODE for the fuses. Powering the comparator
-  up and down kicks VOUT by up to 27 mV for a few microseconds (the preamplifier's input
-  charge); it is back within 0.04 mV 10 us later, inside the search's 32 us wait and before
-  VOUT is read.
+  up and down kicks VOUT by up to 53 mV for a few microseconds (the preamplifier's input
+  charge); it is back within 0.12 mV 10 us later and within 6 uV 15 us later, inside the
+  search's 32 us wait and before VOUT is read (cmp_offset bench at the three corners:
+  `signoff sim signoff/gembar.toml cmp_offset --corner tt,slow_cold,fast_hot`). Read VOUT
+  no earlier than 15 us after DONE.
 - **Normal.** The code holds until reset, a new LOAD edge or a new search; LOAD may be tied
   high (it acts only on its edge).
 

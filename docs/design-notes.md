@@ -100,8 +100,73 @@ otherwise; the run that showed each is named.
   stays on it. Fix: the feedback PMOS MS6 twice MS2's width, so that it powers up with
   Q = 0; the startup bench then gives 41.4 uA at fast_hot (29.4 uA at tt, unchanged).
 - **EN kick of 27 mV on VOUT** (the pair's gate charge changing between accumulation and
-  weak inversion). Not fixed: VOUT is back within 0.04 mV 10 us after the edge; the search
-  waits 32 us after powering the comparator and VOUT is read after DONE. Listed as open.
+  weak inversion). Not reduced, and now about 50 mV with the 400 um2 pair below. It cannot
+  move a decision: at tt the power-up kick is 49.9 mV, 2.5 mV after 5 us, 0.11 mV after
+  10 us and 4.9 uV after 15 us, and the first CMP_CLK comes 48 us after CMP_EN (32 us of
+  power-up and 16 us of settling); the power-down kick (51.8 mV, 0.12 mV after 10 us,
+  5.6 uV after 15 us) follows the last decision, and VOUT is read after DONE. Each CMP_CLK
+  edge also kicks VOUT by 43 to 60 uV (kick_clk_uv, 20 samples at tt), gone long before
+  the next bit 16 us later. Runs: `signoff sim signoff/gembar.toml cmp_offset --corner tt
+  --samples 20`; `signoff sim signoff/gembar.toml trim --corner tt,slow_cold,fast_hot` gives
+  the codes and errors of the run of record (16, 14, 17; 0.44, 0.19, 1.03 mV).
+- **Offset sigma 0.79 mV over 20 samples with no margin.** The one-sided 95 % upper bound of
+  a sigma taken from 20 samples is 1.37 times the sample sigma, 1.09 mV. Most of it was the
+  hv PMOS pair's own threshold mismatch at 200 um2 a device. Fix: 400 um2 a device
+  (400u/1u, 40 fingers): 0.496 mV over 20 samples at tt, a bound of 0.68 mV
+  (`signoff sim signoff/gembar.toml cmp_offset --corner tt --samples 20`). Row
+  cmp_offset_bound holds the sample sigma to 0.73 mV. Inside the macro the offsets now span
+  -0.54 to +0.56 mV against -1.43 to +1.85 mV before, and the worst trim error of 20
+  samples is 1.73 mV against 2.56 mV
+  (`signoff sim signoff/gembar.toml trim_mc --corner tt --samples 20`).
+- **The offset was read after the deciding clock edge.** The latch's regeneration kicks the
+  preamplifier's outputs and, through the pair's gate-drain capacitance, VOUT at the edge
+  itself (kick_clk_uv above), so INP read at Q's rising edge carried that kick into the
+  offset. Fix: INP - INN is read 20 ns ahead of the deciding edge.
+- **Latch inputs over 1.0 V once the preamplifier ran from the preregulator.** Fed from ICMP
+  instead of an ideal 2 uA sink, the tail is PTAT, so tail x load, the fully steered output,
+  rises with temperature (the load is rppd too), and the preregulator's current carries the
+  npn IS mismatch (I0 moves 8.8 % sigma, see the preregulator's notes). On the previous
+  cells the comparator bench gives vlatch_max_v of 0.94 V at tt, 1.42 V at fast_hot and
+  1.38 V at slow_cold and 125 C (`signoff sim signoff/gembar.toml cmp_offset --corner
+  tt,slow_cold,fast_hot --samples 0`, and `--corner slow_cold --at temp=27,125`). Fix: the lv
+  NMOS clamp MCLP/MCLN (4u/0.5u) between OUTP and OUTN, which holds a steered output at
+  (tail x load + clamp drop) / 2 and draws nothing near balance, and 2 pF instead of 1 pF
+  on each output, because the tail's charge and the pair's gate-drain capacitance lifted a
+  latch input by up to 0.1 V above its steady value when VREFT stepped by 1.2 V in 100 ns.
+  vlatch_max_v is now 0.727 / 0.668 / 0.814 V (tt / slow_cold / fast_hot), 0.668, 0.743 and
+  0.848 V at slow_cold and -40, 27 and 125 C, and at most 0.810 V (tt), 0.741 V
+  (slow_cold), 0.828 V (slow_cold at 27 C), 0.949 V (slow_cold at 125 C) and 0.933 V
+  (fast_hot) over 20 samples (the same commands, some with `--samples 20`). The clamp
+  leaks across the outputs at 125 C and costs some gain there; at 27 C, where the offset
+  matters, it draws nothing.
+- **The comparator could come on without VDDD.** With EN and ENB both low the level shifter
+  had no pull-down at all, so its state was left to leakage. The first form of the
+  comparator bench, which started from an operating point with VDD up and VDDD at 0 V,
+  found ENBH part-way down and the tail on, drawing 8.5 uA at slow_cold and 17.7 uA at
+  fast_hot (off at tt, on in 10 of 20 samples there); after a VDD ramp it happened to come
+  up off. Fix: MLU, a 0.3u/50u hv PMOS from VDD that holds ENBH high when nothing else
+  drives it (0.6 uA, drawn only while the comparator is on), so that off is the only state
+  without VDDD: idd_novddd_ua 6 pA to 1.6 nA over the three corners.
+- **The latch powered up with Q = 1 in many mismatch samples.** With MS6 twice MS2, the
+  latch_start bench (VDDD ramps of 0.1 us, 4 us and 1 ms, CLK low, comparator off) gave
+  Q = 1 in 19 to 39 of 100 samples at tt, 36 to 45 at slow_cold and 7 to 11 at fast_hot
+  (`signoff sim benches/blocks.toml latch_start --corner C --samples 100` on the previous
+  latch; the comparator bench on the previous cells shows Q = 1 at slow_cold). Cause: near
+  VDDD = V_T the set-reset stage's state is set by subthreshold currents, where the
+  mismatch of minimum-size devices outweighs a 2:1 width, and at -40 C the large MS6 gate
+  couples QI up with VDDD. Fix: MS6 four times MS2, MS3 and MS4 twice MS7 and MS8, and
+  40 fF cap_cmim from QBI to VDDD and from QI to VSS: Q = 0 in 100 of 100 samples at each
+  corner and ramp, and in every sample of the comparator bench.
+- **The comparator bench stopped with its time step too small** in 3 of 20 samples at tt,
+  each time exactly at a clock edge, with the preregulator's npn or VDD named. With the
+  clock's edges written out as PWL points instead of a PULSE source it has not stopped
+  since. Its operating point also failed in 2 of 20 samples at slow_cold (the transient
+  fallback is forbidden); the bench now starts from a 10 us VDD ramp with all nodes at 0 V,
+  as the startup bench does, and solves no operating point.
+- **84 s of CPU a run** for a 260 us ramp at 0.05 mV a clock. Now a coarse ramp at 0.5 mV a
+  clock finds the crossing, the run pauses (`stop`), and a fine ramp at 0.05 mV a clock is
+  appended across it (`alter` of the source, `resume`): 19.4 s a run at tt, same
+  resolution.
 
 ## Trim logic and drivers
 

@@ -15,7 +15,7 @@ bench named, on the same netlists.
 | DR4 | the core's zero-current state | the core has its own start-up (inverter on VBG, PMOS injector into the loop node LX, V_GS = 0 once released) | startup row startup_state at every corner (10 us ramp, VDDD absent), vout_1ms_v from a 1 ms ramp (run of record) | closed: VOUT 1.1996 / 1.2030 / 1.1944 V at tt / slow_cold / fast_hot at the end of the run and at the end of the 1 ms ramp |
 | DR5 | no way back for the trimmed code; VDDD absent gives code 11111 | CODE_IN and LOAD (applied on LOAD's rising edge); gembar_trimdrv holds 10000 with HALF in while VDDD is absent | trimdrv bench vddd_absent_ok = 1 and vddd_late_ok = 1 at tt, slow_cold, fast_hot and 20 samples (block run `signoff sim benches/blocks.toml trimdrv`); startup prints vout_untrim_v with VDDD absent and vddd_step_mv when VDDD arrives; the logic bench loads CODE_IN | closed for the power-up cases run; VDDD lost while VPS stays up is not simulated |
 | DR6 | npn collectors float up while the core is off | the cascode gates sit on the core's loop node LX (collectors at about VBG, V_CE = V_BE), which is low while the core is off | startup row npn_vce (every npn13G2 of the core and the preregulator, 10 us and 1 ms ramps) | closed: at most 0.75 V (slow_cold), 0.65 V at tt |
-| DR7 | preamplifier gain about 13 and a fully steered swing over the latch's VDDD | tail x load ≤ 1.0 V (gain 9), PMOS-input StrongARM with a small offset | cmp_offset row (sigma of 20 samples) and vlatch_max_v with VREFT held at 0 V; trim prints vlatch_max_v over the whole search | closed at tt: sigma 0.79 mV (limit 1), latch inputs at most 0.95 V fully steered (20 samples) and 0.64 V during the searches |
+| DR7 | preamplifier gain about 13 and a fully steered swing over the latch's VDDD | 400 um2 pair, gain 9.8 at tt; the PTAT tail x load passes 1.1 V at 125 C, so an lv NMOS clamp between the outputs holds a steered output at (tail x load + clamp drop) / 2; PMOS-input StrongARM with a small offset | rows cmp_offset and cmp_offset_bound (sigma of 20 samples) and cmp_latch_swing (vlatch_max_v over the comparator bench with the preregulator's ICMP, VREFT stepped to 0 V and back); trim prints vlatch_max_v over the whole search | closed at tt: sigma 0.50 mV over 20 samples (limit 1, bound 0.68 mV); latch inputs at most 0.81 V (tt), 0.74 V (slow_cold), 0.93 V (fast_hot) and 0.95 V (slow_cold at 125 C) over 20 samples (block runs of cmp_offset), 0.55 V during the search at tt (block run of trim) |
 | DR8 | trim switch resistance makes the weights non-binary | each segment, HALF included, in series with an always-on switch equal to its shorting switch, both hv NMOS at R4's ground end, gates at VPS levels | trim_mc prints step_min_lsb, step_max_lsb and half_lsb of each sample's code sweep | closed for 19 of 20 samples: steps 0.87 to 1.09 LSB, HALF 0.53 to 0.56 LSB; in sample 10 the operating point at code 1 converged to a false point (1.134 V against 1.155 V between its neighbours), so that sample's step figures (-6.9 and 8.9 LSB) are the simulator's, not the circuit's; the search's path did not use code 1. Listed on signoff/pending |
 
 Noted in the review, not counted: a second search without reset clears the lower bits
