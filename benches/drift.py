@@ -32,9 +32,9 @@ def search_lines(vddd):
             lines += [f"let b = floor(code / {1 << k}) - 2 * floor(code / {1 << (k + 1)})",
                       f"let lv = b * {vddd}",
                       f"alter vl{k} dc=$&lv"]
-        lines += ["op", f'echo "vsearch_{bit} = $&v(vout)"',
-                  "if v(vout) gt 1.2", f"  let code = code - {1 << bit}", "end"]
-    return lines
+        lines += gr.op_lines(f"vsearch_{bit}") + [
+            "if v(vout) gt 1.2", f"  let code = code - {1 << bit}", "end"]
+    return lines + ['echo "code = $&code"']
 
 
 def sweep_lines(tag, temps):
@@ -48,24 +48,38 @@ def sweep_lines(tag, temps):
             "end"]
 
 
-def control(vddd):
-    lines = search_lines(vddd) + ['echo "code = $&code"', "alterparam hs=0", "reset",
-                                  "option temp=27"]
-    for k in range(gm.NBITS):
-        lines += [f"let b = floor(code / {1 << k}) - 2 * floor(code / {1 << (k + 1)})",
-                  f"let lv = b * {vddd}", f"alter vl{k} dc=$&lv"]
-    lines += ["op", 'echo "v27 = $&v(vout)"']
+def search(nodes, vddd):
+    """The code found with HALF shorted: operating points from the power-up, or where one
+    does not converge, a transient through every code."""
+    out = gr.run_deck("drift_search", "", "\n".join(search_lines(vddd)),
+                      nodesets=gr.nodesets(nodes), op_misses=True)
+    if "op_missed = 1" not in out:
+        fig = gr.read_figures(out, ["code", "vsearch_4"])
+        gr.check_agrees("drift_search", fig["vsearch_4"], nodes)
+        return int(fig["code"])
+    steps = [(c, 1, 2 * gr.STEP_US if c == 0 else gr.STEP_US) for c in range(gm.NCODES)]
+    vs = gr.step_through("drift_steps", nodes, (gm.RESET_CODE, 1), steps, temp=27)
+    gr.check_agrees("drift_steps", vs[gm.RESET_CODE], nodes)
+    return gm.sar_code(vs, 1.2)
+
+
+def sweep_control():
+    lines = ["option temp=27", "op", 'echo "v27 = $&v(vout)"']
     return "\n".join(lines + sweep_lines("up", T_UP) + sweep_lines("dn", T_DOWN))
 
 
 def main():
     vddd = float(gr.env("SIGNOFF_VDDD"))
-    nodes = gr.power_up("drift_up", gm.RESET_CODE, hs=1, temp=27)
+    code = search(gr.power_up("drift_up", gm.RESET_CODE, hs=1, temp=27), vddd)
+    nodes = gr.power_up("drift_trimmed", code, hs=0, temp=27)
     up = [f"up_{i}" for i in range(len(T_UP))]
     dn = [f"dn_{i}" for i in range(len(T_DOWN))]
-    out = gr.run_deck("drift", "", control(vddd), nodesets=gr.nodesets(nodes))
-    fig = gr.read_figures(out, up + dn + ["code", "v27", "vsearch_4"])
-    gr.check_agrees("drift", fig["vsearch_4"], nodes)
+    out = gr.run_deck("drift", "", sweep_control(), nodesets=gr.nodesets(nodes, same_state=True),
+                      pins=gr.SUPPLIES + gr.replace_lines(gr.PINS, {
+                          f"vl{k} lc{k} 0 {{vddd}}" if k == 4 else f"vl{k} lc{k} 0 0":
+                          f"vl{k} lc{k} 0 {{{(code >> k) & 1}*vddd}}" for k in range(gm.NBITS)}))
+    fig = gr.read_figures(out, up + dn + ["v27"])
+    gr.check_agrees("drift", fig["v27"], nodes)
     for part in (up, dn):
         if abs(fig[part[0]] - fig["v27"]) > AGREE_V:
             raise gr.RunError(f"drift: the sweep starts at {fig[part[0]]:.6f} V, the operating "
@@ -77,7 +91,7 @@ def main():
     vout = [fig[n] for n in up + dn]
     temps = T_UP + T_DOWN
     print(f"ppm_c = {gm.box_drift_ppm(temps, vout):.4f}")
-    print(f"code = {int(fig['code'])}")
+    print(f"code = {code}")
     print(f"v27_v = {fig['v27']:.6f}")
     print(f"vmin_v = {min(vout):.6f}")
     print(f"vmax_v = {max(vout):.6f}")

@@ -84,11 +84,15 @@ def code_alters(code, vddd):
     return [f"alter vl{k} dc={vddd if (code >> k) & 1 else 0}" for k in range(5)]
 
 
-def run_deck(name, body, control, macro=True, nodesets=None, pins=None):
+OP_FAILED = "The operating point could not be simulated successfully"
+
+
+def run_deck(name, body, control, macro=True, nodesets=None, pins=None, op_misses=False):
     """Write NAME.sp in $SIGNOFF_DIR (corner models, the cells' netlists, with macro the top
     level and its pins, at DC unless PINS says otherwise, the nodesets, BODY and a .control
     section), run ngspice and return its output. Any error line or a transient fall-back
-    raises RunError."""
+    raises RunError; with op_misses an operating point that does not converge does not,
+    and the bench reads which points are missing."""
     folder = env("SIGNOFF_DIR")
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
@@ -118,7 +122,8 @@ def run_deck(name, body, control, macro=True, nodesets=None, pins=None):
     with open(os.path.join(folder, name + ".log"), "w") as f:
         f.write(out)
     errors = [l for l in out.splitlines()
-              if l.lower().startswith("error") or "simulation interrupted" in l.lower()
+              if (l.lower().startswith("error") and not (op_misses and OP_FAILED in l))
+              or "simulation interrupted" in l.lower()
               or "timestep too small" in l.lower() or FALLBACK in l.lower()]
     if proc.returncode != 0 or errors:
         raise RunError(f"{name}: ngspice failed ({proc.returncode}): " + "; ".join(errors[:3]))
@@ -179,7 +184,7 @@ def power_up(tag, code=RESET_CODE, hs=0, temp=None):
 
 
 STEP_US = 12
-EDGE_NS = 2
+EDGE_NS = 1
 
 
 def replace_lines(pins, changes):
@@ -192,49 +197,42 @@ def replace_lines(pins, changes):
     return "\n".join(lines)
 
 
-def schedule(tag, steps, start=(RESET_CODE, 0, 0), temp=None, pins_changes=None,
-             saves=(), control_tail=()):
-    """One transient: the power-up at START (code, hs, en), then STEPS, each (code, hs, en,
-    microseconds). Returns the deck's output and VOUT at the end of the power-up and of
-    every step (vstep_0 ...). The power-up must have settled."""
+def step_through(tag, nodes, start, steps, temp=None, step_limit="1u"):
+    """A transient from the operating point at START (code, hs), solved from the power-up
+    NODES taken in that same state, through STEPS, each (code, hs, microseconds); VOUT at the
+    end of every step. The code lines switch in 1 ns, as the logic's drivers do, and the
+    trim drivers flip as they do in the search."""
     edge = EDGE_NS * 1e-9
-    lines = {f"b{k}": [] for k in range(5)}
-    lines.update(hs=[], en=[])
-    times = [POWER_UP_US * 1e-6]
-    for step in steps:
-        times.append(times[-1] + step[3] * 1e-6)
-    states = [start] + [s[:3] for s in steps]
+    states = [start] + [st[:2] for st in steps]
+    times = [0.0]
+    for st in steps:
+        times.append(times[-1] + st[2] * 1e-6)
 
-    def level(state, name):
-        code, hs, en = state
-        return {"hs": hs, "en": en}.get(name, (code >> int(name[1:])) & 1 if name[0] == "b" else 0)
+    def level(state, line):
+        code, hs = state
+        return hs if line == "hs" else (code >> line) & 1
 
-    for name in lines:
-        points = [f"0 {level(states[0], name)}"]
-        for t, old, new in zip(times, states, states[1:]):
-            points += [f"{t:.9g} {level(old, name)}", f"{t + edge:.9g} {level(new, name)}"]
-        lines[name] = " ".join(points)
-    sources = "".join(f"vp{k} p{k} 0 pwl({lines[f'b{k}']})\n" for k in range(5))
-    sources += f"vph ph 0 pwl({lines['hs']})\nvpe pe 0 pwl({lines['en']})\n"
+    sources = ""
+    for line in list(range(5)) + ["hs"]:
+        points = [f"0 {level(states[0], line)}"]
+        for t, old, new in zip(times[1:], states[1:], states[2:]):
+            points += [f"{t:.9g} {level(old, line)}", f"{t + edge:.9g} {level(new, line)}"]
+        name = "ph" if line == "hs" else f"p{line}"
+        sources += f"v{name} {name} 0 pwl({' '.join(points)})\n"
     changes = {f"vl{k} lc{k} 0 {{vddd}}" if k == 4 else f"vl{k} lc{k} 0 0":
                f"bl{k} lc{k} 0 v=v(vddd)*v(p{k})" for k in range(5)}
     changes["vlh lhs 0 {hs*vddd}"] = "blh lhs 0 v=v(vddd)*v(ph)"
-    changes["vle len 0 {en*vddd}"] = "ble len 0 v=v(vddd)*v(pe)"
-    changes.update(pins_changes or {})
-    pins = RAMP + replace_lines(PINS, changes) + sources
-    end = times[-1]
+    pins = SUPPLIES + replace_lines(PINS, changes) + sources
+    # gear stopped here now and then with "timestep too small" in an npn13G2 after a code
+    # step at ss; the trapezoidal rule carried every run through
     control = ([f"option temp={temp}"] if temp is not None else []) + [
-        f"tran {POWER_UP_STEP} {end:.9g} 0 {POWER_UP_STEP} uic",
-        f"meas tran vlate find v(vout) at={times[0] - 2e-6:.9g}"]
-    for i, t in enumerate(times):
+        "option method=trap", f"tran 10n {times[-1]:.9g} 0 {step_limit}"]
+    for i, t in enumerate(times[1:]):
         control += [f"meas tran vstep_{i} find v(vout) at={t - 10e-9:.9g}"]
-    out = run_deck(tag, ".save v(vout) " + " ".join(saves), "\n".join(control + list(control_tail)),
-                   pins=pins)
-    fig = read_figures(out, ["vlate"] + [f"vstep_{i}" for i in range(len(times))])
-    if abs(fig["vstep_0"] - fig["vlate"]) > SETTLED_V:
-        raise RunError(f"{tag}: VOUT still moves at the end of the power-up "
-                       f"({fig['vlate']:.6f} V 2 us before, {fig['vstep_0']:.6f} V at it)")
-    return out, [fig[f"vstep_{i}"] for i in range(len(times))]
+    out = run_deck(tag, ".save v(vout)", "\n".join(control), pins=pins,
+                   nodesets=nodesets(nodes, same_state=True))
+    fig = read_figures(out, [f"vstep_{i}" for i in range(len(steps))])
+    return [fig[f"vstep_{i}"] for i in range(len(steps))]
 
 
 def nodesets(nodes, same_state=False):
@@ -243,6 +241,12 @@ def nodesets(nodes, same_state=False):
     if same_state:
         return {n: v for n, v in nodes.items() if not SAME_STATE_SKIP.search(n)}
     return {n: v for n, v in nodes.items() if not NO_NODESET.search(n)}
+
+
+def op_lines(tag):
+    """An operating point that prints VOUT as TAG, or op_missed = 1 and stops the deck."""
+    return ["op", "if $sim_status eq 0", f'  echo "{tag} = $&v(vout)"', "else",
+            '  echo "op_missed = 1"', "  quit", "end"]
 
 
 def read_figures(text, names):

@@ -69,10 +69,31 @@ def tester(vddd, start_us, image):
 def code_control(vddd):
     lines = ["alterparam hs=1", "reset", "option temp=27"]
     for code in range(gm.NCODES):
-        lines += gr.code_alters(code, vddd) + ["op", f'echo "vs_{code} = $&v(vout)"']
-    lines += ["alterparam hs=0", "reset", "option temp=27"] + gr.code_alters(gm.RESET_CODE, vddd) + [
-        "op", 'echo "vi_16 = $&v(vout)"']
-    return "\n".join(lines)
+        lines += gr.code_alters(code, vddd) + gr.op_lines(f"vs_{code}")
+    lines += ["alterparam hs=0", "reset", "option temp=27"] + gr.code_alters(gm.RESET_CODE, vddd)
+    return "\n".join(lines + gr.op_lines("vi_16"))
+
+
+def code_sweep(nodes, vddd):
+    """VOUT for every code with HALF shorted, and at the reset code with HALF in: operating
+    points from the power-up; where one does not converge, a transient through the codes."""
+    reset = gm.RESET_CODE
+    out = gr.run_deck("trim_mc_codes", "", code_control(vddd), nodesets=gr.nodesets(nodes),
+                      op_misses=True)
+    if "op_missed = 1" not in out:
+        fig = gr.read_figures(out, [f"vs_{c}" for c in range(gm.NCODES)] + ["vi_16"])
+        return [fig[f"vs_{c}"] for c in range(gm.NCODES)], fig["vi_16"]
+    order = list(range(reset + 1)) + [reset] + list(range(reset + 1, gm.NCODES))
+    steps = [(c, 0 if k == reset + 1 else 1, 2 * gr.STEP_US if k == 0 else gr.STEP_US)
+             for k, c in enumerate(order)]
+    vout = gr.step_through("trim_mc_steps", nodes, (reset, 1), steps, temp=27)
+    vs = [None] * gm.NCODES
+    for (c, hs, _), v in zip(steps, vout):
+        if hs:
+            vs[c] = v
+        else:
+            half_in = v
+    return vs, half_in
 
 
 def offset_control(vddd, end_us):
@@ -85,10 +106,7 @@ def main():
     vddd = float(gr.env("SIGNOFF_VDDD"))
     reset = gm.RESET_CODE
     nodes = gr.power_up("trim_mc_up", reset, hs=1, temp=27)
-    vs_names = [f"vs_{c}" for c in range(gm.NCODES)]
-    out = gr.run_deck("trim_mc_codes", "", code_control(vddd), nodesets=gr.nodesets(nodes))
-    fig = gr.read_figures(out, vs_names + ["vi_16"])
-    vs = [fig[n] for n in vs_names]
+    vs, half_in = code_sweep(nodes, vddd)
     gr.check_agrees("trim_mc_codes", vs[reset], nodes)
 
     start_us = 1 + SETTLE_US
@@ -104,14 +122,14 @@ def main():
         raise gr.RunError(f"trim_mc: the comparator's trip lies outside VOUT +- {SPAN_V / 2 * 1e3} mV")
     vos = SPAN_V / 2 - (round(found) + 0.5) * lsb
 
-    half = fig["vi_16"] - vs[reset]
+    half = half_in - vs[reset]
     code = gm.sar_code(vs, 1.2, vos)
     lo, hi = gm.steps_lsb(vs)
     step = (vs[-1] - vs[0]) / (gm.NCODES - 1)
     print(f"err_mv = {abs(vs[code] + half - 1.2) * 1e3:.4f}")
     print(f"code = {code}")
     print(f"vos_mv = {vos * 1e3:.4f}")
-    print(f"untrimmed_mv = {(fig['vi_16'] - 1.2) * 1e3:.3f}")
+    print(f"untrimmed_mv = {(half_in - 1.2) * 1e3:.3f}")
     print(f"at_end = {1 if code in (0, gm.NCODES - 1) else 0}")
     print(f"step_min_lsb = {lo:.3f}")
     print(f"step_max_lsb = {hi:.3f}")
