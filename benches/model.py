@@ -66,15 +66,10 @@ class BenchError(RuntimeError):
     """A step of the bench that did not give its result."""
 
 
-# Block decks: no shunt conductance, and any fall-back on a transient operating point is
-# refused (gembar_run.run_deck's error check).
-BLOCK_OPTIONS = "method=gear reltol=1e-4 noopiter itl1=1000"
-
-
 def run_block(name, body, control):
     """Write NAME.sp in $SIGNOFF_DIR with the corner's models, the cells' netlists, BODY
     and a .control section (no macro around it), run ngspice and return its output."""
-    return gr.run_deck(name, body, control, options=BLOCK_OPTIONS, macro=False)
+    return gr.run_deck(name, body, control, macro=False)
 
 
 def fresh(*names):
@@ -261,7 +256,8 @@ def fit_buffer():
 
 def fit_line(vddd):
     fresh("line.txt")
-    gr.run_deck("model_line", "", line_control(vddd))
+    nodes = gr.power_up("model_line_up", CODE, hs=1 - HALF_IN, temp=27)
+    gr.run_deck("model_line", "", line_control(vddd), nodesets=gr.nodesets(nodes, same_state=True))
     n, vdd = sweep_points(*VDD_LINE)
     x, vout = read_table("line.txt", 1, n)
     if max(abs(a - b) for a, b in zip(x, vdd)) > 1e-9:
@@ -271,7 +267,8 @@ def fit_line(vddd):
 
 
 def fit_psrr(vddd):
-    out = gr.run_deck("model_psrr", "", psrr_control(vddd))
+    nodes = gr.power_up("model_psrr_up", CODE, hs=1 - HALF_IN)
+    out = gr.run_deck("model_psrr", "", psrr_control(vddd), nodesets=gr.nodesets(nodes, same_state=True))
     names = [f"g_{n}" for n in fp.PSRR_NAMES]
     fig = gm.read_figures(out, names + ["vout_op"])
     if not 1.0 < fig["vout_op"] < 1.4:
@@ -308,7 +305,8 @@ def run_model(params_file, vdd):
 
 def run_macro(vddd):
     fresh("macro_up.txt", "macro_dn.txt")
-    gr.run_deck("model_macro", "", macro_control(vddd))
+    nodes = gr.power_up("model_macro_up", CODE, hs=1 - HALF_IN, temp=T_MID)
+    gr.run_deck("model_macro", "", macro_control(vddd), nodesets=gr.nodesets(nodes, same_state=True))
     up = [t for t in TEMPS if t >= T_MID]
     dn = [t for t in reversed(TEMPS) if t <= T_MID]
     t_up, v_up = read_table("macro_up.txt", 1, len(up))

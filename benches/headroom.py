@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""headroom: the macro at the reset code, HALF in, from 27 C down to -40 C and up to 125 C.
+
+Prints dvout_cold_mv (VOUT at -40 C less VOUT at 27 C), mirror_vsd_cold_v (VPS - LX at
+-40 C, the source-drain voltage of the core's mirror output MP12), vps_cold_v, and at
+125 C vps_hot_v and pass_vsd_hot_v (VDD - VPS, the pass device's source-drain voltage).
+"""
+
+import sys
+
+import gembar_meas as gm
+import gembar_run as gr
+
+COLD, HOT = -40, 125
+
+
+def sweep(tag, stop):
+    step = 1 if stop > 27 else -1
+    n = abs(stop - 27)
+    return [f"dc temp 27 {stop} {step}",
+            f"let v = v(vout)[{n}]", f'echo "{tag}_vout = $&v"',
+            f"let v = v(xg.vps)[{n}]", f'echo "{tag}_vps = $&v"',
+            f"let v = v(xg.lx)[{n}]", f'echo "{tag}_lx = $&v"',
+            f"let v = v(vdd)[{n}]", f'echo "{tag}_vdd = $&v"']
+
+
+def main():
+    nodes = gr.power_up("headroom_up", gm.RESET_CODE, hs=0, temp=27)
+    control = ["option temp=27"] + gr.op_lines("v27") + sweep("cold", COLD) + sweep("hot", HOT)
+    out = gr.run_deck("headroom", "", "\n".join(control),
+                      nodesets=gr.nodesets(nodes, same_state=True))
+    names = [f"{t}_{q}" for t in ("cold", "hot") for q in ("vout", "vps", "lx", "vdd")]
+    fig = gr.read_figures(out, names + ["v27"])
+    gr.check_agrees("headroom", fig["v27"], nodes)
+    print(f"dvout_cold_mv = {(fig['cold_vout'] - fig['v27']) * 1e3:.4f}")
+    print(f"mirror_vsd_cold_v = {fig['cold_vps'] - fig['cold_lx']:.4f}")
+    print(f"vps_cold_v = {fig['cold_vps']:.4f}")
+    print(f"vps_hot_v = {fig['hot_vps']:.4f}")
+    print(f"pass_vsd_hot_v = {fig['hot_vdd'] - fig['hot_vps']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (gm.MeasureError, gr.RunError) as err:
+        print(f"headroom: {err}", file=sys.stderr)
+        sys.exit(1)
