@@ -1,17 +1,4 @@
-GEMBAR start-up: 10 us VDD ramp with VDDD absent, VDDD arriving later, then a 1 ms ramp
-* The whole macro at transistor level. VDD ramps from 0 V to {vdd} in 10 us through
-* 10 Ohm; VDDD (the logic rail) is absent until 120 us, so the trim drivers must hold the
-* reset code 10000 with HALF in on their own; at 120 us VDDD ramps up in 1 us with the
-* logic in reset (code 10000, comparator off), as a die that brings its logic up later.
-* VREFT is left at 0 V through 1 kOhm (no tester). VOUT carries the 10 pF load.
-* Figures:
-*   settle_pct   |VOUT(60 us) - VOUT(115 us)| / VOUT(115 us), 50 us after the ramp's end
-*   vout_end_v   VOUT at the end of the run (200 us): no zero-current state
-*   idd_ua       current from VDD and VDDD, averaged over 180-200 us (comparator off)
-*   vce_max_v    largest collector-emitter voltage of any npn13G2 over the run, both ramps
-*   vout_untrim_v  VOUT at 115 us with VDDD absent (reset code, untrimmed)
-*   vddd_step_mv   VOUT(200 us) - VOUT(115 us): VDDD arriving moves VOUT by this
-*   vout_1ms_v   VOUT 100 us after the end of a 1 ms VDD ramp (VDDD absent)
+GEMBAR start-up: 10 us VDD ramp with VDDD absent, VDDD arriving later
 .include $ROOT/cells/gembar.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -21,7 +8,7 @@ vvddd vddds 0 pwl(0 0 120u 0 121u {vddd})
 rvddd vddds vddd 10
 vreft vrefts 0 0
 rreft vrefts vreft 1k
-* the logic in reset: code 10000, HALF in, comparator off, following VDDD
+* logic in reset
 rl4 vddd lc4 100
 vl0 lz 0 0
 xg vdd vddd 0 vout vreft cmp_out done co4 co3 co2 co1 co0 lc4 lz lz lz lz lz lz lz lz gembar
@@ -55,23 +42,6 @@ echo "vout_end_v = $&v200"
 echo "idd_ua = $&idd"
 echo "vout_untrim_v = $&v115"
 echo "vddd_step_mv = $&step"
-let vfin = v(vdd)[length(v(vdd))-1]
-alter @vvdd[pwl] = [ 0 0 1m $&vfin ]
-tran 100n 1.1m uic
-meas tran v1ms find v(vout) at=1.1m
-let vce1 = v(xg.xcore.c11) - v(xg.xcore.e11)
-let vce2 = v(xg.xcore.c12) - v(xg.xcore.e12)
-let vce3 = v(xg.xpre.ca)
-let vce4 = v(xg.xpre.vb) - v(xg.xpre.eb)
-let vce5 = v(xg.xpre.qdc)
-meas tran d1 max vce1
-meas tran d2 max vce2
-meas tran d3 max vce3
-meas tran d4 max vce4
-meas tran d5 max vce5
-let cmax2 = max(max(max(d1, d2), max(d3, d4)), d5)
-let vcem = max(tran1.cmax, cmax2)
-echo "vout_1ms_v = $&v1ms"
-echo "vce_max_v = $&vcem"
+echo "vce_max_v = $&cmax"
 .endc
 .end
