@@ -87,6 +87,16 @@ def code_alters(code, vddd):
 OP_FAILED = "The operating point could not be simulated successfully"
 
 
+def log_errors(out, op_misses=False):
+    """The lines of an ngspice log that make a run fail: errors (with op_misses, not an
+    operating point that did not converge), interruptions, a time step too small and a
+    transient fall-back for an operating point."""
+    return [l for l in out.splitlines()
+            if (l.lower().startswith("error") and not (op_misses and OP_FAILED in l))
+            or "simulation interrupted" in l.lower()
+            or "timestep too small" in l.lower() or FALLBACK in l.lower()]
+
+
 def run_deck(name, body, control, macro=True, nodesets=None, pins=None, op_misses=False):
     """Write NAME.sp in $SIGNOFF_DIR (corner models, the cells' netlists, with macro the top
     level and its pins, at DC unless PINS says otherwise, the nodesets, BODY and a .control
@@ -121,10 +131,7 @@ def run_deck(name, body, control, macro=True, nodesets=None, pins=None, op_misse
     out = proc.stdout + proc.stderr
     with open(os.path.join(folder, name + ".log"), "w") as f:
         f.write(out)
-    errors = [l for l in out.splitlines()
-              if (l.lower().startswith("error") and not (op_misses and OP_FAILED in l))
-              or "simulation interrupted" in l.lower()
-              or "timestep too small" in l.lower() or FALLBACK in l.lower()]
+    errors = log_errors(out, op_misses)
     if proc.returncode != 0 or errors:
         raise RunError(f"{name}: ngspice failed ({proc.returncode}): " + "; ".join(errors[:3]))
     return out

@@ -111,16 +111,23 @@ def test_read_figures():
         gm.read_figures("ppm_c = 1.2.3\n", ["ppm_c"])
 
 
-def test_read_points_keeps_only_finite_values():
+def test_log_errors_fails_a_transient_fallback():
     import gembar_run as gr
-    text = "vc_0 = 1.2\nvc_1 = \nvc_2 = nan\nvc_3 = 1.2x\nvc_4 = 1.25\nother = 3\n"
-    got = gr.read_points(text, [f"vc_{i}" for i in range(5)])
-    assert got == {"vc_0": 1.2, "vc_4": 1.25}
+    text = ("Note: Starting dynamic gmin stepping\nNote: Transient op started\n"
+            "Note: Transient op finished successfully\nvout = 1.2\n")
+    assert gr.log_errors(text) == ["Note: Transient op started"]
 
 
-def test_read_points_drops_a_point_after_a_transient_fallback():
+def test_log_errors_keeps_a_missed_point_only_when_asked():
     import gembar_run as gr
-    text = ("vc_0 = 1.2\nNote: Transient op started\nvc_1 = 1.3\n"
-            "Note: Transient op started\nError: Transient op failed\nvc_2 = \nvc_3 = 1.25\n")
-    got = gr.read_points(text, [f"vc_{i}" for i in range(4)])
-    assert got == {"vc_0": 1.2, "vc_3": 1.25}
+    text = ("Error: The operating point could not be simulated successfully.\n"
+            "warning: rppd vmax\nvout = 1.2\n")
+    assert len(gr.log_errors(text)) == 1
+    assert gr.log_errors(text, op_misses=True) == []
+    text += "doAnalyses: TRAN:  Timestep too small; time = 7.45e-06\nError: no such vector x\n"
+    assert len(gr.log_errors(text, op_misses=True)) == 2
+
+
+def test_log_errors_passes_a_clean_log():
+    import gembar_run as gr
+    assert gr.log_errors("Note: Starting dynamic gmin stepping\nvout = 1.2\n") == []
