@@ -39,7 +39,7 @@ test: schematics-check
 
 # The blocks' own benches at the three corners (design work, not sign-off).
 blocks: all
-	signoff sim benches/blocks.toml prereg buf trimdrv cosim --samples 0
+	signoff sim benches/blocks.toml prereg core buf trimdrv cosim latch_start --samples 0
 
 clean:
 	rm -rf build

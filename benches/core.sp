@@ -1,22 +1,19 @@
 GEMBAR core alone over temperature: the zero-TC base voltage VBG0 and the slope at k
-* gembar_core at transistor level, VPS from {2.3+0.5*(vdd-3.3)} V through 1 kOhm (the
-* preregulator's range), the switch gates from VPS-level sources through 1 kOhm, LX tied
-* to LG, VBG loaded by 0.2 pF (the buffer's input and the wire); the divider's top FBT
-* held by a 1.2 V source (R5/R6 only set k, the ratio 15/13 of matched units).
-* For codes 12 to 20 (HALF in) VBG is swept from -40 to 125 C; its slope at 27 C changes
-* sign between two codes, and VBG0, the base voltage with zero slope at 27 C, is taken by
-* linear interpolation between them. k = 1.2 V / VBG0 is what the divider should be.
-* Figures: vb0_v, k_ideal (1.2 / vb0_v), k_design (15/13), code0 (the zero-slope code,
-* fractional), vout0_v = k_design * vb0_v, slope_uv_c (VBG's slope at 27 C at code 16),
-* lsb_mv (VOUT step per code at 27 C, k_design times VBG's).
-.param vps={2.3+0.5*(vdd-3.3)} code=16
-vps vpss 0 {vps}
-rps vpss vps 1k
-vg4 g4s 0 {vps*(1-floor(code/16))}
-vg3 g3s 0 {vps*(1-(floor(code/8)-2*floor(code/16)))}
-vg2 g2s 0 {vps*(1-(floor(code/4)-2*floor(code/8)))}
-vg1 g1s 0 {vps*(1-(floor(code/2)-2*floor(code/4)))}
-vg0 g0s 0 {vps*(1-(code-2*floor(code/2)))}
+.param code=16
+vvdd vdds 0 {vdd}
+rvdd vdds vdd 10
+xpre vdd 0 vps ibuf icmp xa xa gembar_prereg
+xib ibuf ibuf 0 0 sg13_hv_nmos w=8u l=4u ng=1 m=1
+xic icmp icmp vdd vdd sg13_hv_pmos w=4u l=4u ng=1 m=1
+* the buffer's and drivers' share of the VPS load
+xrl vps 0 0 rppd w=0.5e-6 l=221e-6 m=1 b=0
+
+* switch gates at VPS levels
+bg4 g4s 0 v=v(vps)*(1-floor(code/16))
+bg3 g3s 0 v=v(vps)*(1-(floor(code/8)-2*floor(code/16)))
+bg2 g2s 0 v=v(vps)*(1-(floor(code/4)-2*floor(code/8)))
+bg1 g1s 0 v=v(vps)*(1-(floor(code/2)-2*floor(code/4)))
+bg0 g0s 0 v=v(vps)*(1-(code-2*floor(code/2)))
 rg4 g4s g4 1k
 rg3 g3s g3 1k
 rg2 g2s g2 1k
@@ -25,9 +22,11 @@ rg0 g0s g0 1k
 xc vps 0 vbg fbt fb g4 g3 g2 g1 g0 0 lx lx gembar_core
 vfbt fbt 0 1.2
 cbg vbg 0 0.2p
-.nodeset v(vbg)=1.04 v(lx)=1.8
+.nodeset v(vbg)=1.04 v(lx)=1.8 v(vps)=2.4 v(xa)=1.25 v(xpre.k)=0
 
 .control
+optran 0 1 1 0 10u 0
+option gminfactor=3
 let kd = 15/13
 let n = 9
 let slopes = vector(9)
@@ -37,12 +36,9 @@ while j < n
   let c = 12 + j
   alterparam code = $&c
   reset
-  dc temp -40 125 1
-  let d = deriv(v(vbg))
-  meas dc s27 find d at=27
-  meas dc v27 find v(vbg) at=27
-  let slopes[j] = s27
-  let vbs[j] = v27
+  dc temp 26 28 1
+  let slopes[j] = (v(vbg)[2] - v(vbg)[0]) / 2
+  let vbs[j] = v(vbg)[1]
   let j = j + 1
 end
 let code0 = -1
