@@ -36,6 +36,10 @@ ip 0 vbuf dc 0 ac 0
 .nodeset v(vbg)=1.04 v(vout)=1.2 v(fb)=1.04
 
 .control
+* no transient operating point: a point that does not converge voids the run
+optran 1 1 1 0 10u 0
+option gminfactor=3
+
 op
 alter cload c=10p
 alter vp acmag=1

@@ -77,6 +77,10 @@ xwd done 0 cparasitic c=5f
 .save v(halfs) v(done) v(cmpclk) v(cmpen) v(gh) v(vps)
 
 .control
+* no transient operating point: a point that does not converge voids the run
+optran 1 1 1 0 10u 0
+option gminfactor=3
+
 tran 5n 305u 0 50n
 let vhalf = 0.5 * v(vddd)[0]
 

@@ -1,13 +1,6 @@
 gembar_prereg: operating point, supply rejection and start-up
-* VDD from an ideal supply through a 10 Ohm source impedance (the outside world): flat at vdd for
-* the operating points and the AC run, a ramp from 0 V (10 us, then 1 ms) for the start-up runs.
-* VPS load as the macro will see it: rppd drawing ~20 uA plus 2 pF cap_cmim; IBUF into the
-* buffer's diode-connected hv NMOS; ICMP from the preamplifier's diode-connected hv PMOS to VDD
-* through its enable switch (Rsw, opened for the power-down check). The loop-probe pins XA (error
-* node) and XAG (gate of MNC) are tied by one net, xa, as in the macro.
-* The waveform is flat at vdd until the control block alters it into each ramp: a transient
-* operating point (ngspice's last resort when Newton, gmin and source stepping fail) starts from
-* the time-zero value, and must see VDD, not 0 V.
+
+* supply through 10 Ohm; flat until the control block alters it into each ramp
 Vsup vsup 0 dc {vdd} ac 0 pwl(0 {vdd} 1 {vdd})
 Rsrc vsup vdd 10
 xdut vdd 0 vps ibuf icmp xa xa gembar_prereg
@@ -24,16 +17,14 @@ XMP icp icp vdd vdd sg13_hv_pmos w=4u l=4u ng=1 m=1
 Iref 0 rr 1u
 XRref rr 0 0 rppd w=1e-6 l=35.3e-6 m=1 b=0
 .option method=gear reltol=1e-4
-* The nodeset is a starting guess for Newton, not a choice of state: the cell has one DC solution
-* with VDD up (the static pull-up MPK1-3 lifts K, and MS the error node, whenever VPS is absent;
-* every transient operating point seen here, a start-up from a VDD step, ended in the working state).
-* Without it a direct Newton step from all nodes at 0 V can run into NaN (reported by the npn13G2
-* thermal node) and gmin and source stepping can fail; the transient operating point that ngspice
-* then falls back to leaves the pull-up's sub-pA nodes (KP, KQ) unsettled, and in one mismatch
-* sample gave a wrong AC working point (1 kHz rejection 28 dB against 87 dB).
+* a starting guess for Newton, not a choice of state: the cell has one DC solution with VDD up
 .nodeset v(vps)=2.3 v(xa)=1.25 v(xdut.k)=0
 .save v(rr) v(vps) v(vdd) v(vsup) i(vsup) i(vl) i(vib) i(vic) v(ibuf) v(icmp) v(xdut.eb) v(xdut.vb) v(xdut.ca) v(xdut.qdc) v(xa) v(xdut.k)
 .control
+* no transient operating point: a point that does not converge voids the run
+optran 1 1 1 0 10u 0
+option gminfactor=3
+
 * ---- DC operating point
 op
 let vps_v = v(vps)
@@ -57,8 +48,8 @@ echo "ibuf_pin_v = $&ibuf_pin_v"
 echo "icmp_pin_v = $&icmp_pin_v"
 echo "vdd_minus_vps_v = $&headroom_v"
 * ---- start-up devices after release (steady state): channel currents of the pull-up chain
-* (MPK3, into K), the discharge MKD (K to VSS) and the follower MS (VDD to XA)
-let i_pullup = abs(@n.xdut.xmpk3.nsg13_hv_pmos[ids])
+* (MPK, into K), the discharge MKD (K to VSS) and the follower MS (VDD to XA)
+let i_pullup = abs(@n.xdut.xmpk.nsg13_hv_pmos[ids])
 let i_mkd = abs(@n.xdut.xmkd.nsg13_hv_nmos[ids])
 let i_ms = abs(@n.xdut.xms.nsg13_hv_nmos[ids])
 let i_pullup_na = 1e9*i_pullup

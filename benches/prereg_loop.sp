@@ -24,6 +24,10 @@ XMP icmp icmp vdd vdd sg13_hv_pmos w=4u l=4u ng=1 m=1
 * the operating point with gmin stepping: a direct Newton step from all nodes at 0 V can run into
 * NaN (reported by the npn13G2 thermal node).
 .control
+* no transient operating point: a point that does not converge voids the run
+optran 1 1 1 0 10u 0
+option gminfactor=3
+
 op
 let vps_v = v(vps)
 set s_vps_probe = "$&vps_v"
