@@ -3,7 +3,7 @@
 signoff/gembar.toml: the rows of signoff/gembar.limits.toml, each with the worst figure,
 where it was met or missed and its status, as that run's spec/table.md gives them.
 
-Usage: python3 docs/results_table.py RUN_FOLDER "RUN NAME"  (RUN_FOLDER holds spec/table.md)
+Usage: python3 doc/results_table.py RUN_FOLDER "RUN NAME"  (RUN_FOLDER holds spec/table.md)
 A row that the table lacks stops the script.
 """
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's plots (docs/*.png) from the logs of a signoff run.
+"""Draws the datasheet's plots (doc/*.png) from the logs of a signoff run.
 
 Reads, under the run folder given (default build/signoff/gembar/spec):
   drift/<corner>/drift_temps*.log  VOUT against temperature at the trimmed code

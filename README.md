@@ -38,8 +38,8 @@ Leaf cells are xschem schematics in `cells/` (three of them typed out from devic
 by the scripts in `cells/gen/`, checked by `make schematics-check`); the top level,
 `cells/gembar.spice`, and the logic's drivers, `cells/gembar_logic_io.spice`, are
 hand-written SPICE; the logic is `rtl/gembar_sar.sv`; the real-number model is
-`model/gembar_model.sv`. The datasheet is `docs/datasheet.md`; the review table
-`docs/review.md`; design failures and their fixes `docs/design-notes.md`.
+`model/gembar_model.sv`. The datasheet is `doc/datasheet.md`; the review table
+`doc/design_review.rst`; design failures and their fixes `doc/design-notes.md`.
 
 ## Results
 
@@ -49,7 +49,7 @@ last line SIGNOFF PASS), at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, 
 wcs passives and npn) and fast_hot (ff, 3.6 V, 125 C, bcs), with 20 fixed-seed mismatch
 samples at tt where a row asks for them. "Schematic" is transistors with estimated wire
 loads: no block is drawn yet, so no figure is from extracted layout. "Before (code 10000)"
-is the untrimmed reset code with HALF in. The table is typed out by `docs/results_table.py`
+is the untrimmed reset code with HALF in. The table is typed out by `doc/results_table.py`
 from that run's `spec/table.md`.
 
 | Row | Limit | Worst | Where | Trim | View, status | Run |

@@ -4,7 +4,7 @@ Trimmed 1.2 V bandgap reference hard macro, IHP SG13G2. Every figure here is fro
 schematic (transistors with estimated wire loads; no layout yet) and names its run:
 "run of record" is `signoff run signoff/gembar.toml -j 8` of this commit (report in
 build/signoff/gembar/report.json, table in build/signoff/gembar/spec/table.md); the plots
-are drawn by `python3 docs/plots.py` from that run's logs and from
+are drawn by `python3 doc/plots.py` from that run's logs and from
 `signoff sim signoff/gembar.toml psrr --samples 0 --out build/signoff/plots` for the PSRR
 curve.
 
