@@ -67,7 +67,8 @@ Cclk  clk 0 20f
 Vpa   vdd vddpa 0
 Vla   vddd vdddc 0
 xpre  vddpa vdddc 0 inp inn outp outn en icmp gembar_preamp
-xlat  vdddc 0 outp outn clk q gembar_latch
+* the latch's EN held high, so that q_powerup_v is its own power-up state
+xlat  vdddc 0 outp outn clk vdddc q gembar_latch
 Cq    q 0 10f
 
 .save v(inp) v(inn) v(vsrc) v(vrt) v(vdds) v(outp) v(outn) v(q) i(Vpa) i(Vla)

@@ -18,7 +18,8 @@ Vin   vin 0 1.2
 Rinp  vin inp 52k
 Rinn  vin inn 1k
 xpre  vdd vddd 0 inp inn outp outn en ibias gembar_preamp
-xlat  vddd 0 outp outn clk q gembar_latch
+* the latch's EN held high: its power-up state without the reset that EN = 0 gives
+xlat  vddd 0 outp outn clk vddd q gembar_latch
 Cq    q 0 10f
 
 .save v(q) v(vdds)

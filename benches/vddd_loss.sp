@@ -16,12 +16,12 @@ cload vout 0 10p
 .options trtol=0.1
 
 * logic outputs (1 = high), each following VDDD through 1 kOhm: reset code 10000 to 60 us,
-* then 01011 with HALF in; the comparator on from 70 to 87 us with one decision at 85 us;
-* reset again (10000, comparator off) when VDDD returns
+* then 01011 with HALF in; the comparator on from 70 us with one decision at 85 us, still on
+* when VDDD is lost; reset again (10000, comparator off) when VDDD returns
 vc4 pc4 0 pwl(0 1 60u 1 60.005u 0 140u 0 140.005u 1)
 vc3 pc3 0 pwl(0 0 60u 0 60.005u 1 140u 1 140.005u 0)
 vc1 pc1 0 pwl(0 0 60u 0 60.005u 1 140u 1 140.005u 0)
-vcen pen 0 pwl(0 0 70u 0 70.005u 1 87u 1 87.005u 0)
+vcen pen 0 pwl(0 0 70u 0 70.005u 1 140u 1 140.005u 0)
 vcclk pclk 0 pwl(0 0 85u 0 85.005u 1 86u 1 86.005u 0)
 vcdone pdone 0 pwl(0 0 60u 0 60.005u 1 140u 1 140.005u 0)
 bl4 ls4 0 v=v(pc4)*v(vddd)
@@ -107,7 +107,24 @@ let ivddd_absent_ua = jb * 1e6
 let ivddd_after_ua = jc * 1e6
 let ivddd_peak_ua = jpk * 1e6
 let ivddd_back_ua = -jmin * 1e6
-let ivdd_surge_ua = ivdd_peak_ua - ivdd_after_ua
+let ivdd_spike_ua = ivdd_peak_ua - ivdd_after_ua
+
+* VDD current over 1 us windows, 0.25 us apart: the trim drivers' gate charge when the code
+* flips shows as a spike of a few ns, a crowbar or a loop that runs away as a lasting surge
+let iwin = vector(476)
+let k = 0
+while k < 476
+  let ta = 110u + k * 0.25u
+  let tb = ta + 1u
+  meas tran iw avg ivdd from=$&ta to=$&tb
+  let iwin[k] = iw
+  let k = k + 1
+end
+* windows that start while VDDD falls against the current before the loss (comparator on),
+* later ones against the settled current after the return
+let surge_fall = vecmax(iwin[0,7]) * 1e6 - ivdd_before_ua
+let surge_rest = vecmax(iwin[8,475]) * 1e6 - ivdd_after_ua
+let ivdd_surge_ua = (surge_fall + surge_rest + abs(surge_fall - surge_rest)) / 2
 
 echo "code_trim = $&c1"
 echo "code_absent = $&c2"
@@ -125,6 +142,7 @@ echo "ivdd_before_ua = $&ivdd_before_ua"
 echo "ivdd_absent_ua = $&ivdd_absent_ua"
 echo "ivdd_after_ua = $&ivdd_after_ua"
 echo "ivdd_peak_ua = $&ivdd_peak_ua"
+echo "ivdd_spike_ua = $&ivdd_spike_ua"
 echo "ivdd_surge_ua = $&ivdd_surge_ua"
 echo "ivddd_before_ua = $&ivddd_before_ua"
 echo "ivddd_absent_ua = $&ivddd_absent_ua"

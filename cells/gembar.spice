@@ -41,7 +41,7 @@ xfilt VBUF VOUT VSS gembar_filt
 
 * trim comparator: preamplifier (off unless CMPEN) and StrongARM latch
 xpa   VDD VDDD VSS VOUT VREFT PAP PAN CMPEN ICMP gembar_preamp
-xla   VDDD VSS PAP PAN CMPCLK CMP_OUT gembar_latch
+xla   VDDD VSS PAP PAN CMPCLK CMPEN CMP_OUT gembar_latch
 
 * trim drivers: VDDD code bits to VPS gate levels; reset code 10000 with VDDD absent
 xtd   VDDD VPS VSS CODE4 CODE3 CODE2 CODE1 CODE0 HALFS G4 G3 G2 G1 G0 GH gembar_trimdrv

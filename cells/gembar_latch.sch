@@ -9,10 +9,12 @@ C {iopin.sym} -700 140 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -700 180 0 0 {name=p3 lab=INP}
 C {iopin.sym} -700 220 0 0 {name=p4 lab=INN}
 C {iopin.sym} -700 260 0 0 {name=p5 lab=CLK}
-C {iopin.sym} -700 300 0 0 {name=p6 lab=Q}
-T {gembar_latch: PMOS-input StrongARM latch and NAND set-reset latch, all sg13_lv on VDDD, no static current} -700 -150 0 0 0.25 0.25 {}
-T {CLK = 0 resets OA, OB, XA, XB to VSS; CLK = 1 evaluates, OB wins when INP > INN; Q holds until the next decision.} -700 -120 0 0 0.25 0.25 {}
-T {Power-up with VDDD arriving late gives Q = 0 from the sizes of MS3, MS4, MS6 together with CQB and CQI.} -700 -90 0 0 0.25 0.25 {}
+C {iopin.sym} -700 300 0 0 {name=p6 lab=EN}
+C {iopin.sym} -700 340 0 0 {name=p7 lab=Q}
+T {gembar_latch: PMOS-input StrongARM latch and NAND set-reset latch, all sg13_lv on VDDD, no static current} -700 -180 0 0 0.25 0.25 {}
+T {CLK = 0 resets OA, OB, XA, XB to VSS; CLK = 1 evaluates, OB wins when INP > INN; Q holds until the next decision.} -700 -150 0 0 0.25 0.25 {}
+T {Power-up with VDDD arriving late gives Q = 0 from the sizes of MS3, MS4, MS6 together with CQB and CQI.} -700 -120 0 0 0.25 0.25 {}
+T {EN = 0 (comparator off, the logic in reset) holds QBI high, so Q = 0 between clocks, also after VDDD was lost.} -700 -90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MC1 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l1 lab=VDDD}
 C {lab_pin.sym} -20 100 0 0 {name=l2 lab=CLK}
@@ -144,74 +146,86 @@ C {lab_pin.sym} 540 1370 0 1 {name=l85 lab=VDDD}
 C {lab_pin.sym} 500 1400 0 0 {name=l86 lab=OAB}
 C {lab_pin.sym} 540 1430 0 1 {name=l87 lab=QBI}
 C {lab_pin.sym} 540 1400 0 1 {name=l88 lab=VDDD}
-T {MS5: NAND (OAB, QI)} 630 1360 0 0 0.2 0.2 {}
+T {MS5: NAND (OAB, QI, EN)} 630 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1400 0 0 {name=MS6 l=0.13e-6 w=4e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1370 0 1 {name=l89 lab=VDDD}
 C {lab_pin.sym} 1020 1400 0 0 {name=l90 lab=QI}
 C {lab_pin.sym} 1060 1430 0 1 {name=l91 lab=QBI}
 C {lab_pin.sym} 1060 1400 0 1 {name=l92 lab=VDDD}
-T {MS6: NAND (OAB, QI), four times MS2 for the power-up state} 1150 1360 0 0 0.2 0.2 {}
+T {MS6: NAND (OAB, QI, EN), four times MS2 for the power-up state} 1150 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1400 0 0 {name=MS7 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1370 0 1 {name=l93 lab=QBI}
 C {lab_pin.sym} 1540 1400 0 0 {name=l94 lab=OAB}
 C {lab_pin.sym} 1580 1430 0 1 {name=l95 lab=NB}
 C {lab_pin.sym} 1580 1400 0 1 {name=l96 lab=VSS}
-T {MS7: NAND (OAB, QI)} 1670 1360 0 0 0.2 0.2 {}
+T {MS7: NAND (OAB, QI, EN)} 1670 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1660 0 0 {name=MS8 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1630 0 1 {name=l97 lab=NB}
 C {lab_pin.sym} -20 1660 0 0 {name=l98 lab=QI}
-C {lab_pin.sym} 20 1690 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 20 1690 0 1 {name=l99 lab=NC}
 C {lab_pin.sym} 20 1660 0 1 {name=l100 lab=VSS}
-T {MS8: NAND (OAB, QI)} 110 1620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 1660 0 0 {name=CQB model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 520 1630 0 0 {name=l101 lab=QBI}
-C {lab_pin.sym} 520 1690 0 0 {name=l102 lab=VDDD}
-T {CQB: 40 fF; MS6's gate couples QI to VDDD while VDDD rises, and at -40 C that alone set Q = 1} 630 1620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 1660 0 0 {name=CQI model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 1630 0 0 {name=l103 lab=QI}
-C {lab_pin.sym} 1040 1690 0 0 {name=l104 lab=VSS}
-T {CQI: 40 fF, holds QI down while VDDD rises} 1150 1620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1660 0 0 {name=MB1 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1630 0 1 {name=l105 lab=VDDD}
-C {lab_pin.sym} 1540 1660 0 0 {name=l106 lab=QI}
-C {lab_pin.sym} 1580 1690 0 1 {name=l107 lab=QN}
-C {lab_pin.sym} 1580 1660 0 1 {name=l108 lab=VDDD}
-T {MB1: output buffer} 1670 1620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1920 0 0 {name=MB2 l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1890 0 1 {name=l109 lab=QN}
-C {lab_pin.sym} -20 1920 0 0 {name=l110 lab=QI}
-C {lab_pin.sym} 20 1950 0 1 {name=l111 lab=VSS}
-C {lab_pin.sym} 20 1920 0 1 {name=l112 lab=VSS}
-T {MB2: output buffer} 110 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1920 0 0 {name=MB3 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MS8: NAND (OAB, QI, EN)} 110 1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1660 0 0 {name=MS9 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1630 0 1 {name=l101 lab=NC}
+C {lab_pin.sym} 500 1660 0 0 {name=l102 lab=EN}
+C {lab_pin.sym} 540 1690 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 540 1660 0 1 {name=l104 lab=VSS}
+T {MS9: NAND (OAB, QI, EN), wide so as not to slow QBI's fall} 630 1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1660 0 0 {name=MS10 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1630 0 1 {name=l105 lab=VDDD}
+C {lab_pin.sym} 1020 1660 0 0 {name=l106 lab=EN}
+C {lab_pin.sym} 1060 1690 0 1 {name=l107 lab=QBI}
+C {lab_pin.sym} 1060 1660 0 1 {name=l108 lab=VDDD}
+T {MS10: EN = 0 sets QBI} 1150 1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 1660 0 0 {name=CQB model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 1630 0 0 {name=l109 lab=QBI}
+C {lab_pin.sym} 1560 1690 0 0 {name=l110 lab=VDDD}
+T {CQB: 40 fF; MS6's gate couples QI to VDDD while VDDD rises, and at -40 C that alone set Q = 1} 1670 1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1920 0 0 {name=CQI model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1890 0 0 {name=l111 lab=QI}
+C {lab_pin.sym} 0 1950 0 0 {name=l112 lab=VSS}
+T {CQI: 40 fF, holds QI down while VDDD rises} 110 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1920 0 0 {name=MB1 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1890 0 1 {name=l113 lab=VDDD}
-C {lab_pin.sym} 500 1920 0 0 {name=l114 lab=QN}
-C {lab_pin.sym} 540 1950 0 1 {name=l115 lab=Q}
+C {lab_pin.sym} 500 1920 0 0 {name=l114 lab=QI}
+C {lab_pin.sym} 540 1950 0 1 {name=l115 lab=QN}
 C {lab_pin.sym} 540 1920 0 1 {name=l116 lab=VDDD}
-T {MB3: output driver} 630 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1920 0 0 {name=MB4 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1890 0 1 {name=l117 lab=Q}
-C {lab_pin.sym} 1020 1920 0 0 {name=l118 lab=QN}
+T {MB1: output buffer} 630 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1920 0 0 {name=MB2 l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1890 0 1 {name=l117 lab=QN}
+C {lab_pin.sym} 1020 1920 0 0 {name=l118 lab=QI}
 C {lab_pin.sym} 1060 1950 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 1060 1920 0 1 {name=l120 lab=VSS}
-T {MB4: output driver} 1150 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 1920 0 0 {name=CW_T model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1560 1890 0 0 {name=l121 lab=T}
-C {lab_pin.sym} 1560 1950 0 0 {name=l122 lab=VSS}
-T {CW_T: wire} 1670 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2180 0 0 {name=CW_OA model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 2150 0 0 {name=l123 lab=OA}
-C {lab_pin.sym} 0 2210 0 0 {name=l124 lab=VSS}
-T {CW_OA: wire} 110 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 2180 0 0 {name=CW_OB model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 2150 0 0 {name=l125 lab=OB}
-C {lab_pin.sym} 520 2210 0 0 {name=l126 lab=VSS}
-T {CW_OB: wire} 630 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 2180 0 0 {name=CW_XA model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1040 2150 0 0 {name=l127 lab=XA}
-C {lab_pin.sym} 1040 2210 0 0 {name=l128 lab=VSS}
-T {CW_XA: wire} 1150 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 2180 0 0 {name=CW_XB model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1560 2150 0 0 {name=l129 lab=XB}
-C {lab_pin.sym} 1560 2210 0 0 {name=l130 lab=VSS}
-T {CW_XB: wire} 1670 2140 0 0 0.2 0.2 {}
+T {MB2: output buffer} 1150 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1920 0 0 {name=MB3 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1890 0 1 {name=l121 lab=VDDD}
+C {lab_pin.sym} 1540 1920 0 0 {name=l122 lab=QN}
+C {lab_pin.sym} 1580 1950 0 1 {name=l123 lab=Q}
+C {lab_pin.sym} 1580 1920 0 1 {name=l124 lab=VDDD}
+T {MB3: output driver} 1670 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2180 0 0 {name=MB4 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2150 0 1 {name=l125 lab=Q}
+C {lab_pin.sym} -20 2180 0 0 {name=l126 lab=QN}
+C {lab_pin.sym} 20 2210 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 20 2180 0 1 {name=l128 lab=VSS}
+T {MB4: output driver} 110 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 2180 0 0 {name=CW_T model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 520 2150 0 0 {name=l129 lab=T}
+C {lab_pin.sym} 520 2210 0 0 {name=l130 lab=VSS}
+T {CW_T: wire} 630 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 2180 0 0 {name=CW_OA model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1040 2150 0 0 {name=l131 lab=OA}
+C {lab_pin.sym} 1040 2210 0 0 {name=l132 lab=VSS}
+T {CW_OA: wire} 1150 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1560 2180 0 0 {name=CW_OB model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1560 2150 0 0 {name=l133 lab=OB}
+C {lab_pin.sym} 1560 2210 0 0 {name=l134 lab=VSS}
+T {CW_OB: wire} 1670 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2440 0 0 {name=CW_XA model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 2410 0 0 {name=l135 lab=XA}
+C {lab_pin.sym} 0 2470 0 0 {name=l136 lab=VSS}
+T {CW_XA: wire} 110 2400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 2440 0 0 {name=CW_XB model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 520 2410 0 0 {name=l137 lab=XB}
+C {lab_pin.sym} 520 2470 0 0 {name=l138 lab=VSS}
+T {CW_XB: wire} 630 2400 0 0 0.2 0.2 {}

@@ -99,13 +99,31 @@ otherwise; the run that showed each is named.
   both inputs inactive has an equilibrium in the middle, and a simulation without noise
   stays on it. Fix: the feedback PMOS MS6 twice MS2's width, so that it powers up with
   Q = 0; the startup bench then gives 41.4 uA at fast_hot (29.4 uA at tt, unchanged).
-- **The latch comes back from a VDDD loss with its last decision.** In vddd_loss (VDD up,
-  the latch set to Q = 1 at 85 us, VDDD absent from 112 to 170 us) it returns with Q = 1 at
-  tt and slow_cold (latch_q_return_v 1.2 and 1.08 V, QI at VDDD and QBI at VSS) and with Q = 0
-  at fast_hot. Cause: QI and QBI are still a few millivolts apart when VDDD returns (4.7 and
-  -3.1 mV at tt), which outweighs MS6's 2:1 width. No current flows and CMP_OUT is read only
-  after a decision. Not fixed; row vddd_loss_latch is listed as open. Runs:
-  `signoff sim signoff/gembar.toml vddd_loss --corner tt` (and slow_cold, fast_hot).
+- **The latch came back from a VDDD loss with its last decision.** In vddd_loss (VDD up,
+  the latch set to Q = 1 at 85 us, VDDD absent from 112 to 170 us) it returned with Q = 1 at
+  tt and slow_cold (latch_q_return_v 1.2 and 1.08 V) and with Q = 0 at fast_hot. Cause: QI
+  and QBI were still a few millivolts apart when VDDD returned (4.7 and -3.1 mV at tt), which
+  outweighs MS6's 4:1 width. Fix: the latch takes CMP_EN, and EN = 0 (the logic in reset,
+  the comparator off) sets QBI through MS10 and opens QBI's pull-down through MS9, so Q = 0
+  whenever the comparator is off. The logic reads CMP_OUT on the clock edge that drops
+  CMP_EN, so the reset comes after the last decision is taken. With the comparator on when
+  VDDD is lost and the logic in reset when it returns, Q comes back at 0 V at every corner
+  (latch_q_return_v 68 nV, 1.2 nV, 21 uV at tt, slow_cold, fast_hot). The power-up benches
+  hold the latch's EN high, so that they still show its own power-up state (latch_start at
+  slow_cold: Q at 1.2 nV after 0.1 us, 4 us and 1 ms ramps). Runs:
+  `signoff sim signoff/gembar.toml vddd_loss --corner tt` (and slow_cold, fast_hot),
+  `signoff sim benches/blocks.toml latch_start --corner slow_cold`.
+- **A code change read as a VDD surge.** With the comparator and preregulator of this
+  revision, vddd_loss gave a VDD current peak 7.5 uA (tt) and 8.8 uA (fast_hot) above its
+  settled value when VDDD fell. Cause: when the detector forces the reset code, four bits and
+  HALF flip at once, and the drivers charge the trim switches' gates (0.90 pC from VPS, a
+  406 uA spike lasting about 8 ns at tt); the ordinary code step at 60 us shows the same
+  kind of spike (0.28 pC, 34.3 against 29.2 uA). No current lasts. Fix of the bench: the
+  row now takes the VDD current averaged over 1 us windows (0.96 and 1.30 uA above the
+  settled current at tt and fast_hot) and the instantaneous spike is printed apart as
+  ivdd_spike_ua. Runs: `signoff sim signoff/gembar.toml vddd_loss --corner tt` (and
+  fast_hot); the split by supply branch came from a copy of the tt deck with 0 V sources in
+  series with each block's supply.
 - **EN kick of 27 mV on VOUT** (the pair's gate charge changing between accumulation and
   weak inversion). Not reduced, and now about 50 mV with the 400 um2 pair below. It cannot
   move a decision: at tt the power-up kick is 49.9 mV, 2.5 mV after 5 us, 0.11 mV after
