@@ -37,14 +37,26 @@ otherwise; the run that showed each is named.
 - **Start-up released too early.** It sensed the error node through a PMOS gate, which the
   cascode's drain-to-well diode clamps at VPS + 0.6 V. Fix: a start-up on node K (coupling
   cap, I0-copy discharge, follower into the error node) with a static pull-up from VDD.
-- **VPS spread 2.08 to 2.47 V over 20 mismatch samples** (sigma 97 mV, benches/prereg.sp,
-  20 samples at tt). Cause: VPS follows I0 through the resistor term, and I0 moves 8.8 %
-  with the npn's 10 % IS draw at the pair's density ratio of 2. Tried: the pair at a
-  current-density ratio of 16 (QA 2 units, QB 8 at a quarter of the current), which gave
-  sigma 25 mV; taken back, because the specification sets the loop's pair at emitter ratio 2
-  with V_T ln 2 over one resistor. Open: the core and buffer work down to VPS = 2.15 V at
-  slow_cold, and the trim absorbs the rest at 27 C (trim_mc met on 20 samples), but the
-  spread is wider than the plan's ±0.15 V.
+- **VPS spread 2.08 to 2.47 V over 20 mismatch samples** (sigma 97 mV at tt). Cause: VPS
+  follows I0 through the resistor term, and I0 moved 8.8 % with the npn's 10 % IS draw at
+  the pair's density ratio of 2 with QA and QB of 4 and 8 units. At slow_cold VPS also rose
+  with temperature (2.265, 2.336, 2.428 V at -40, 27, 125 C) while the core's loop node LX
+  is highest at cold, so the core's mirror output MP12 had V_SD 0.325 V at -40 C, and VOUT at
+  -40 C fell once VPS was under 2.145 V. A sample 2 sigma low gave 67 ppm/C. Tried first:
+  the pair at a density ratio of 16, sigma 25 mV, taken back because the specification sets
+  the emitter ratio at 2. Fix: QA and QB of 24 and 48 units (the ratio stays 2, the IS draw
+  averages over six times the units), the PTAT mirror in 32 um2 units, and VPS set higher
+  at cold. VPS is now 2.361 to 2.482 V at tt (sigma 29.8 mV) and 2.329 to 2.419 V at
+  slow_cold and -40 C (sigma 23.1 mV). Core, buffer and filter on a swept VPS at slow_cold and
+  -40 C lose 1 mV of VOUT only below 2.152 V (mirror V_SD 0.206 V there) and 0.26 mV at
+  2.26 V, four sigma under the mean. Runs: `signoff sim benches/blocks.toml prereg --corner
+  tt --samples 20` (and slow_cold), `signoff sim benches/blocks.toml vps_margin --corner
+  slow_cold`, `signoff sim signoff/gembar.toml headroom --corner slow_cold --samples 20`
+  (mirror V_SD at -40 C 0.382 to 0.475 V, pass V_SD at 3.0 V and 125 C 0.302 to 0.472 V).
+- **A three-PMOS start-up pull-up chain broke operating points at cold.** Its nodes carried
+  sub-pA currents, and gmin stepping at ss and -40 C failed on them. Fix: one long PMOS MPK
+  (0.3u/100u) gated by VPS holds K up while VPS is absent, with a few nA at most once VPS is
+  up (startup_leak_na 1.9 to 4.5 nA over 20 samples at tt).
 - **Loop probe by editing the netlist at run time.** Fragile on any other netlist. Fix: the
   error node XA and MNC's gate XAG are pins; the top ties them, the loop bench probes them.
 
@@ -60,9 +72,23 @@ otherwise; the run that showed each is named.
   1 C at a time; an operating point that still fails is run once more with a 1e12 shunt.
   A 1e13 shunt once converged to a wrong point (VOUT 1.166 V at 0 C), so a shunt is never
   trusted silently: the code sweep's steps are printed (trim_mc) and the drift would show it.
-- **A false operating point with no error.** In one trim_mc sample the point at code 1
-  came out at 1.134 V between neighbours at 1.152 and 1.158 V. Not fixed: the search's path
-  did not use it; the bench prints the sweep's smallest and largest step, where it shows.
+- **A transient fall-back accepted as an operating point.** Where Newton, gmin and source
+  stepping failed, ngspice ran its transient operating point and carried on with no error.
+  The supply-rejection deck at slow_cold fell back in 7 of 20 samples and printed VOUT from
+  1.040 to 1.115 V (the same samples power up to 1.190 to 1.216 V), and a DC point of the
+  macro at slow_cold fell back in 9 of 19 samples, 87 to 155 mV low. Fix: every deck that
+  takes an operating point sets `optran 1 1 1 0 10u 0`, so a point that fails is an error,
+  and the command benches (trim_mc, drift, model, headroom) also fail on any "transient op
+  started" line in a log (tests/test_meas.py covers that scan). Their operating points start
+  from the sample's own power-up (a 60 us VDD ramp from all nodes at 0 V) as nodesets and
+  must agree with it within 0.2 mV; where a point still does not converge (slow_cold) the
+  bench steps through the codes in one transient instead.
+- **A false operating point with no error.** In one trim_mc sample of an earlier revision
+  the point at code 1 came out at 1.134 V between neighbours at 1.152 and 1.158 V. The
+  operating points now start from the sample's own power-up (see above).
+- **Operating points at ss and -40 C failed in the trim drivers.** The VDDD-absent
+  detector's output NA, pulled down through a 0.3 um NMOS, was the node on which gmin
+  stepping stopped. Fix: MNO 2 um wide.
 - **alter before reset.** A code set with `alter` and then a `reset` (to apply a parameter)
   was lost: reset re-reads the sources' values, and the first drift runs at slow_cold and
   fast_hot measured code 16 instead of the code found. Fix: codes are set after every reset,
@@ -266,6 +292,19 @@ otherwise; the run that showed each is named.
   prints DONE's offset from the RTL's cycle count and the CMP_CLK pulses (rows
   trim_done_cycles and trim_cmp_clk_*), the cosim bench runs a search restarted by RST_N,
   and the test counts the edges that each deck's bridge passes at the three VDDD levels.
+
+## Start-up
+
+- **Power-up transients stopped with 'timestep too small'** in 3 of 20 samples at tt, at
+  about 7.45 us (VDD near 2.45 V), at the preregulator's QD. The circuit neither snaps nor
+  oscillates there: rerun with the step held to 5 ns (slow_cold, sample 11, where the same
+  stop occurred in the power-up of the trim bench), VPS rises smoothly at about 1.2 V/us
+  from 6.6 to 8 us and the loop settles without ringing. The stop is numerical, in the
+  npn13G2 (VBIC) model on some step paths. Fix: the power-ups of the command benches hold
+  the step under 100 ns, and transients through the codes use the trapezoidal method. With
+  the preregulator of this revision, all 20 samples of the start-up bench run at tt: VOUT
+  1.1716 to 1.2234 V at the end of the run (untrimmed), settled within 1 % at 60 us in
+  every sample. Run: `signoff sim signoff/gembar.toml startup --corner tt --samples 20`.
 
 ## Flow
 
