@@ -1,18 +1,12 @@
 gembar_buf and gembar_filt: offset, supply current, VPS rejection, tracking range, filter attenuation and time constant
-* The buffer in unity gain (OUT tied to INN) drives gembar_filt, 10 pF at VOUT and the comparator's 0.5 pF.
-* VPS follows the preregulator's corner span: 2.3 V + (vdd - 3.3 V)/2 = 2.15 / 2.30 / 2.45 V at slow_cold / tt / fast_hot,
-* from a source through 1 kOhm with 10 pF (its output impedance). IBIAS: 2 uA in (outside world).
-* VCORE: 1.2 V through 5 kOhm with 0.2 pF (the core's in-loop output node).
-* Printed: offset_mv = OUT - INP (signed, mV); idd_ua = VPS current; vtail_v = headroom across the tail source;
-* psrr_vps_1k_db, psrr_vps_10m_db = -20 log |v(VOUT)/v(VPS)|; track_err_mv = worst |OUT - INP| for VCORE 1.1 to 1.3 V;
-* filt_db_10m = -20 log |v(VOUT)/v(OUT)| at 10 MHz with the real loads; tau_us = 1/(2 pi f-3dB) of v(VOUT)/v(OUT).
 
-.param vps_dc = {2.3 + 0.5*(vdd - 3.3)}
-Vs vs 0 dc {vps_dc} ac 0
-Rs vs vps 1k
-XCs1 vps 0 cap_cmim w=58e-6 l=58e-6 m=1
-XCs2 vps 0 cap_cmim w=58e-6 l=58e-6 m=1
-Ib 0 ib 2u
+vvdd vdds 0 dc {vdd} ac 0
+rvdd vdds vdd 10
+xpre vdd 0 vps ib icmp xa xa gembar_prereg
+xic icmp icmp vdd vdd sg13_hv_pmos w=4u l=4u ng=1 m=1
+* the core's and drivers' share of the VPS load
+xrl vps 0 0 rppd w=0.5e-6 l=221e-6 m=1 b=0
+.nodeset v(vps)=2.3 v(xa)=1.25 v(xpre.k)=0 v(out)=1.2 v(vout)=1.2
 Vc vc 0 dc 1.2 ac 0
 Rc vc inp 5k
 XCc inp 0 cap_cmim w=11.5e-6 l=11.5e-6 m=1
@@ -23,18 +17,21 @@ XCl2 vout 0 cap_cmim w=58e-6 l=58e-6 m=1
 XCcmp vout 0 cap_cmim w=18.3e-6 l=18.3e-6 m=1
 
 .option method=gear
-.save v(vps) v(inp) v(out) v(vout) i(vs) v(xdut.tail)
+.save v(vps) v(inp) v(out) v(vout) i(vvdd) v(xdut.tail) v(vdd)
 
 .control
+optran 1 1 1 0 10u 0
+option gminfactor=3
+
 op
 let offset = 1000*(v(out) - v(inp))
-let idd = -1e6*i(vs)
+let idd = -1e6*i(vvdd)
 let vtail = v(xdut.tail)
 echo "offset_mv = $&offset"
-echo "idd_ua = $&idd"
+echo "idd_vdd_ua = $&idd"
 echo "vtail_v = $&vtail"
 * supply rejection: VPS ripple to VOUT
-alter Vs acmag = 1
+alter vvdd acmag = 1
 ac dec 20 10 100meg
 let hps = db(v(vout)/v(vps))
 meas ac hps1k find hps at=1e3
@@ -43,8 +40,11 @@ let psrr1k = -hps1k
 let psrr10m = -hps10m
 echo "psrr_vps_1k_db = $&psrr1k"
 echo "psrr_vps_10m_db = $&psrr10m"
+let hband = hps - 1000*(frequency gt 10e6)
+let psrrmin = -vecmax(real(hband))
+echo "psrr_vps_min_db = $&psrrmin"
 * filter with its loads, driven by the buffer from VCORE
-alter Vs acmag = 0
+alter vvdd acmag = 0
 alter Vc acmag = 1
 ac dec 40 1e3 100meg
 let hf = db(v(vout)/v(out))

@@ -81,6 +81,35 @@ otherwise; the run that showed each is named.
 - **Offset sigma 0.75 mV** with a 300 um2 pair. Fix: 40u/12u pair, 12u/12u mirror: 0.59 mV
   over 20 samples.
 - **Filter 38.01 dB at 10 MHz at fast_hot** (bcs R and C). Fix: R_F 52 kOhm.
+- **Supply rejection valley of 34.6 to 37 dB at 0.4 to 0.63 MHz** at every corner, where the
+  die's switching regulators work, although every loop had more than 55 deg of phase margin;
+  a 100 mV VDD step at tt gave +257 uV and then -170 uV on VOUT (period near 2.6 us). Cause:
+  the Miller capacitor from OUT to N1, the gate of the PMOS output device M6, made N1 follow
+  OUT above the loop's unity gain (about 350 kHz), so VPS ripple appeared in full across
+  M6's gate and source and drove its current into OUT (VPS to the buffer's output about
+  -6 dB there). The preregulator (about -21.6 dB at 500 kHz) and the filter (about -14 dB)
+  could not make up for it, and four times the VPS capacitor gave only 39 to 41 dB. Fix:
+  cascode (indirect) compensation. NMOS cascodes MC1/MC2 sit on the input pair and CC (with
+  RZ) goes from OUT to X2, the low-impedance source of MC2, so the Miller current reaches N1
+  through MC2 and N1 stays referenced to VPS through M6's gate capacitance. The bias copies
+  see IBUF through a 120 kHz RC, since IBUF carries VPS ripple. With that alone the lowest
+  rejection was 50.8 / 52.3 / 48.8 dB (tt / slow_cold / fast_hot), now set by the core's own
+  VPS ripple on VBG (about -31 dB from 0.2 to 1 MHz), which the indirect compensation passes
+  to OUT at about unity gain up to 2 MHz; a larger CC did not lower that. An RC of 104 kOhm
+  and 10 pF ahead of M2 (pole near 150 kHz, tau 1.1 us, no DC current) removes it: db_min
+  58.9 / 59.9 / 57.3 dB at 335 / 282 / 422 kHz, phase margin 80.2 / 85.4 / 73.7 deg.
+  Runs: `signoff sim signoff/gembar.toml psrr --corner tt,fast_hot` and `--corner slow_cold`,
+  `signoff sim signoff/gembar.toml buffer_loop --corner tt,slow_cold,fast_hot`. Note that
+  the VPS peak of the preregulator at 0.4 to 0.6 MHz grew from -17.3 to -10.6 dB at tt,
+  because M6 no longer loads VPS with its transconductance.
+- **The psrr bench's operating point failed at slow_cold** and ngspice took a transient
+  one (VOUT 1.1597 V instead of 1.2032 V). Gmin stepping on the whole macro misses the
+  working point at ss and -40 C. Fix: no transient fall-back (`optran 1 1 1 0 10u 0`) and
+  nodesets on the buffer's inner nodes and the trim gates, which let the first Newton run
+  converge (2.7 s at slow_cold). Open: under mismatch at slow_cold 12 of 20 samples still
+  fail their operating point (the samples that ran give db_min 59.7 to 60.5 dB), since VPS
+  moves by about 0.1 V a sigma and the VPS-referred nodesets then miss. Run:
+  `signoff sim signoff/gembar.toml psrr --corner slow_cold --samples 20`.
 
 ## Comparator (gembar_preamp, gembar_latch)
 
