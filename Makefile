@@ -1,5 +1,3 @@
-# GEMBAR build: netlists from the xschem leaf cells, the d_cosim logic build,
-# the main job (make trim) and the tests (make test).
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -7,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists clean test trim blocks
+.PHONY: all netlists clean test trim blocks crossings
 all: netlists cosim build/model/tb_model_sweep.vvp
 
 include rtl/rtl.mk
@@ -40,6 +38,24 @@ test: schematics-check
 # The blocks' own benches at the three corners (design work, not sign-off).
 blocks: all
 	signoff sim benches/blocks.toml prereg core buf trimdrv cosim latch_start --samples 0
+
+# range crossings
+# Each bench runs once a corner, because signoff refuses a multi-corner run of a deck that
+# ignores one of the corners' supplies (trimdrv_preset has no VDD). A failed run keeps its
+# output and exit status for doc/crossings.md, so the recipe never stops on it.
+CROSSING_CORNERS := ss_cold_3v6 ff_hot_3v0 ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot sf_cold sf_hot fs_cold fs_hot
+CROSSING_BENCHES := prereg_loop core_loop core buffer_loop psrr cmp_offset latch_start trimdrv_preset startup trim
+CROSSING_RUNS    := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSING_CORNERS),build/crossings/$(b)/$(c).out))
+
+crossings: all
+	rm -rf build/crossings
+	$(MAKE) -j 2 $(CROSSING_RUNS)
+	python3 benches/crossings.py build/crossings doc/crossings.md
+
+build/crossings/%.out:
+	@mkdir -p $(@D)
+	signoff sim benches/crossings.toml $(notdir $(@D)) --corner $(notdir $*) --samples 0 \
+	  --out build/crossings/$* > $@ 2>&1; echo $$? > build/crossings/$*.status
 
 clean:
 	rm -rf build
