@@ -128,12 +128,23 @@ def limit_text(spec):
     return " and ".join(parts) + unit
 
 
+def row_label(spec):
+    extra = []
+    if spec.get("samples"):
+        extra.append(f"{spec.get('statistic', 'every one')} of {spec['samples']} samples")
+    if spec.get("corners"):
+        extra.append("set at " + ", ".join(spec["corners"]))
+    if spec.get("stretch"):
+        extra.append("stretch")
+    return f"{spec['name']} ({'; '.join([limit_text(spec)] + extra)})"
+
+
 def row_caveats(spec):
     notes = []
     if spec.get("samples"):
         if spec.get("statistic"):
             notes.append(f"its limit is on the {spec['statistic']} of {spec['samples']} mismatch samples, "
-                         "which one nominal run does not give, so it is not judged here")
+                         "which one nominal run does not give")
         else:
             notes.append(f"it is judged on each of {spec['samples']} mismatch samples, and this is one nominal run")
     if spec.get("corners"):
@@ -158,7 +169,8 @@ def bench_section(bench, runs, corners, specs, folder):
         out += [BENCH_NOTES[bench], ""]
     ats = sorted({r["at"] for r in runs.values() if r and r["at"]})
     if ats:
-        out += [f"The runs are at {', '.join(ats)}, as the bench's rows set it.", ""]
+        out += [f"The runs are at {', '.join(ats)}, as the bench's rows set it, so the cold and hot "
+                "corners of a pair give one and the same run.", ""]
 
     names = []
     for run in runs.values():
@@ -183,7 +195,7 @@ def bench_section(bench, runs, corners, specs, folder):
                         missed = True
                         misses.append((name, corner, text, spec))
                 cells.append(f"**{text}**" if missed else (text or "-"))
-            row_names = ", ".join(f"{s['name']} ({limit_text(s)})" for s in rows[name]) or "-"
+            row_names = ", ".join(row_label(s) for s in rows[name]) or "-"
             out.append(f"| {name} | {row_names} | " + " | ".join(cells) + " |")
             unjudged += [s for s in rows[name] if s.get("statistic")]
         out.append("")
@@ -264,7 +276,8 @@ def main():
            "(tt, slow_cold and fast_hot in `signoff/gembar.limits.toml`). Every figure is compared with "
            f"each row of `{SIGNOFF}` and its locked limits that names it, by figure name and min or max. "
            "Intermediate values of a bench's measurements, and values that a run prints more than once "
-           "with different values, are left out.", "",
+           "with different values, are left out. A row judged over mismatch samples, or set at "
+           "named corners only, says so beside its limit; these runs are nominal.", "",
            "## Corners", ""] + corner_table(corners, config) + ["", "## Summary", ""]
     if all_failures:
         doc += ["Runs that failed:", ""]
