@@ -47,9 +47,9 @@ POWER_UP_US = 60
 SETTLED_V = 20e-6
 AGREE_V = 0.2e-3
 
-# The default transient stopped now and then with "timestep too small" in an npn13G2
-# while VPS rose at about 1 V/us (a smooth rise, shown with 5 ns steps); a 100 ns
-# step limit carries every power-up through.
+# Gear stopped now and then with "timestep too small" in the preregulator's npn13G2 QD
+# while VPS rose at about 1 V/us (a smooth rise, shown with 5 ns steps), with a 100 ns step
+# limit too (2 of 20 samples at tt); the trapezoidal rule carried those samples through.
 POWER_UP_STEP = "100n"
 
 # no nodeset on nets that the code, HALF or the comparator enable set, nor on the logic's
@@ -174,6 +174,7 @@ def power_up(tag, code=RESET_CODE, hs=0, temp=None):
     control = "\n".join(
         ([f"option temp={temp}"] if temp is not None else []) +
         ["set filetype=ascii",
+         "option method=trap",
          f"tran {POWER_UP_STEP} {end} {end - 2e-6} {POWER_UP_STEP} uic",
          f"write {tag}.raw",
          "let n = length(time) - 1",
@@ -231,9 +232,10 @@ def step_through(tag, nodes, start, steps, temp=None, step_limit="1u"):
     changes["vlh lhs 0 {hs*vddd}"] = "blh lhs 0 v=v(vddd)*v(ph)"
     pins = SUPPLIES + replace_lines(PINS, changes) + sources
     # gear stopped here now and then with "timestep too small" in an npn13G2 after a code
-    # step at ss; the trapezoidal rule carried every run through
+    # step at ss, and the trapezoidal rule alone in 3 of 20 samples at tt; a tighter
+    # truncation-error tolerance carried them through
     control = ([f"option temp={temp}"] if temp is not None else []) + [
-        "option method=trap", f"tran 10n {times[-1]:.9g} 0 {step_limit}"]
+        "option method=trap", "option trtol=1", f"tran 10n {times[-1]:.9g} 0 {step_limit}"]
     for i, t in enumerate(times[1:]):
         control += [f"meas tran vstep_{i} find v(vout) at={t - 10e-9:.9g}"]
     out = run_deck(tag, ".save v(vout)", "\n".join(control), pins=pins,
