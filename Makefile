@@ -40,16 +40,16 @@ blocks: all
 	signoff sim benches/blocks.toml prereg core buf trimdrv cosim latch_start --samples 0
 
 # range crossings
-# Each bench runs once a corner, because signoff refuses a multi-corner run of a deck that
-# ignores one of the corners' supplies (trimdrv_preset has no VDD). A failed run keeps its
-# output and exit status for doc/crossings.md, so the recipe never stops on it.
+# One run a bench and corner, CROSSING_JOBS at a time. A failed run keeps its output and
+# exit status for doc/crossings.md, so the recipe never stops on it.
+CROSSING_JOBS ?= 2
 CROSSING_CORNERS := ss_cold_3v6 ff_hot_3v0 ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot sf_cold sf_hot fs_cold fs_hot
 CROSSING_BENCHES := prereg_loop core_loop core buffer_loop psrr cmp_offset latch_start trimdrv_preset startup trim
 CROSSING_RUNS    := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSING_CORNERS),build/crossings/$(b)/$(c).out))
 
 crossings: all
 	rm -rf build/crossings
-	$(MAKE) -j 2 $(CROSSING_RUNS)
+	$(MAKE) -j $(CROSSING_JOBS) $(CROSSING_RUNS)
 	python3 benches/crossings.py build/crossings doc/crossings.md
 
 build/crossings/%.out:

@@ -47,10 +47,15 @@ POWER_UP_US = 60
 SETTLED_V = 20e-6
 AGREE_V = 0.2e-3
 
-# Gear stopped now and then with "timestep too small" in the preregulator's npn13G2 QD
-# while VPS rose at about 1 V/us (a smooth rise, shown with 5 ns steps), with a 100 ns step
-# limit too (2 of 20 samples at tt); the trapezoidal rule carried those samples through.
+# "Timestep too small" stopped a power-up now and then in the preregulator's npn13G2 (QD,
+# QA) while VPS rose at about 1 V/us, a smooth rise shown with 5 ns steps; which samples
+# stop depends on the integration (gear: 2 of 20 at tt, trap: 3 of 20 at slow_cold), and
+# none stopped twice. A stopped power-up is run again with the next method; each attempt
+# has its own deck and log.
 POWER_UP_STEP = "100n"
+INTEGRATIONS = [["option method=trap", "option trtol=1"], ["option method=gear"],
+                ["option method=gear", "option trtol=1"]]
+TOO_SMALL = "timestep too small"
 
 # no nodeset on nets that the code, HALF or the comparator enable set, nor on the logic's
 # standard cells and the resistor chains' inner nets
@@ -171,19 +176,25 @@ def power_up(tag, code=RESET_CODE, hs=0, temp=None):
     if "vl4 lc4" in pins or "{hs*vddd}" in pins:
         raise RunError("power_up: the code lines of PINS are not the ones expected")
     end = POWER_UP_US * 1e-6
-    control = "\n".join(
-        ([f"option temp={temp}"] if temp is not None else []) +
-        ["set filetype=ascii",
-         "option method=trap",
-         f"tran {POWER_UP_STEP} {end} {end - 2e-6} {POWER_UP_STEP} uic",
-         f"write {tag}.raw",
-         "let n = length(time) - 1",
-         "meas tran vlate find v(vout) at=" + repr(end - 2e-6),
-         "let vend = v(vout)[n]",
-         'echo "power_up_vout = $&vend"',
-         'echo "power_up_drift = $&vlate"'])
-    out = run_deck(tag, "", control, pins=RAMP + pins)
-    nodes = read_last_point(os.path.join(env("SIGNOFF_DIR"), tag + ".raw"))
+    for attempt, integration in enumerate(INTEGRATIONS):
+        name = tag if attempt == 0 else f"{tag}_{attempt}"
+        control = "\n".join(
+            ([f"option temp={temp}"] if temp is not None else []) + integration +
+            ["set filetype=ascii",
+             f"tran {POWER_UP_STEP} {end} {end - 2e-6} {POWER_UP_STEP} uic",
+             f"write {name}.raw",
+             "let n = length(time) - 1",
+             "meas tran vlate find v(vout) at=" + repr(end - 2e-6),
+             "let vend = v(vout)[n]",
+             'echo "power_up_vout = $&vend"',
+             'echo "power_up_drift = $&vlate"'])
+        try:
+            out = run_deck(name, "", control, pins=RAMP + pins)
+            break
+        except RunError as err:
+            if TOO_SMALL not in str(err).lower() or attempt == len(INTEGRATIONS) - 1:
+                raise
+    nodes = read_last_point(os.path.join(env("SIGNOFF_DIR"), name + ".raw"))
     late = read_figures(out, ["power_up_drift"])["power_up_drift"]
     if "vout" not in nodes or abs(nodes["vout"] - late) > SETTLED_V:
         raise RunError(f"{tag}: VOUT still moves at the end of the power-up "
@@ -231,15 +242,21 @@ def step_through(tag, nodes, start, steps, temp=None, step_limit="1u"):
                f"bl{k} lc{k} 0 v=v(vddd)*v(p{k})" for k in range(5)}
     changes["vlh lhs 0 {hs*vddd}"] = "blh lhs 0 v=v(vddd)*v(ph)"
     pins = SUPPLIES + replace_lines(PINS, changes) + sources
-    # gear stopped here now and then with "timestep too small" in an npn13G2 after a code
-    # step at ss, and the trapezoidal rule alone in 3 of 20 samples at tt; a tighter
-    # truncation-error tolerance carried them through
-    control = ([f"option temp={temp}"] if temp is not None else []) + [
-        "option method=trap", "option trtol=1", f"tran 10n {times[-1]:.9g} 0 {step_limit}"]
-    for i, t in enumerate(times[1:]):
-        control += [f"meas tran vstep_{i} find v(vout) at={t - 10e-9:.9g}"]
-    out = run_deck(tag, ".save v(vout)", "\n".join(control), pins=pins,
-                   nodesets=nodesets(nodes, same_state=True))
+    # "timestep too small" in an npn13G2 after a code step, as in the power-ups: the next
+    # integration method runs the same steps again
+    measures = [f"meas tran vstep_{i} find v(vout) at={t - 10e-9:.9g}"
+                for i, t in enumerate(times[1:])]
+    for attempt, integration in enumerate(INTEGRATIONS):
+        control = ([f"option temp={temp}"] if temp is not None else []) + integration + [
+            f"tran 10n {times[-1]:.9g} 0 {step_limit}"] + measures
+        try:
+            out = run_deck(tag if attempt == 0 else f"{tag}_{attempt}", ".save v(vout)",
+                           "\n".join(control), pins=pins,
+                           nodesets=nodesets(nodes, same_state=True))
+            break
+        except RunError as err:
+            if TOO_SMALL not in str(err).lower() or attempt == len(INTEGRATIONS) - 1:
+                raise
     fig = read_figures(out, [f"vstep_{i}" for i in range(len(steps))])
     return [fig[f"vstep_{i}"] for i in range(len(steps))]
 

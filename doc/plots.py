@@ -2,8 +2,8 @@
 """Draws the datasheet's plots (doc/*.png) from the logs of a signoff run.
 
 Reads, under the run folder given (default build/signoff/gembar/spec):
-  drift/<corner>/drift_temps*.log  VOUT against temperature at the trimmed code
-  drift/tt/drift_codes*.log        VOUT against the trim code at 27 C, HALF shorted
+  drift/<corner>/drift.log         VOUT against temperature at the trimmed code
+  trim_mc/tt/trim_mc_codes.log     VOUT against the trim code at 27 C, HALF shorted
   psrr/<corner>/psrr_curve.txt     VDD to VOUT rejection against frequency
 Each plot is after trim or before it as its title says, from the schematic (transistors).
 A missing log stops the script: it draws nothing from a run that isn't there.
@@ -44,7 +44,7 @@ def main(run):
     out = os.path.dirname(os.path.abspath(__file__))
     plt.figure(figsize=(6, 3.6))
     for corner in CORNERS:
-        log = last_log(os.path.join(run, "drift", corner, "drift_temps*.log"))
+        log = last_log(os.path.join(run, "drift", corner, "drift.log"))
         up, dn = figures(log, "up"), figures(log, "dn")
         pts = sorted([(t, up[f"up_{i}"]) for i, t in enumerate(T_UP)] +
                      [(t, dn[f"dn_{i}"]) for i, t in enumerate(T_DOWN)])
@@ -58,10 +58,12 @@ def main(run):
     plt.savefig(os.path.join(out, "vout_temperature.png"), dpi=90)
     plt.close()
 
-    log = last_log(os.path.join(run, "drift", "tt", "drift_codes*.log"))
-    vc = figures(log, "vc")
+    log = last_log(os.path.join(run, "trim_mc", "tt", "trim_mc_codes.log"))
+    vc = figures(log, "vs")
+    if len(vc) < 32:
+        sys.exit(f"plots: {log} holds {len(vc)} of the 32 codes")
     plt.figure(figsize=(6, 3.6))
-    plt.plot(range(32), [vc[f"vc_{c}"] for c in range(32)], "o-", ms=3)
+    plt.plot(range(32), [vc[f"vs_{c}"] for c in range(32)], "o-", ms=3)
     plt.axhline(1.2, color="k", lw=0.5)
     plt.xlabel("trim code")
     plt.ylabel("VOUT (V)")

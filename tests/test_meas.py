@@ -131,3 +131,34 @@ def test_log_errors_keeps_a_missed_point_only_when_asked():
 def test_log_errors_passes_a_clean_log():
     import gembar_run as gr
     assert gr.log_errors("Note: Starting dynamic gmin stepping\nvout = 1.2\n") == []
+
+
+def test_power_up_runs_again_with_the_next_integration(monkeypatch, tmp_path):
+    import gembar_run as gr
+    calls = []
+
+    def fake_run(name, body, control, **kw):
+        calls.append((name, control))
+        if len(calls) == 1:
+            raise gr.RunError(f"{name}: ngspice failed (1): doAnalyses: TRAN:  Timestep too small")
+        return "power_up_drift = 1.2\n"
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(gr, "run_deck", fake_run)
+    monkeypatch.setattr(gr, "read_last_point", lambda path: {"vout": 1.2, "path": path})
+    nodes = gr.power_up("up")
+    assert [c[0] for c in calls] == ["up", "up_1"]
+    assert "option method=trap" in calls[0][1] and "option method=gear" in calls[1][1]
+    assert nodes["path"].endswith("up_1.raw")
+
+
+def test_power_up_stops_on_another_error(monkeypatch, tmp_path):
+    import gembar_run as gr
+
+    def fake_run(name, body, control, **kw):
+        raise gr.RunError(f"{name}: ngspice failed (1): Error: no such vector")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(gr, "run_deck", fake_run)
+    with pytest.raises(gr.RunError):
+        gr.power_up("up")
