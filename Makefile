@@ -37,7 +37,7 @@ test: schematics-check
 
 # The blocks' own benches at the three corners (design work, not sign-off).
 blocks: all
-	signoff sim benches/blocks.toml prereg core buf trimdrv cosim latch_start --samples 0
+	signoff sim benches/blocks.toml prereg core vps_margin buf trimdrv cosim latch_start steps --samples 0
 
 # range crossings
 # One run a bench and corner, CROSSING_JOBS at a time. A failed run keeps its output and

@@ -51,7 +51,9 @@ def parse_figures(body):
 
 
 def run_log(bench, corner, folder):
-    logs = sorted((folder / bench / corner / "spec" / bench).glob(f"{corner}*/run.log"))
+    """A deck's run.log, or a command bench's command.log."""
+    runs = folder / bench / corner / "spec" / bench
+    logs = sorted(runs.glob(f"{corner}*/run.log")) or sorted(runs.glob(f"{corner}*/command.log"))
     return logs[0] if logs else None
 
 

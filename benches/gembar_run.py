@@ -70,6 +70,9 @@ OPTIONS = "method=gear reltol=1e-4 itl1=200 itl2=1000 rshunt=1e14"
 # point that does not converge is an error and never a half-settled transient state
 NO_FALLBACK = "optran 1 1 1 0 10u 0\noption gminfactor=3"
 FALLBACK = "transient op started"
+# Newton from the nodesets alone: on the whole macro a point that Newton misses took gmin
+# stepping minutes at some codes, where a transient through the codes takes about one
+NEWTON_ONLY = "optran 1 0 0 0 10u 0"
 
 
 class RunError(RuntimeError):

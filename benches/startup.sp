@@ -17,6 +17,9 @@ cload vout 0 10p
 .control
 save v(vout) v(vdd) i(vvdd) i(vvddd) v(xg.xcore.c11) v(xg.xcore.e11) v(xg.xcore.c12) v(xg.xcore.e12)
 + v(xg.xpre.ca) v(xg.xpre.vb) v(xg.xpre.eb) v(xg.xpre.qdc)
+* gear stopped with its time step too small at the preregulator's QD when VDDD arrived
+* (ff, wcs passives, 3.6 V, 125 C); a tighter truncation tolerance carries it
+option trtol=1
 tran 20n 200u uic
 meas tran v60 find v(vout) at=60u
 meas tran v115 find v(vout) at=115u

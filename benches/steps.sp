@@ -29,12 +29,15 @@ meas tran vc0 avg v(vout) from=95u to=100u
 meas tran vc1 avg v(vout) from=146u to=148u
 let err = abs(v(vout) - vc1)
 meas tran tset when err=50u fall=last from=100u to=148u
+meas tran v116 find v(vout) at=116u
+let code_residue_16us_uv = 1e6*(v116 - vc1)
 let code_step_mv = 1000*(vc1 - vc0)
 let code_settle_us = 1e6*(tset - 100u)
 meas tran vdrift find v(vout) at=90u
 let drift_uv = 1e6*(vc0 - vdrift)
 echo "code_step_mv = $&code_step_mv"
 echo "code_settle_us = $&code_settle_us"
+echo "code_residue_16us_uv = $&code_residue_16us_uv"
 echo "predrift_uv = $&drift_uv"
 
 * VDD step: VOUT's excursion either way and its shift 40 us later

@@ -67,7 +67,7 @@ def tester(vddd, start_us, image):
 
 
 def code_control(vddd):
-    lines = ["alterparam hs=1", "reset", "option temp=27"]
+    lines = ["alterparam hs=1", "reset", "option temp=27", gr.NEWTON_ONLY]
     for code in range(gm.NCODES):
         lines += gr.code_alters(code, vddd) + gr.op_lines(f"vs_{code}")
     lines += ["alterparam hs=0", "reset", "option temp=27"] + gr.code_alters(gm.RESET_CODE, vddd)

@@ -25,7 +25,9 @@ From "GEMBAR design review of the plan".
      - Q11 = 72 and Q12 = 12 separate unit instances, one IS draw each; QA = 24 and QB = 48
        units in the preregulator; span 31 LSB of about 2.6 mV
      - trim_mc prints untrimmed_mv and at_end for each of its 20 samples (row trim_mc)
-     - closed at tt: see the trim_mc figures under R3
+     - closed at tt: untrimmed VOUT at code 10000 from -27.6 to +23.3 mV, no sample at code
+       0 or 31 (codes 7 to 27), trimmed error at most 1.36 mV (``signoff sim
+       signoff/gembar.toml trim_mc --corner tt --samples 20``)
    * - DR2
      - the zero-TC base voltage is about 1.04 V, not 1.09 V, so k must come from a
        simulation
@@ -72,7 +74,8 @@ From "GEMBAR design review of the plan".
      - each segment, HALF included, in series with an always-on switch equal to its
        shorting switch
      - trim_mc prints step_min_lsb, step_max_lsb and half_lsb of each sample's code sweep
-     - closed: see the trim_mc figures under R3
+     - closed: steps 0.868 to 1.039 LSB and HALF 0.533 to 0.546 LSB over 20 samples at tt
+       (the trim_mc run under DR1)
 
 Noted in that review and not counted: a second search without reset clears the lower bits
 (the logic bench covers it, rtl/tb/tb_gembar_sar.sv); the 16 us step is more than nine
@@ -145,9 +148,12 @@ Each finding was shown by a run of an earlier revision (commit 445b37b).
      - ``optran 1 1 1 0 10u 0`` in every deck that takes an operating point; the command
        benches fail on a fall-back line in the log and check their points against the
        sample's own power-up within 0.2 mV
-     - tests/test_meas.py (log scan); psrr at slow_cold under 20 samples; trim_mc under 20
-       samples at tt
-     - closed; the trim_mc figures are given in the design notes
+     - tests/test_meas.py (the log scan and the power-up's retry); psrr at slow_cold under 20
+       samples; trim_mc under 20 samples at tt
+     - closed: psrr ran all 20 samples at slow_cold, VOUT at the operating point 1.1818 to
+       1.2206 V (``signoff sim signoff/gembar.toml psrr --corner slow_cold --samples 20``);
+       trim_mc's code steps lie within 0.868 to 1.039 LSB in all 20 samples at tt, so no
+       point lies off its neighbours (run under DR1)
    * - R4
      - block benches fed VPS as 2.3 + 0.5 (VDD - 3.3), 2.15 V at slow_cold; latch inputs
        with VREFT at 0 V reached 1.019 to 1.035 V at slow_cold and 27 C

@@ -78,14 +78,11 @@ from that run's `spec/table.md`.
 | flow_slack_slow | at least 0 ns | 0.2784 ns | tt | no trim | met (routed netlist) | CI run of commit 5665a49 |
 | flow_slack_fast | at least 0 ns | 0.1173 ns | tt | no trim | met (routed netlist) | CI run of commit 5665a49 |
 
-SIGNOFF PASS here covers the locked rows only. The specification is not complete: the
-core's layout (DRC, LVS, extracted simulation), the four planted faults, the logic bench
-around the real-number model and the range-crossing runs are not built yet, and stand on
-`signoff/pending`, so no release can be cut. Other figures of the same run: the code found
-by the search is 16 / 14 / 17 at tt / slow_cold / fast_hot; under mismatch the untrimmed
-VOUT at code 10000 spreads from -16.5 to +17.2 mV (20 samples, no sample at code 0 or 31)
-and the comparator's offset from -1.43 to +1.85 mV; the supply current is 21.9 / 29.4 /
-41.4 uA (slow_cold / tt / fast_hot, comparator off).
+SIGNOFF PASS here covers the locked rows and the project's own rows. The specification is
+not complete: the core's layout (DRC, LVS, extracted simulation), the four planted faults
+and the logic bench around the real-number model are not built yet and stand on
+`signoff/pending`, so no release can be cut. The range crossings are recorded in
+`doc/crossings.md` (`make crossings`, outside CI).
 
 ## Commands
 
@@ -100,7 +97,17 @@ and the comparator's offset from -1.43 to +1.85 mV; the supply current is 21.9 /
       make test
 
 - The sign-off, as CI runs it: `bash .ci/run` (builds everything, runs `make test`, then
-  `signoff run signoff/gembar.toml`).
+  `signoff run signoff/gembar.toml`, and prints its wall and CPU time at the end).
+
+- The blocks' own benches (preregulator, core, VPS margin, buffer, trim drivers, logic
+  under d_cosim, latch power-up, code and VDD steps), outside the sign-off:
+
+      make blocks
+
+- The range crossings (ten corners beyond the sign-off's three, each block's shortest
+  bench once, nominal), outside CI, written to `doc/crossings.md`:
+
+      make crossings CROSSING_JOBS=4
 
 ## Tools
 

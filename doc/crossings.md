@@ -21,10 +21,7 @@ Each block's shortest bench is run once at each crossing corner of `benches/cros
 
 ## Summary
 
-Runs that failed:
-
-- psrr at ss_cold_3v6: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more; see build/crossings/psrr/ss_cold_3v6/spec/psrr/ss_cold_3v6/run.log (exit status 1)
-- psrr at ss_bcs_cold: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 8 more; see build/crossings/psrr/ss_bcs_cold/spec/psrr/ss_bcs_cold/run.log (exit status 1)
+Every run completed.
 
 No figure misses a row's limit.
 
@@ -48,9 +45,9 @@ Command, at each corner: `signoff sim benches/crossings.toml core_loop --corner 
 
 | Figure | Rows | ss_cold_3v6 | ff_hot_3v0 | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| gain_db | - | 50.328 | 52.545 | 50.315 | 52.167 | 51.061 | 52.861 | 48.827 | 51.346 | 52.179 | 53.534 |
-| ugf_hz | - | 86029 | 1.22e+05 | 1.2756e+05 | 1.2099e+05 | 86705 | 82118 | 1.0397e+05 | 98475 | 1.0447e+05 | 98903 |
-| pm_deg | core_pm (at least 45 deg) | 92.316 | 92.678 | 92.816 | 92.659 | 92.333 | 92.195 | 92.604 | 92.407 | 92.513 | 92.365 |
+| gain_db | - | 50.328 | 52.545 | 50.315 | 52.167 | 51.061 | 52.861 | 48.826 | 51.346 | 52.179 | 53.534 |
+| ugf_hz | - | 84090 | 1.1775e+05 | 1.2455e+05 | 1.1677e+05 | 84755 | 79243 | 1.0149e+05 | 95172 | 1.0199e+05 | 95587 |
+| pm_deg | core_pm (at least 45 deg) | 90.561 | 90.016 | 91.013 | 89.984 | 90.59 | 89.577 | 90.823 | 89.766 | 90.74 | 89.727 |
 
 No figure misses a row's limit.
 
@@ -78,11 +75,11 @@ Command, at each corner: `signoff sim benches/crossings.toml buffer_loop --corne
 
 | Figure | Rows | ss_cold_3v6 | ff_hot_3v0 | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| pm_deg | buffer_pm (at least 55 deg) | 66.99 | 58.321 | 58.752 | 60.111 | 67.508 | 66.932 | 63.395 | 62.587 | 63.225 | 62.425 |
-| ugf_hz | - | 2.6118e+05 | 3.7383e+05 | 3.463e+05 | 3.6314e+05 | 2.7332e+05 | 2.8589e+05 | 3.0245e+05 | 3.1388e+05 | 3.0783e+05 | 3.1977e+05 |
-| gain_db | - | 86.765 | 85.134 | 86.057 | 85.172 | 86.766 | 86.111 | 86.599 | 85.761 | 86.325 | 85.601 |
-| pm_nocl_deg | - | 64.354 | 54.924 | 55.249 | 56.714 | 64.91 | 64.386 | 60.407 | 59.621 | 60.209 | 59.462 |
-| ugf_nocl_hz | - | 2.6815e+05 | 3.8401e+05 | 3.5782e+05 | 3.7419e+05 | 2.7962e+05 | 2.9212e+05 | 3.1097e+05 | 3.2209e+05 | 3.161e+05 | 3.2804e+05 |
+| pm_deg | buffer_pm (at least 55 deg) | 85.358 | 73.623 | 76.108 | 75.459 | 83.9 | 83.29 | 80.532 | 80.029 | 80.016 | 79.45 |
+| ugf_hz | - | 6.1475e+05 | 9.2639e+05 | 7.9882e+05 | 8.764e+05 | 6.5481e+05 | 7.4128e+05 | 7.0536e+05 | 7.8422e+05 | 7.274e+05 | 8.0898e+05 |
+| gain_db | - | 94.295 | 95.245 | 96.513 | 95.233 | 94.673 | 94.167 | 95.45 | 94.561 | 95.709 | 94.909 |
+| pm_nocl_deg | - | 85.243 | 73.379 | 75.893 | 75.231 | 83.773 | 83.148 | 80.379 | 79.858 | 79.852 | 79.264 |
+| ugf_nocl_hz | - | 6.164e+05 | 9.3031e+05 | 8.0236e+05 | 8.8002e+05 | 6.5671e+05 | 7.4349e+05 | 7.0758e+05 | 7.8681e+05 | 7.2996e+05 | 8.1193e+05 |
 
 No figure misses a row's limit.
 
@@ -92,42 +89,15 @@ Command, at each corner: `signoff sim benches/crossings.toml psrr --corner CORNE
 
 | Figure | Rows | ss_cold_3v6 | ff_hot_3v0 | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| vout_op_v | - | - | 1.1946 | - | 1.1948 | 1.2032 | 1.207 | 1.1986 | 1.1993 | 1.1988 | 1.1991 |
-| db_1k | psrr_1k (at least 60 dB), psrr_1k_stretch (at least 70 dB; stretch) | - | 129.81 | - | 119.3 | 131.74 | 132.62 | 132.21 | 132.74 | 134.54 | 133.05 |
-| db_10m | psrr_10m (at least 30 dB) | - | 71.613 | - | 70.009 | 74.278 | 75.857 | 72.448 | 74.122 | 72.658 | 74.32 |
+| vout_op_v | - | 1.2032 | 1.1947 | 1.1962 | 1.1949 | 1.2033 | 1.2071 | 1.1987 | 1.1993 | 1.1988 | 1.1991 |
+| db_100 | - | 153.78 | 153.49 | 154.79 | 142.76 | 154.34 | 157.43 | 153.53 | 156.37 | 157.18 | 157.98 |
+| db_1k | psrr_1k (at least 60 dB), psrr_1k_stretch (at least 70 dB; stretch) | 133.48 | 132.79 | 134.62 | 122.02 | 134.01 | 136.54 | 133.38 | 135.76 | 136.82 | 136.99 |
+| db_100k | - | 66.512 | 65.671 | 69.707 | 56.23 | 66.785 | 66.687 | 68.067 | 67.271 | 68.309 | 67.369 |
+| db_10m | psrr_10m (at least 30 dB) | 88.065 | 86.532 | 84.795 | 84.285 | 87.6 | 90.442 | 86.371 | 89.538 | 86.366 | 89.365 |
+| db_min | psrr_min (at least 50 dB) | 59.593 | 56.852 | 57.511 | 52.848 | 59.799 | 60.105 | 58.441 | 58.509 | 58.77 | 58.874 |
+| fmin_hz | - | 2.8184e+05 | 3.9811e+05 | 3.9811e+05 | 2.8184e+05 | 2.8184e+05 | 2.8184e+05 | 3.3496e+05 | 3.3496e+05 | 3.3496e+05 | 3.3496e+05 |
 
 No figure misses a row's limit.
-
-Failures:
-
-- ss_cold_3v6: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more; see build/crossings/psrr/ss_cold_3v6/spec/psrr/ss_cold_3v6/run.log (exit status 1)
-
-  Lines of `build/crossings/psrr/ss_cold_3v6/spec/psrr/ss_cold_3v6/run.log`:
-
-  ```
-  Warning: Dynamic gmin stepping failed
-  Warning: True gmin stepping failed
-  Warning: source stepping failed
-  Note: Transient op started
-  Error: Transient op failed, timestep too small
-  Error: The operating point could not be simulated successfully.
-  DC solution failed -
-  doAnalyses: OP:  Timestep too small; trouble with xg.xpre.xqd:npn13g2_nx_vbic-instance q.xg.xpre.xqd.qnpn13g2
-  ```
-- ss_bcs_cold: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 8 more; see build/crossings/psrr/ss_bcs_cold/spec/psrr/ss_bcs_cold/run.log (exit status 1)
-
-  Lines of `build/crossings/psrr/ss_bcs_cold/spec/psrr/ss_bcs_cold/run.log`:
-
-  ```
-  Warning: Dynamic gmin stepping failed
-  Warning: True gmin stepping failed
-  Warning: source stepping failed
-  Note: Transient op started
-  Error: Transient op failed, timestep too small
-  Error: The operating point could not be simulated successfully.
-  DC solution failed -
-  doAnalyses: OP:  Timestep too small; trouble with xg.xpre.xqd:npn13g2_nx_vbic-instance q.xg.xpre.xqd.qnpn13g2
-  ```
 
 ## cmp_offset
 
@@ -135,20 +105,20 @@ Command, at each corner: `signoff sim benches/crossings.toml cmp_offset --corner
 
 | Figure | Rows | ss_cold_3v6 | ff_hot_3v0 | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| idd_novddd_ua | - | 5.8906e-06 | 0.0014604 | 5.8988e-06 | 0.00043194 | 6.6449e-06 | 0.0016279 | 4.993e-06 | 0.00090037 | 5.5582e-06 | 0.00069498 |
-| idd_off_ua | - | 0.00013617 | 0.15219 | 6.5748e-05 | 0.014234 | 0.001585 | 0.18022 | 0.00030296 | 0.072099 | 0.00035675 | 0.032506 |
-| idd_on_ua | - | 9.371 | 18.198 | 10.886 | 17.95 | 9.5413 | 15.441 | 10.126 | 16.501 | 10.09 | 16.451 |
+| idd_novddd_ua | - | 5.8906e-06 | 0.0014604 | 5.8988e-06 | 0.00043194 | 6.6448e-06 | 0.0016279 | 4.9931e-06 | 0.00090037 | 5.5582e-06 | 0.00069498 |
+| idd_off_ua | - | 0.00015623 | 0.15241 | 7.1041e-05 | 0.014246 | 0.0018885 | 0.18102 | 0.00032404 | 0.072151 | 0.00044099 | 0.032721 |
+| idd_on_ua | - | 9.371 | 18.198 | 10.886 | 17.95 | 9.5416 | 15.441 | 10.126 | 16.501 | 10.09 | 16.451 |
 | q_powerup_v | cmp_latch_powerup (at most 0.1 V) | 2.9622e-09 | 2.1721e-05 | 1.2369e-09 | 8.2085e-07 | 5.7157e-08 | 2.0768e-05 | 8.8746e-09 | 9.7411e-06 | 1.2365e-08 | 1.6917e-06 |
-| kick_on_uv | - | 50139 | 49079 | 49579 | 49255 | 50197 | 49208 | 49769 | 49110 | 49797 | 49198 |
-| kick_on_5us_uv | - | 2530.7 | 2459.9 | 2574.2 | 2488.1 | 2497.5 | 2424.6 | 2527 | 2455.1 | 2540.5 | 2457.7 |
-| kick_on_10us_uv | - | 111.13 | 108.11 | 112.82 | 109.08 | 110.37 | 106.7 | 111.34 | 108.18 | 111.61 | 107.79 |
+| kick_on_uv | - | 50139 | 49079 | 49579 | 49255 | 50208 | 49208 | 49769 | 49110 | 49797 | 49198 |
+| kick_on_5us_uv | - | 2530.7 | 2459.9 | 2574.2 | 2488.1 | 2497.4 | 2424.6 | 2527 | 2455.1 | 2540.5 | 2457.7 |
+| kick_on_10us_uv | - | 111.13 | 108.11 | 112.82 | 109.08 | 110.36 | 106.7 | 111.34 | 108.18 | 111.61 | 107.79 |
 | kick_on_15us_uv | - | 4.8751 | 4.7473 | 4.941 | 4.7781 | 4.8719 | 4.6936 | 4.9006 | 4.7622 | 4.8993 | 4.7236 |
-| kick_off_uv | - | 52633 | 50241 | 52720 | 50612 | 52018 | 50096 | 52171 | 50188 | 52568 | 50518 |
-| kick_off_5us_uv | - | 2535.5 | 2485.8 | 2545.4 | 2488.6 | 2524.2 | 2469.9 | 2531.9 | 2477.4 | 2535.9 | 2476.6 |
-| kick_off_10us_uv | - | 119.13 | 118.16 | 119.6 | 117.13 | 119.74 | 117.4 | 119.8 | 117.45 | 119.43 | 116.83 |
-| kick_off_15us_uv | - | 5.5973 | 5.6171 | 5.6196 | 5.5118 | 5.6809 | 5.579 | 5.6693 | 5.5693 | 5.624 | 5.5108 |
-| vlatch_steered_v | - | 0.66786 | 0.81308 | 0.67997 | 0.85687 | 0.62776 | 0.80667 | 0.6604 | 0.83561 | 0.64508 | 0.82451 |
-| vlatch_max_v | cmp_latch_swing (at most 1 V) | 0.66786 | 0.81308 | 0.67997 | 0.85687 | 0.62776 | 0.80667 | 0.6604 | 0.83561 | 0.64508 | 0.82451 |
+| kick_off_uv | - | 52633 | 50241 | 52720 | 50612 | 52018 | 50096 | 52170 | 50187 | 52568 | 50518 |
+| kick_off_5us_uv | - | 2535.5 | 2485.8 | 2545.4 | 2488.6 | 2524.2 | 2469.9 | 2531.5 | 2477.3 | 2535.9 | 2476.6 |
+| kick_off_10us_uv | - | 119.13 | 118.16 | 119.6 | 117.13 | 119.74 | 117.4 | 119.79 | 117.45 | 119.43 | 116.83 |
+| kick_off_15us_uv | - | 5.5973 | 5.6171 | 5.6196 | 5.5118 | 5.6809 | 5.579 | 5.6693 | 5.5692 | 5.624 | 5.5108 |
+| vlatch_steered_v | - | 0.66786 | 0.81308 | 0.67997 | 0.85687 | 0.62769 | 0.80667 | 0.6604 | 0.83561 | 0.64508 | 0.82451 |
+| vlatch_max_v | cmp_latch_swing (at most 1 V) | 0.66786 | 0.81308 | 0.67997 | 0.85687 | 0.62769 | 0.80667 | 0.6604 | 0.83561 | 0.64508 | 0.82451 |
 | coarse_mv | - | 0.187 | 0.19 | 0.191 | 0.19 | 0.183 | 0.186 | 0.188 | 0.188 | 0.189 | 0.189 |
 | offset_mv | cmp_offset (at most 1 mV; sigma of 20 samples), cmp_offset_bound (at most 0.73 mV; sigma of 20 samples) | 0.005 | 0.06 | 0.01 | 0.059 | 0.043 | 0.055 | 0.007 | 0.057 | 0.007 | 0.057 |
 | kick_clk_uv | - | 64 | 37 | 40 | 26 | 83 | 61 | 66 | 46 | 57 | 39 |
@@ -195,11 +165,11 @@ Command, at each corner: `signoff sim benches/crossings.toml startup --corner CO
 | Figure | Rows | ss_cold_3v6 | ff_hot_3v0 | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | settle_pct | startup (at most 1 %), startup_mc (at most 1 %; every one of 20 samples) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| vout_end_v | startup_state (at least 1.1 V), startup_state_mc (at least 1.1 V; every one of 20 samples) | 1.2032 | 1.1946 | 1.1962 | 1.1948 | 1.2032 | 1.207 | 1.1986 | 1.1993 | 1.1988 | 1.1991 |
-| idd_ua | idd (at most 60 uA; set at tt) | 21.906 | 41.486 | 26.578 | 41.068 | 22.002 | 34.489 | 24.023 | 37.302 | 24.047 | 37.259 |
-| vout_untrim_v | - | 1.2032 | 1.1946 | 1.1962 | 1.1948 | 1.2032 | 1.207 | 1.1986 | 1.1993 | 1.1988 | 1.1991 |
+| vout_end_v | startup_state (at least 1.1 V), startup_state_mc (at least 1.1 V; every one of 20 samples) | 1.2032 | 1.1947 | 1.1962 | 1.1949 | 1.2033 | 1.2071 | 1.1987 | 1.1993 | 1.1988 | 1.1991 |
+| idd_ua | idd (at most 60 uA; set at tt) | 22.59 | 42.942 | 27.41 | 42.519 | 22.689 | 35.699 | 24.774 | 38.619 | 24.8 | 38.578 |
+| vout_untrim_v | - | 1.2032 | 1.1947 | 1.1962 | 1.1949 | 1.2033 | 1.2071 | 1.1987 | 1.1993 | 1.1988 | 1.1991 |
 | vddd_step_mv | - | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| vce_max_v | npn_vce (at most 1.2 V) | 0.75503 | 0.50759 | 0.74243 | 0.50643 | 0.75594 | 0.52048 | 0.74802 | 0.51083 | 0.74857 | 0.51213 |
+| vce_max_v | npn_vce (at most 1.2 V) | 0.75953 | 0.50711 | 0.74831 | 0.50671 | 0.75988 | 0.52505 | 0.75189 | 0.51571 | 0.75222 | 0.5137 |
 
 No figure misses a row's limit.
 
@@ -211,14 +181,14 @@ The runs are at temp=27, as the bench's rows set it, so the cold and hot corners
 
 | Figure | Rows | ss_cold_3v6 | ff_hot_3v0 | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| err_mv | trim_tt (at most 5 mV; set at tt), trim (at most 5 mV) | 0.43 | 0.804 | 0.73 | 0.73 | 0.403 | 0.403 | 0.222 | 0.222 | 0.207 | 0.207 |
+| err_mv | trim_tt (at most 5 mV; set at tt), trim (at most 5 mV) | 0.471 | 0.758 | 0.683 | 0.683 | 0.442 | 0.442 | 0.179 | 0.179 | 0.163 | 0.163 |
 | code | - | 14 | 17 | 17 | 17 | 14 | 14 | 16 | 16 | 16 | 16 |
 | done_us | - | 179.51 | 179.51 | 179.51 | 179.51 | 179.51 | 179.51 | 179.51 | 179.51 | 179.51 | 179.51 |
 | done_err_cyc | trim_done_cycles (at least -0.1 and at most 0.1 cycles) | 0.0037 | 0.0037 | 0.0038 | 0.0038 | 0.0036 | 0.0036 | 0.0037 | 0.0037 | 0.0036 | 0.0036 |
 | cclk_pulses | trim_cmp_clk_pulses (at least 5 and at most 5 pulses) | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 |
 | cclk_min_us | trim_cmp_clk_narrowest (at least 0.99 us) | 0.9995 | 0.9995 | 0.9995 | 0.9995 | 0.9995 | 0.9995 | 0.9994 | 0.9994 | 0.9995 | 0.9995 |
 | cclk_max_us | trim_cmp_clk_widest (at most 1.01 us) | 1 | 1 | 1 | 1 | 1 | 1 | 0.9999 | 0.9999 | 1 | 1 |
-| vout_v | - | 1.2004 | 1.1992 | 1.1993 | 1.1993 | 1.2004 | 1.2004 | 1.1998 | 1.1998 | 1.1998 | 1.1998 |
-| vlatch_max_v | - | 0.56942 | 0.52938 | 0.55767 | 0.55767 | 0.54072 | 0.54072 | 0.55463 | 0.55463 | 0.53928 | 0.53928 |
+| vout_v | - | 1.2005 | 1.1992 | 1.1993 | 1.1993 | 1.2004 | 1.2004 | 1.1998 | 1.1998 | 1.1998 | 1.1998 |
+| vlatch_max_v | - | 0.56943 | 0.52957 | 0.55516 | 0.55516 | 0.54045 | 0.54045 | 0.55372 | 0.55372 | 0.53963 | 0.53963 |
 
 No figure misses a row's limit.

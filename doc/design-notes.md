@@ -130,12 +130,27 @@ otherwise; the run that showed each is named.
   because M6 no longer loads VPS with its transconductance.
 - **The psrr bench's operating point failed at slow_cold** and ngspice took a transient
   one (VOUT 1.1597 V instead of 1.2032 V). Gmin stepping on the whole macro misses the
-  working point at ss and -40 C. Fix: no transient fall-back (`optran 1 1 1 0 10u 0`) and
-  nodesets on the buffer's inner nodes and the trim gates, which let the first Newton run
-  converge (2.7 s at slow_cold). Open: under mismatch at slow_cold 12 of 20 samples still
-  fail their operating point (the samples that ran give db_min 59.7 to 60.5 dB), since VPS
-  moves by about 0.1 V a sigma and the VPS-referred nodesets then miss. Run:
+  working point at ss and -40 C. Fixed nodesets on the buffer's inner nodes let the nominal
+  point converge, but 12 of 20 samples at slow_cold still failed, since mismatch moves VPS
+  and the VPS-referred nodesets then miss, and the nominal point failed at two range
+  crossings (ss at -40 C, 3.6 V and with bcs passives). Fix: psrr is a command bench whose
+  operating point starts from the sample's own power-up. All 20 samples at slow_cold now
+  converge, with VOUT 1.1818 to 1.2206 V and db_min 59.39 to 61.28 dB. Run:
   `signoff sim signoff/gembar.toml psrr --corner slow_cold --samples 20`.
+- **Slower code steps.** The RC ahead of the buffer adds its 1.1 us to the filter's, so an
+  8 LSB code step settles within 50 uV in 15.0 us at tt and 17.2 us at slow_cold; 16 us
+  after the step (where the search decides) VOUT is 85 uV short of its final value at
+  slow_cold, inside the trim's 0.4 mV share for settling and kick. The trim rows are met at
+  every corner (err_mv 0.161, 0.471, 0.758 at tt, slow_cold, fast_hot). A 100 mV VDD step
+  now moves VOUT by +52.9 and -28.5 uV at tt (+48.8 and -24.2 uV at slow_cold) instead of
+  +257 and -170 uV. Runs: `signoff sim benches/blocks.toml steps --corner tt` (and
+  slow_cold), `signoff sim signoff/gembar.toml trim --corner tt` (and slow_cold, fast_hot).
+- **Block benches on the preregulator do not converge at slow_cold.** The buffer's and the
+  core's own benches (benches/buf.sp, benches/core.sp) take VPS from a gembar_prereg
+  instance and their operating points fail at slow_cold with no transient fall-back, as
+  the macro's did before its benches started from a power-up. They run at tt and fast_hot;
+  the sign-off's benches cover slow_cold. Runs: `signoff sim benches/blocks.toml buf` and
+  `signoff sim benches/blocks.toml core --corner slow_cold`.
 
 ## Comparator (gembar_preamp, gembar_latch)
 
@@ -334,6 +349,22 @@ otherwise; the run that showed each is named.
   the preregulator of this revision, all 20 samples of the start-up bench run at tt: VOUT
   1.1716 to 1.2234 V at the end of the run (untrimmed), settled within 1 % at 60 us in
   every sample. Run: `signoff sim signoff/gembar.toml startup --corner tt --samples 20`.
+
+## Range crossings
+
+- **The supply-rejection deck's operating point failed at ss and -40 C** at two crossings
+  (3.6 V with wcs passives, 3.0 V with bcs), where gmin and source stepping both failed and
+  the point was not taken from a transient. Fix: psrr starts from the power-up (see the
+  buffer's notes); both crossings now give VOUT 1.2032 and 1.1962 V at the operating point
+  and db_min 59.6 and 57.5 dB. Run: `make crossings`.
+- **The start-up bench stopped with its time step too small when VDDD arrived** at ff, wcs
+  passives, 3.6 V and 125 C (at 120.4 us, in the preregulator's QD). Fix: trtol = 1 in
+  that deck; the run then settles to 1.2071 V with V_CE at most 0.525 V. Runs:
+  `signoff sim benches/crossings.toml startup --corner ff_wcs_hot`, `make crossings`.
+- **Margins seen at the crossings, no row missed.** VPS reaches 2.59 V at ss with bcs
+  passives and 125 C (VDD - VPS 0.41 V at 3.0 V, against the 0.2 V of headroom_hot_mc under
+  mismatch at slow_cold), and the lowest supply rejection is 52.8 dB (db_min) there; every
+  figure of doc/crossings.md is within its rows.
 
 ## Flow
 
