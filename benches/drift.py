@@ -25,7 +25,7 @@ JUMP_V = 2e-3
 def search_lines(vddd):
     """The search on operating points, HALF shorted: bit 4 down to 0, set, solve, clear if
     VOUT > 1.2 V. Leaves the code in the vector code."""
-    lines = ["alterparam hs=1", "reset", "option temp=27", "let code = 0"]
+    lines = ["alterparam hs=1", "reset", "option temp=27", gr.NEWTON_ONLY, "let code = 0"]
     for bit in reversed(range(gm.NBITS)):
         lines += [f"let code = code + {1 << bit}"]
         for k in range(gm.NBITS):
@@ -49,18 +49,58 @@ def sweep_lines(tag, temps):
 
 
 def search(nodes, vddd):
-    """The code found with HALF shorted: operating points from the power-up, or where one
-    does not converge, a transient through every code."""
+    """The code found with HALF shorted: operating points from the power-up by Newton, or
+    where one does not converge, the search in a transient."""
     out = gr.run_deck("drift_search", "", "\n".join(search_lines(vddd)),
                       nodesets=gr.nodesets(nodes), op_misses=True)
     if "op_missed = 1" not in out:
         fig = gr.read_figures(out, ["code", "vsearch_4"])
         gr.check_agrees("drift_search", fig["vsearch_4"], nodes)
         return int(fig["code"])
-    steps = [(c, 1, 2 * gr.STEP_US if c == 0 else gr.STEP_US) for c in range(gm.NCODES)]
-    vs = gr.step_through("drift_steps", nodes, (gm.RESET_CODE, 1), steps, temp=27)
-    gr.check_agrees("drift_steps", vs[gm.RESET_CODE], nodes)
-    return gm.sar_code(vs, 1.2)
+    return search_transient(nodes, vddd)
+
+
+def search_transient(nodes, vddd):
+    """The search in one transient from the power-up's state: a 5-bit successive
+    approximation under d_cosim drives the code lines, and an ideal comparator keeps a bit
+    while VOUT is under 1.2 V, one decision every STEP_US after a first 2 STEP_US."""
+    image = gr.sar_image("drift_sar", gm.NBITS)
+    bits = " ".join(f"b{k}" for k in reversed(range(gm.NBITS)))
+    levels = " ".join(f"a{k}" for k in reversed(range(gm.NBITS)))
+    first, step = 2 * gr.STEP_US, gr.STEP_US
+    # the code lines hold the reset code at the operating point, where the digital outputs
+    # are not yet known, and follow the search from 1 us on
+    lines = "".join(f"blc{k} lc{k} 0 v={vddd}*(time < 1u ? {(gm.RESET_CODE >> k) & 1} : v(a{k}))\n"
+                    for k in range(gm.NBITS))
+    drivers = (f".model adc_search adc_bridge in_low={vddd / 2} in_high={vddd / 2}\n"
+               ".model dac_search dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n\n"
+               f'.model sar_search d_cosim simulation="ivlng" sim_args=["{image}"]\n'
+               f"bkeep keep 0 v={vddd}*0.5*(1 - tanh((v(vout) - 1.2)/10u))\n"
+               f"vsample sample 0 pulse(0 {vddd} {first}u 1n 1n {step / 2}u {step}u)\n"
+               "asearch_in [keep sample] [dkeep dsample] adc_search\n"
+               f"asearch [dkeep dsample] [{bits}] sar_search\n"
+               f"asearch_out [{bits}] [{levels}] dac_search\n" + lines)
+    pins = gr.SUPPLIES + gr.replace_lines(gr.PINS, {
+        f"vl{k} lc{k} 0 {{vddd}}" if k == 4 else f"vl{k} lc{k} 0 0": "" for k in range(gm.NBITS)})
+    pins += drivers
+    end = first + (gm.NBITS - 1) * step + 1
+    tail = ["let n = length(time) - 1",
+            "let found = " + " + ".join(f"{1 << k}*(v(a{k})[n] gt 0.5)"
+                                        for k in reversed(range(gm.NBITS))),
+            'echo "code = $&found"']
+    for attempt, integration in enumerate(gr.INTEGRATIONS):
+        control = ["alterparam hs=1", "reset", "option temp=27"] + integration + [
+            f"tran 10n {end}u 0 1u"] + tail
+        try:
+            out = gr.run_deck("drift_sar" if attempt == 0 else f"drift_sar_{attempt}",
+                              ".save v(vout) " + " ".join(f"v(a{k})" for k in range(gm.NBITS)),
+                              "\n".join(control), pins=pins,
+                              nodesets=gr.nodesets(nodes, same_state=True))
+            break
+        except gr.RunError as err:
+            if gr.TOO_SMALL not in str(err).lower() or attempt == len(gr.INTEGRATIONS) - 1:
+                raise
+    return int(round(gr.read_figures(out, ["code"])["code"]))
 
 
 def sweep_control():

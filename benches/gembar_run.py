@@ -264,6 +264,17 @@ def step_through(tag, nodes, start, steps, temp=None, step_limit="1u"):
     return [fig[f"vstep_{i}"] for i in range(len(steps))]
 
 
+def sar_image(name, bits):
+    """benches/offset_sar.v with BITS bits compiled for d_cosim into the run folder."""
+    image = os.path.join(env("SIGNOFF_DIR"), name + ".vvp")
+    source = os.path.join(ROOT, "benches", "offset_sar.v")
+    proc = subprocess.run(["iverilog", "-g2012", "-Wall", f"-Poffset_sar.BITS={bits}",
+                           "-o", image, source], capture_output=True, text=True)
+    if proc.returncode != 0 or proc.stderr.strip():
+        raise RunError("iverilog: " + (proc.stderr.strip() or f"exit {proc.returncode}"))
+    return image
+
+
 def nodesets(nodes, same_state=False):
     """The power-up's nets that seed an operating point; with same_state (the deck's code,
     HALF and enable are the power-up's) the logic's and the trim drivers' nets too."""

@@ -1,16 +1,18 @@
-// The tester's search for the comparator's trip point in the offset benches: an 8-bit
-// successive approximation of the VREFT code, one bit a sample edge. din = {q, sample};
-// q = 1 (VOUT > VREFT) keeps the trial bit, which raises VREFT.
+// A successive approximation of BITS bits, one bit a sample edge, for the benches' searches
+// (the tester's VREFT code in trim_mc, the code under an ideal comparator in drift).
+// din = {keep, sample}; keep = 1 keeps the trial bit.
 `timescale 1ns / 1ps
 
-module offset_sar (
-    input  wire [1:0] din,
-    output reg  [7:0] dout
+module offset_sar #(
+    parameter BITS = 8
+) (
+    input  wire [1:0]      din,
+    output reg  [BITS-1:0] dout
 );
 
-  integer bit_index = 7;
+  integer bit_index = BITS - 1;
 
-  initial dout = 8'b1000_0000;
+  initial dout = {1'b1, {(BITS - 1){1'b0}}};
 
   always @(posedge din[0]) begin
     if (bit_index >= 0) begin

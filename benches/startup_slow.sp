@@ -17,6 +17,9 @@ cload vout 0 10p
 .control
 save v(vout) v(xg.xcore.c11) v(xg.xcore.e11) v(xg.xcore.c12) v(xg.xcore.e12)
 + v(xg.xpre.ca) v(xg.xpre.vb) v(xg.xpre.eb) v(xg.xpre.qdc)
+* gear stopped with its time step too small at the preregulator's QA at slow_cold (480 us);
+* a tighter truncation tolerance carries it
+option trtol=1
 tran 100n 1.1m uic
 meas tran v1ms find v(vout) at=1.1m
 let vce1 = v(xg.xcore.c11) - v(xg.xcore.e11)

@@ -13,8 +13,6 @@ Prints: err_mv, code, vos_mv, untrimmed_mv (reset code, HALF in), at_end (1 at c
 31), step_min_lsb and step_max_lsb (in mean LSBs), half_lsb.
 """
 
-import os
-import subprocess
 import sys
 
 import gembar_meas as gm
@@ -27,17 +25,6 @@ SAMPLE_US = 0.7
 # the comparator is powered as the search powers it; its kick on VOUT reaches VREFT too,
 # since the tester's VREFT is VOUT less the search's offset code
 SETTLE_US = 20
-
-
-def offset_sar_image():
-    """The tester's search (benches/offset_sar.v) compiled for d_cosim in the run folder."""
-    image = os.path.join(gr.env("SIGNOFF_DIR"), "offset_sar.vvp")
-    source = os.path.join(gr.ROOT, "benches", "offset_sar.v")
-    proc = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", image, source],
-                          capture_output=True, text=True)
-    if proc.returncode != 0 or proc.stderr.strip():
-        raise gr.RunError("iverilog: " + (proc.stderr.strip() or f"exit {proc.returncode}"))
-    return image
 
 
 def tester(vddd, start_us, image):
@@ -110,7 +97,7 @@ def main():
     gr.check_agrees("trim_mc_codes", vs[reset], nodes)
 
     start_us = 1 + SETTLE_US
-    changes, tail, saves, lsb = tester(vddd, start_us, offset_sar_image())
+    changes, tail, saves, lsb = tester(vddd, start_us, gr.sar_image("offset_sar", BITS))
     changes["vle len 0 {en*vddd}"] = f"vle len 0 pwl(0 0 1u 0 1.01u {vddd})"
     pins = gr.SUPPLIES + gr.replace_lines(gr.PINS, changes)
     end_us = start_us + (BITS + 0.5) * CLOCK_US
