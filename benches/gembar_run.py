@@ -219,7 +219,7 @@ def replace_lines(pins, changes):
     return "\n".join(lines)
 
 
-def step_through(tag, nodes, start, steps, temp=None, step_limit="1u"):
+def step_through(tag, nodes, start, steps, temp=None, step_limit="3u"):
     """A transient from the operating point at START (code, hs), solved from the power-up
     NODES taken in that same state, through STEPS, each (code, hs, microseconds); VOUT at the
     end of every step. The code lines switch in 1 ns, as the logic's drivers do, and the

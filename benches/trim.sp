@@ -53,7 +53,7 @@ adac [dc4 dc3 dc2 dc1 dc0 dhs ddone dcclk dcen] [l_c4 l_c3 l_c2 l_c1 l_c0 l_hs l
 .save v(xg.cmpclk)
 
 .control
-tran 10n 240u uic
+tran 10n 240u 0 50n uic
 let vhalf = 0.5 * v(vddd)[length(v(vddd))-1]
 
 * search result, read 30 us after DONE

@@ -366,6 +366,26 @@ otherwise; the run that showed each is named.
   mismatch at slow_cold), and the lowest supply rejection is 52.8 dB (db_min) there; every
   figure of doc/crossings.md is within its rows.
 
+## Sign-off time
+
+- **The sign-off took 136 CPU-minutes** (`bash .ci/run` on a clean clone of commit 5614300,
+  17 min 46 s on 8 cores), against 100. Per bench, in seconds of wall time summed over its
+  runs: drift 2665, trim_mc 2222, startup 932, cmp_offset 634, headroom 569, trim 403,
+  model 237, trimdrv_preset 144, startup_slow 103, vddd_loss 86, the loops 146, psrr 42,
+  flow 59. Causes: drift's search took its operating points by gmin stepping, one to three
+  minutes a sample where Newton missed, and then stepped through all 32 codes in a
+  transient; the start-up and trim decks held the time step to 20 and 10 ns over 200 and
+  240 us. Fixes: drift's search takes Newton alone and, where it misses, runs the search
+  itself in one 73 us transient (a 5-bit successive approximation under d_cosim on an
+  ideal comparator; code 14 and 6.2626 ppm/C at slow_cold, as the transient through every
+  code gave, in 48.5 s of CPU instead of 246 s); the start-up deck's step limit is 50 ns
+  (20 samples at tt and the four corners tried give the same figures to the digits
+  printed, in 18 s a run instead of 38) and the trim deck's 50 ns (the same code, error
+  and DONE at tt and slow_cold, 68 s instead of 134). A code sweep by transient needs its
+  12 us a code: with 8 us, VOUT lagged its settled value by 0.2 mV. Runs:
+  `signoff sim signoff/gembar.toml drift --corner slow_cold`, the others in the run folder
+  of that CI run.
+
 ## Flow
 
 - The router's DRC check run after extraction inside the final step reported 496 markers
