@@ -169,7 +169,7 @@ Command, at each corner: `signoff sim benches/crossings.toml startup --corner CO
 | idd_ua | idd (at most 60 uA; set at tt) | 22.59 | 42.942 | 27.41 | 42.519 | 22.689 | 35.699 | 24.774 | 38.619 | 24.8 | 38.578 |
 | vout_untrim_v | - | 1.2032 | 1.1947 | 1.1962 | 1.1949 | 1.2033 | 1.2071 | 1.1987 | 1.1993 | 1.1988 | 1.1991 |
 | vddd_step_mv | - | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| vce_max_v | npn_vce (at most 1.2 V) | 0.75953 | 0.50711 | 0.74831 | 0.50671 | 0.75988 | 0.52505 | 0.75189 | 0.51571 | 0.75222 | 0.5137 |
+| vce_max_v | npn_vce (at most 1.2 V) | 0.75952 | 0.50711 | 0.74831 | 0.5067 | 0.75987 | 0.52504 | 0.75188 | 0.5157 | 0.75221 | 0.51369 |
 
 No figure misses a row's limit.
 
@@ -186,9 +186,9 @@ The runs are at temp=27, as the bench's rows set it, so the cold and hot corners
 | done_us | - | 179.51 | 179.51 | 179.51 | 179.51 | 179.51 | 179.51 | 179.51 | 179.51 | 179.51 | 179.51 |
 | done_err_cyc | trim_done_cycles (at least -0.1 and at most 0.1 cycles) | 0.0037 | 0.0037 | 0.0038 | 0.0038 | 0.0036 | 0.0036 | 0.0037 | 0.0037 | 0.0036 | 0.0036 |
 | cclk_pulses | trim_cmp_clk_pulses (at least 5 and at most 5 pulses) | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 | 5 |
-| cclk_min_us | trim_cmp_clk_narrowest (at least 0.99 us) | 0.9995 | 0.9995 | 0.9995 | 0.9995 | 0.9995 | 0.9995 | 0.9994 | 0.9994 | 0.9995 | 0.9995 |
-| cclk_max_us | trim_cmp_clk_widest (at most 1.01 us) | 1 | 1 | 1 | 1 | 1 | 1 | 0.9999 | 0.9999 | 1 | 1 |
+| cclk_min_us | trim_cmp_clk_narrowest (at least 0.99 us) | 1 | 1 | 1 | 1 | 1 | 1 | 0.9999 | 0.9999 | 1 | 1 |
+| cclk_max_us | trim_cmp_clk_widest (at most 1.01 us) | 1.0015 | 1.0015 | 1.0015 | 1.0015 | 1.0015 | 1.0015 | 1.0014 | 1.0014 | 1.0015 | 1.0015 |
 | vout_v | - | 1.2005 | 1.1992 | 1.1993 | 1.1993 | 1.2004 | 1.2004 | 1.1998 | 1.1998 | 1.1998 | 1.1998 |
-| vlatch_max_v | - | 0.56943 | 0.52957 | 0.55516 | 0.55516 | 0.54045 | 0.54045 | 0.55372 | 0.55372 | 0.53963 | 0.53963 |
+| vlatch_max_v | - | 0.56951 | 0.52969 | 0.55539 | 0.55539 | 0.54045 | 0.54045 | 0.55382 | 0.55382 | 0.53969 | 0.53969 |
 
 No figure misses a row's limit.
