@@ -40,10 +40,11 @@ cload vout 0 10p
 """
 SUPPLIES = "vvdd vdd 0 {vdd}\nvvddd vddd 0 {vddd}\n"
 
-# power-up: VDD and VDDD ramp in 10 us and every logic line follows VDDD; the start-up row
-# holds VOUT within 1 % 50 us after the ramp, and the last 2 us must move it under 20 uV
+# power-up: VDD and VDDD ramp in 10 us and every logic line follows VDDD; 35 us after the
+# ramp VOUT lies within 10 uV of its value 50 us after it (20 samples at slow_cold), and
+# the last 2 us must move it under 20 uV
 RAMP = "vvdd vdd 0 pwl(0 0 10u {vdd})\nvvddd vddd 0 pwl(0 0 10u {vddd})\n"
-POWER_UP_US = 60
+POWER_UP_US = 50
 SETTLED_V = 20e-6
 AGREE_V = 0.2e-3
 
