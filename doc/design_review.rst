@@ -4,7 +4,7 @@ GEMBAR review table
 Every finding of the three reviews, with the fix, the run or test that covers it and its
 status. Figures are the schematic's (transistors, estimated wire loads). A "block run" is
 ``signoff sim`` of the bench named, as given beside the figure; the run of record is the
-last ``bash .ci/run`` on a clean clone, whose table the README gives.
+last ``bash .ci/run`` on a clean clone (commit 6d96e6d), whose tables the README gives.
 
 Review of the plan (DR1 to DR8)
 -------------------------------
@@ -26,8 +26,7 @@ From "GEMBAR design review of the plan".
        units in the preregulator; span 31 LSB of about 2.6 mV
      - trim_mc prints untrimmed_mv and at_end for each of its 20 samples (row trim_mc)
      - closed at tt: untrimmed VOUT at code 10000 from -27.6 to +23.3 mV, no sample at code
-       0 or 31 (codes 7 to 27), trimmed error at most 1.36 mV (``signoff sim
-       signoff/gembar.toml trim_mc --corner tt --samples 20``)
+       0 or 31 (codes 7 to 27), trimmed error at most 1.37 mV (run of record)
    * - DR2
      - the zero-TC base voltage is about 1.04 V, not 1.09 V, so k must come from a
        simulation
@@ -41,7 +40,7 @@ From "GEMBAR design review of the plan".
      - MP11/MP12 20u/10u (200 um2, moderate inversion)
      - drift_mc (20 samples at tt)
      - W·L is 200 um2, under the plan's 400, because the mirror's headroom at cold allows no
-       more; drift_mc is met in the run of record
+       more; drift_mc is met in the run of record (worst 15.4 ppm/C of 50)
    * - DR4
      - the core's zero-current state
      - the core's own start-up (inverter on VBG, PMOS injector into LX, V_GS = 0 once
@@ -74,8 +73,8 @@ From "GEMBAR design review of the plan".
      - each segment, HALF included, in series with an always-on switch equal to its
        shorting switch
      - trim_mc prints step_min_lsb, step_max_lsb and half_lsb of each sample's code sweep
-     - closed: steps 0.868 to 1.039 LSB and HALF 0.533 to 0.546 LSB over 20 samples at tt
-       (the trim_mc run under DR1)
+     - closed: steps 0.868 to 1.039 LSB and HALF 0.529 to 0.546 LSB over 20 samples at tt
+       (run of record)
 
 Noted in that review and not counted: a second search without reset clears the lower bits
 (the logic bench covers it, rtl/tb/tb_gembar_sar.sv); the 16 us step is more than nine
@@ -153,7 +152,7 @@ Each finding was shown by a run of an earlier revision (commit 445b37b).
      - closed: psrr ran all 20 samples at slow_cold, VOUT at the operating point 1.1818 to
        1.2206 V (``signoff sim signoff/gembar.toml psrr --corner slow_cold --samples 20``);
        trim_mc's code steps lie within 0.868 to 1.039 LSB in all 20 samples at tt, so no
-       point lies off its neighbours (run under DR1)
+       point lies off its neighbours (run of record)
    * - R4
      - block benches fed VPS as 2.3 + 0.5 (VDD - 3.3), 2.15 V at slow_cold; latch inputs
        with VREFT at 0 V reached 1.019 to 1.035 V at slow_cold and 27 C
@@ -161,8 +160,9 @@ Each finding was shown by a run of an earlier revision (commit 445b37b).
      - trimdrv, core and buf benches take VPS from gembar_prereg; preamplifier output clamp
        and 2 pF loads
      - row cmp_latch_swing (at most 1.0 V at every corner)
-     - closed: 0.726 V at tt (``signoff sim signoff/gembar.toml cmp_offset --corner tt``),
-       at most 0.949 V over 20 samples at slow_cold
+     - closed: 0.726 / 0.667 / 0.814 V at tt / slow_cold / fast_hot (run of record), at
+       most 0.949 V over 20 samples at slow_cold (``signoff sim signoff/gembar.toml
+       cmp_offset --corner slow_cold --samples 20``)
    * - R5
      - trim drivers powered up at code 17 with VDDD absent in 2 of 60 samples at fast_hot
        on a 1 ms VPS ramp
@@ -208,5 +208,5 @@ Each finding was shown by a run of an earlier revision (commit 445b37b).
      - tests/test_cosim_inputs.py (a 1 MHz clock with 5 ns edges and a pin with 1 us edges through each bridge model of the decks: 40 and 5 edges each way in 40.2 us, at VDDD 1.08 to 1.32 V);
        rows trim_done_cycles, trim_cmp_clk_pulses, trim_cmp_clk_narrowest,
        trim_cmp_clk_widest; the logic bench's RST_N restart case (cosim)
-     - closed: DONE at 179.51 us, 0.0037 cycles from the RTL's count, five CMP_CLK pulses
-       0.9995 to 1 us wide (``signoff sim signoff/gembar.toml trim --corner tt``)
+     - closed: DONE 119.5 us after TRIM_EN, 0.0038 cycles at most from the RTL's count,
+       five CMP_CLK pulses 1 to 1.0015 us wide at every corner (run of record)

@@ -3,7 +3,9 @@
 
 Reads, under the run folder given (default build/signoff/gembar/spec):
   drift/<corner>/drift.log         VOUT against temperature at the trimmed code
-  trim_mc/tt/trim_mc_codes.log     VOUT against the trim code at 27 C, HALF shorted
+  trim_mc/tt/trim_mc_codes.log     VOUT against the trim code at 27 C, HALF shorted, from
+                                   the second folder given (a nominal run of trim_mc at tt;
+                                   default the first)
   psrr/<corner>/psrr_curve.txt     VDD to VOUT rejection against frequency
 Each plot is after trim or before it as its title says, from the schematic (transistors).
 A missing log stops the script: it draws nothing from a run that isn't there.
@@ -40,7 +42,7 @@ def figures(path, prefix):
     return got
 
 
-def main(run):
+def main(run, codes_run):
     out = os.path.dirname(os.path.abspath(__file__))
     plt.figure(figsize=(6, 3.6))
     for corner in CORNERS:
@@ -58,7 +60,7 @@ def main(run):
     plt.savefig(os.path.join(out, "vout_temperature.png"), dpi=90)
     plt.close()
 
-    log = last_log(os.path.join(run, "trim_mc", "tt", "trim_mc_codes.log"))
+    log = last_log(os.path.join(codes_run, "trim_mc", "tt", "trim_mc_codes.log"))
     vc = figures(log, "vs")
     if len(vc) < 32:
         sys.exit(f"plots: {log} holds {len(vc)} of the 32 codes")
@@ -96,4 +98,5 @@ def main(run):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/gembar/spec")
+    run = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/gembar/spec"
+    main(run, sys.argv[2] if len(sys.argv) > 2 else run)

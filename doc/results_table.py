@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Types out the README's table of results from one `signoff run` of
-signoff/gembar.toml: the rows of signoff/gembar.limits.toml, each with the worst figure,
-where it was met or missed and its status, as that run's spec/table.md gives them.
+"""Types out the README's tables of results from one `signoff run` of
+signoff/gembar.toml: the rows of signoff/gembar.limits.toml, then the project's own rows of
+signoff/gembar.toml, each with the worst figure, where it was met or missed and its
+status, as that run's spec/table.md gives them.
 
 Usage: python3 doc/results_table.py RUN_FOLDER "RUN NAME"  (RUN_FOLDER holds spec/table.md)
 A row that the table lacks stops the script.
@@ -13,6 +14,7 @@ import tomllib
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 LIMITS = os.path.join(HERE, "..", "signoff", "gembar.limits.toml")
+PROJECT = os.path.join(HERE, "..", "signoff", "gembar.toml")
 
 # before or after trim, for each row's figure
 TRIM = {
@@ -60,6 +62,16 @@ def main(run, name):
             view = status
         out.append(f"| {spec['name']} | {limit} {unit} | {worst or '-'} {unit if worst else ''} "
                    f"| {where or '-'} | {TRIM[spec['name']]} | {view} | {name} |")
+    with open(PROJECT, "rb") as f:
+        project = tomllib.load(f)
+    out += ["", "| Project row | Limit | Worst | Where | Status | Run |", "|---|---|---|---|---|---|"]
+    for spec in project.get("spec", []):
+        about = spec.get("about", "")
+        if about not in rows:
+            sys.exit(f"results_table: no row '{spec['name']}' in the run's table")
+        _, limit, worst, unit, where, _, _, status = rows[about]
+        out.append(f"| {spec['name']} | {limit} {unit} | {worst or '-'} {unit if worst else ''} "
+                   f"| {where or '-'} | {status} | {name} |")
     print("\n".join(out))
 
 

@@ -43,40 +43,71 @@ hand-written SPICE; the logic is `rtl/gembar_sar.sv`; the real-number model is
 
 ## Results
 
-Every row of the specification's locked limits, from one run: `bash .ci/run` on a clean
-clone of commit 5665a49 (`signoff run signoff/gembar.toml -j 8`, 28 minutes on 8 cores,
-last line SIGNOFF PASS), at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C,
-wcs passives and npn) and fast_hot (ff, 3.6 V, 125 C, bcs), with 20 fixed-seed mismatch
-samples at tt where a row asks for them. "Schematic" is transistors with estimated wire
-loads: no block is drawn yet, so no figure is from extracted layout. "Before (code 10000)"
-is the untrimmed reset code with HALF in. The table is typed out by `doc/results_table.py`
-from that run's `spec/table.md`.
+Every row of the specification's locked limits and every project row, from one run:
+`bash .ci/run` on a clean clone of commit 6d96e6d (`signoff run signoff/gembar.toml -j 8`,
+last line SIGNOFF PASS, 13 min 1 s on 8 cores and 98.1 CPU-minutes), at the corners tt
+(3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and npn) and fast_hot (ff, 3.6 V,
+125 C, bcs), with 20 fixed-seed mismatch samples where a row asks for them. "Schematic" is
+transistors with estimated wire loads: no block is drawn yet, so no figure is from
+extracted layout. "Before (code 10000)" is the untrimmed reset code with HALF in. The
+tables are typed out by `doc/results_table.py` from that run's `spec/table.md`.
 
 | Row | Limit | Worst | Where | Trim | View, status | Run |
 |---|---|---|---|---|---|---|
-| trim_tt | at most 5 mV | 0.444 mV | tt temp=27 | after | met on the schematic | CI run of commit 5665a49 |
-| trim | at most 5 mV | 1.026 mV | fast_hot temp=27 | after | met on the schematic | CI run of commit 5665a49 |
-| trim_mc | at most 5 mV | 2.56 mV | tt sample 9 | after | met on the schematic | CI run of commit 5665a49 |
-| drift | at most 50 ppm/C | 6.2626 ppm/C | fast_hot | after | met on the schematic | CI run of commit 5665a49 |
-| drift_mc | at most 50 ppm/C | 12.828 ppm/C | tt sample 14 | after | met on the schematic | CI run of commit 5665a49 |
-| drift_tt_stretch | at most 25 ppm/C | 5.3535 ppm/C | tt | after | met on the schematic (stretch) | CI run of commit 5665a49 |
-| psrr_1k | at least 60 dB | 128.49 dB | slow_cold | before (code 10000) | met on the schematic | CI run of commit 5665a49 |
-| psrr_10m | at least 30 dB | 72.127 dB | fast_hot | before (code 10000) | met on the schematic | CI run of commit 5665a49 |
-| psrr_1k_stretch | at least 70 dB | 128.49 dB | slow_cold | before (code 10000) | met on the schematic (stretch) | CI run of commit 5665a49 |
-| buffer_pm | at least 55 deg | 66.677 deg | fast_hot | before (code 10000) | met on the schematic | CI run of commit 5665a49 |
-| prereg_pm | at least 45 deg | 81.061 deg | fast_hot | no trim | met on the schematic | CI run of commit 5665a49 |
-| core_pm | at least 45 deg | 92.523 deg | slow_cold | before (code 10000) | met on the schematic | CI run of commit 5665a49 |
-| startup | at most 1 % | 0 % | tt | before (code 10000) | met on the schematic | CI run of commit 5665a49 |
-| startup_state | at least 1.1 V | 1.1944 V | fast_hot | before (code 10000) | met on the schematic | CI run of commit 5665a49 |
-| idd | at most 60 uA | 29.367 uA | tt | before (code 10000) | met on the schematic | CI run of commit 5665a49 |
-| npn_vce | at most 1.2 V | 0.74674 V | slow_cold | before (code 10000) | met on the schematic | CI run of commit 5665a49 |
-| cmp_offset | at most 1 mV | 0.79359 mV | tt, sigma of 20 samples | no trim | met on the schematic | CI run of commit 5665a49 |
-| model | at most 2 mV | 0.4063 mV | slow_cold | before (code 10000) | met (model against transistors) | CI run of commit 5665a49 |
-| logic_bench | at most 0  | 0  | tt | no trim | met (RTL in Icarus) | CI run of commit 5665a49 |
-| logic_reset | at most 0  | 0  | tt | no trim | met (RTL in Icarus) | CI run of commit 5665a49 |
-| flow_violations | at most 0  | 0  | tt | no trim | met (routed netlist) | CI run of commit 5665a49 |
-| flow_slack_slow | at least 0 ns | 0.2784 ns | tt | no trim | met (routed netlist) | CI run of commit 5665a49 |
-| flow_slack_fast | at least 0 ns | 0.1173 ns | tt | no trim | met (routed netlist) | CI run of commit 5665a49 |
+| trim_tt | at most 5 mV | 0.161 mV | tt temp=27 | after | met on the schematic | CI run of commit 6d96e6d |
+| trim | at most 5 mV | 0.758 mV | fast_hot temp=27 | after | met on the schematic | CI run of commit 6d96e6d |
+| trim_mc | at most 5 mV | 1.37 mV | tt sample 11 | after | met on the schematic | CI run of commit 6d96e6d |
+| drift | at most 50 ppm/C | 6.4646 ppm/C | fast_hot | after | met on the schematic | CI run of commit 6d96e6d |
+| drift_mc | at most 50 ppm/C | 15.354 ppm/C | tt sample 11 | after | met on the schematic | CI run of commit 6d96e6d |
+| drift_tt_stretch | at most 25 ppm/C | 5.4545 ppm/C | tt | after | met on the schematic (stretch) | CI run of commit 6d96e6d |
+| psrr_1k | at least 60 dB | 131.13 dB | slow_cold | before (code 10000) | met on the schematic | CI run of commit 6d96e6d |
+| psrr_10m | at least 30 dB | 86.957 dB | fast_hot | before (code 10000) | met on the schematic | CI run of commit 6d96e6d |
+| psrr_1k_stretch | at least 70 dB | 131.13 dB | slow_cold | before (code 10000) | met on the schematic (stretch) | CI run of commit 6d96e6d |
+| buffer_pm | at least 55 deg | 73.655 deg | fast_hot | before (code 10000) | met on the schematic | CI run of commit 6d96e6d |
+| prereg_pm | at least 45 deg | 61.344 deg | fast_hot | no trim | met on the schematic | CI run of commit 6d96e6d |
+| core_pm | at least 45 deg | 90.013 deg | fast_hot | before (code 10000) | met on the schematic | CI run of commit 6d96e6d |
+| startup | at most 1 % | 0 % | tt | before (code 10000) | met on the schematic | CI run of commit 6d96e6d |
+| startup_state | at least 1.1 V | 1.1947 V | fast_hot | before (code 10000) | met on the schematic | CI run of commit 6d96e6d |
+| idd | at most 60 uA | 30.39 uA | tt | before (code 10000) | met on the schematic | CI run of commit 6d96e6d |
+| npn_vce | at most 1.2 V | 0.75396 V | slow_cold | before (code 10000) | met on the schematic | CI run of commit 6d96e6d |
+| cmp_offset | at most 1 mV | 0.45979 mV | tt, sigma of 20 samples | no trim | met on the schematic | CI run of commit 6d96e6d |
+| model | at most 2 mV | 0.6321 mV | slow_cold | before (code 10000) | met (model against transistors) | CI run of commit 6d96e6d |
+| logic_bench | at most 0  | 0  | tt | no trim | met (RTL in Icarus) | CI run of commit 6d96e6d |
+| logic_reset | at most 0  | 0  | tt | no trim | met (RTL in Icarus) | CI run of commit 6d96e6d |
+| flow_violations | at most 0  | 0  | tt | no trim | met (routed netlist) | CI run of commit 6d96e6d |
+| flow_slack_slow | at least 0 ns | 0.2784 ns | tt | no trim | met (routed netlist) | CI run of commit 6d96e6d |
+| flow_slack_fast | at least 0 ns | 0.1173 ns | tt | no trim | met (routed netlist) | CI run of commit 6d96e6d |
+
+| Project row | Limit | Worst | Where | Status | Run |
+|---|---|---|---|---|---|
+| trim_done_cycles | at least -0.1, at most 0.1 cycles | 0.0038 cycles | slow_cold temp=27 | met on the schematic | CI run of commit 6d96e6d |
+| trim_cmp_clk_pulses | at least 5, at most 5 pulses | 5 pulses | tt temp=27 | met on the schematic | CI run of commit 6d96e6d |
+| trim_cmp_clk_narrowest | at least 0.99 us | 1 us | tt temp=27 | met on the schematic | CI run of commit 6d96e6d |
+| trim_cmp_clk_widest | at most 1.01 us | 1.0015 us | tt temp=27 | met on the schematic | CI run of commit 6d96e6d |
+| psrr_min | at least 50 dB | 57.32 dB | fast_hot | met on the schematic | CI run of commit 6d96e6d |
+| startup_mc | at most 1 % | 0 % | tt sample 1 | met on the schematic | CI run of commit 6d96e6d |
+| startup_state_mc | at least 1.1 V | 1.1724 V | tt sample 15 | met on the schematic | CI run of commit 6d96e6d |
+| startup_slow_state | at least 1.1 V | 1.1947 V | fast_hot | met on the schematic | CI run of commit 6d96e6d |
+| startup_slow_vce | at most 1.2 V | 0.74336 V | slow_cold | met on the schematic | CI run of commit 6d96e6d |
+| headroom_cold_mc | at least 0.25 V | 0.3816 V | slow_cold sample 16 | met on the schematic | CI run of commit 6d96e6d |
+| headroom_hot_mc | at least 0.2 V | 0.302 V | slow_cold sample 20 | met on the schematic | CI run of commit 6d96e6d |
+| cmp_offset_bound | at most 0.73 mV | 0.45979 mV | tt, sigma of 20 samples | met on the schematic | CI run of commit 6d96e6d |
+| cmp_latch_swing | at most 1 V | 0.81383 V | fast_hot | met on the schematic | CI run of commit 6d96e6d |
+| cmp_latch_powerup | at most 0.1 V | 2.0768e-05 V | fast_hot | met on the schematic | CI run of commit 6d96e6d |
+| trimdrv_preset_mc | at most 1.5 V | 0.58283 V | fast_hot sample 4 | met on the schematic | CI run of commit 6d96e6d |
+| trimdrv_force_mc | at most 1.8 V | 1 V | fast_hot sample 1 | met on the schematic | CI run of commit 6d96e6d |
+| trimdrv_force | at most 1.8 V | 1.4639 V | slow_cold | met on the schematic | CI run of commit 6d96e6d |
+| vddd_loss_drivers | at most 0  | 0  | tt | met on the schematic | CI run of commit 6d96e6d |
+| vddd_loss_vout | at most 0.5 mV | 0.00066614 mV | slow_cold | met on the schematic | CI run of commit 6d96e6d |
+| vddd_loss_surge | at most 5 uA | 0.99643 uA | fast_hot | met on the schematic | CI run of commit 6d96e6d |
+| vddd_loss_iddd | at most 2 uA | 0.37377 uA | fast_hot | met on the schematic | CI run of commit 6d96e6d |
+| vddd_loss_latch | at most 0.1 V | 2.0768e-05 V | fast_hot | met on the schematic | CI run of commit 6d96e6d |
+
+Other figures of the same run: the code found by the search is 16 / 14 / 17 at tt /
+slow_cold / fast_hot; under mismatch at tt the untrimmed VOUT at code 10000 spreads from
+-27.6 to +23.3 mV (20 samples, codes found 7 to 27, none at code 0 or 31) and the
+comparator's offset from -0.80 to +0.73 mV; the supply current is 22.6 / 30.4 / 43.0 uA
+(slow_cold / tt / fast_hot, comparator off).
 
 SIGNOFF PASS here covers the locked rows and the project's own rows. The specification is
 not complete: the core's layout (DRC, LVS, extracted simulation), the four planted faults

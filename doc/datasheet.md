@@ -1,12 +1,12 @@
-# GEMBAR datasheet (first cut)
+# GEMBAR datasheet
 
 Trimmed 1.2 V bandgap reference hard macro, IHP SG13G2. Every figure here is from the
-schematic (transistors with estimated wire loads; no layout yet) and names its run:
-"run of record" is `signoff run signoff/gembar.toml -j 8` of this commit (report in
-build/signoff/gembar/report.json, table in build/signoff/gembar/spec/table.md); the plots
-are drawn by `python3 doc/plots.py` from that run's logs and from
-`signoff sim signoff/gembar.toml psrr --samples 0 --out build/signoff/plots` for the PSRR
-curve.
+schematic (transistors with estimated wire loads; no layout yet) and from the run of
+record: `bash .ci/run` on a clean clone of commit 6d96e6d (`signoff run
+signoff/gembar.toml -j 8`, last line SIGNOFF PASS; table in build/signoff/gembar/spec/table.md).
+The plots are drawn by `python3 doc/plots.py build/signoff/gembar/spec build/signoff/plots/spec`
+from that run's logs and, for VOUT against the code, from a nominal run of trim_mc at tt
+(`signoff sim signoff/gembar.toml trim_mc --corner tt --samples 0 --out build/signoff/plots`).
 
 ## Pins
 
@@ -23,33 +23,33 @@ curve.
 
 ## Characteristics
 
-All from the run of record (`bash .ci/run` on a clean clone of commit 5665a49), schematic.
-
 | Parameter | Condition | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|---|
-| VOUT after trim | search in the whole circuit's transient, 27 C | 1.19956 | 1.20019 | 1.19897 | V |
-| Trim error after trim | same | 0.44 | 0.19 | 1.03 | mV |
+| VOUT after trim | search in the whole circuit's transient, 27 C | 1.19984 | 1.20047 | 1.19924 | V |
+| Trim error after trim | same | 0.161 | 0.471 | 0.758 | mV |
 | Code found | same | 16 | 14 | 17 | |
-| Trim error under mismatch, worst of 20 | tt, 27 C, DC code sweep and the sample's comparator offset | 2.56 | | | mV |
-| Untrimmed VOUT - 1.2 V under mismatch | tt, 27 C, code 10000, 20 samples | -16.5 to +17.2 | | | mV |
-| Drift after trim, box method | -40 to 125 C | 5.35 | 6.21 | 6.26 | ppm/C |
-| Drift after trim under mismatch, worst of 20 | tt | 12.8 | | | ppm/C |
-| PSRR, VDD to VOUT | 1 kHz, 10 pF, code 10000 | 133.0 | 128.5 | 137.8 | dB |
-| PSRR, VDD to VOUT | 10 MHz | 73.4 | 75.0 | 72.1 | dB |
-| Supply current, comparator off | VDD + VDDD, after start-up | 29.4 | 21.9 | 41.4 | uA |
+| Trim error under mismatch, worst of 20 | tt, 27 C, code sweep and the sample's comparator offset | 1.37 | | | mV |
+| Untrimmed VOUT - 1.2 V under mismatch | tt, 27 C, code 10000, 20 samples | -27.6 to +23.3 | | | mV |
+| Drift after trim, box method | -40 to 125 C | 5.45 | 6.26 | 6.46 | ppm/C |
+| Drift after trim under mismatch, worst of 20 | tt | 15.4 | | | ppm/C |
+| PSRR, VDD to VOUT | 1 kHz, 10 pF, code 10000 | 135.8 | 131.1 | 141.6 | dB |
+| PSRR, VDD to VOUT | 10 MHz | 87.6 | 88.0 | 87.0 | dB |
+| PSRR, lowest from 10 Hz to 10 MHz | at the frequency given | 58.9 (335 kHz) | 59.9 (282 kHz) | 57.3 (422 kHz) | dB |
+| Supply current, comparator off | VDD + VDDD, after start-up | 30.4 | 22.6 | 43.0 | uA |
 | Settling after a 10 us VDD ramp | 50 us after its end | < 0.001 | < 0.001 | < 0.001 | % |
-| Largest npn13G2 V_CE | start-up (10 us and 1 ms ramps) and steady state | 0.65 | 0.75 | 0.51 | V |
-| Buffer phase margin | with the filter, 10 pF and the comparator's input | 71.5 | 74.3 | 66.7 | deg |
-| Core loop phase margin | | 92.7 | 92.5 | 92.9 | deg |
-| Preregulator loop phase margin | | 84.8 | 87.2 | 81.1 | deg |
-| Comparator offset sigma | tt, 20 samples | 0.79 | | | mV |
-| Model against transistors | -40 to 125 C, code 10000 | 0.20 | 0.41 | 0.21 | mV |
-| Trim time | TRIM_EN to DONE, 1 MHz clock | 105 | 105 | 105 | us |
+| Largest npn13G2 V_CE | start-up (10 us and 1 ms ramps) and steady state | 0.66 | 0.75 | 0.51 | V |
+| Buffer phase margin | with the filter, 10 pF and the comparator's input | 80.2 | 85.4 | 73.7 | deg |
+| Core loop phase margin | | 90.4 | 90.6 | 90.0 | deg |
+| Preregulator loop phase margin | | 66.9 | 71.1 | 61.3 | deg |
+| VPS | | 2.393 | 2.351 | 2.477 | V |
+| Comparator offset sigma | tt, 20 samples | 0.46 | | | mV |
+| Model against transistors | -40 to 125 C, code 10000 | 0.41 | 0.63 | 0.30 | mV |
+| Trim time | TRIM_EN to DONE, 1 MHz clock | 119.5 | 119.5 | 119.5 | us |
 
 The settling figure prints as 0: VOUT at 60 us and at 115 us agree to the six digits that
-ngspice's echo prints. The zero-TC base voltage VBG0 is 1.0403 V at tt (core bench:
-`signoff sim signoff/gembar.toml core --corner tt`), against 1.2 V / k = 1.0400 V for
-k = 15/13; one LSB is 2.62 mV at VOUT and HALF 0.53 to 0.56 LSB.
+ngspice's echo prints. One LSB is about 2.6 mV at VOUT and HALF 0.53 to 0.55 LSB (20
+samples at tt). The figures of the range crossings, ten corners beyond these three, are in
+doc/crossings.md.
 
 ## Use
 
@@ -60,19 +60,18 @@ k = 15/13; one LSB is 2.62 mV at VOUT and HALF 0.53 to 0.56 LSB.
   the die then applies its stored code by a rising edge on LOAD.
 - **VDDD lost.** When VDDD falls below about 0.4 V (0.37 to 0.52 V over the corners) while
   VDD stays up, the trim drivers return to 10000 with HALF in and VOUT to its untrimmed
-  value. They follow the logic again once VDDD is back above about 0.9 V. The logic restarts
-  from its reset code, and the die applies its stored code again by LOAD, as at power-up.
-  The comparator's latch can come back holding its last decision on CMP_OUT until the next
-  one (an open item).
+  value, with no lasting supply current (under 1 uA above the settled current, averaged
+  over 1 us). They follow the logic again once VDDD is back above about 0.9 V. The logic
+  restarts from its reset code, CMP_OUT is 0 while CMP_EN is low, and the die applies its
+  stored code again by LOAD, as at power-up.
 - **Trim (27 C, tester drives VREFT = 1.2 V).** Raise TRIM_EN. The comparator powers up,
   HALF is shorted, and after 32 us the search sets bits 4 to 0 one at a time, 16 us each,
   clearing a bit when VOUT > VREFT; then HALF goes back in, the comparator powers down and
-  DONE rises, 105 us after TRIM_EN. Read CODE for the fuses. Powering the comparator
+  DONE rises, 119.5 us after TRIM_EN. Read CODE for the fuses. Powering the comparator
   up and down kicks VOUT by up to 53 mV for a few microseconds (the preamplifier's input
-  charge); it is back within 0.12 mV 10 us later and within 6 uV 15 us later, inside the
-  search's 32 us wait and before VOUT is read (cmp_offset bench at the three corners:
-  `signoff sim signoff/gembar.toml cmp_offset --corner tt,slow_cold,fast_hot`). Read VOUT
-  no earlier than 15 us after DONE.
+  charge); it is back within 0.12 mV 10 us later, inside the search's 32 us wait and before
+  VOUT is read (cmp_offset bench at the three corners). Read VOUT no earlier than 15 us
+  after DONE.
 - **Normal.** The code holds until reset, a new LOAD edge or a new search; LOAD may be tied
   high (it acts only on its edge).
 
@@ -84,11 +83,13 @@ k = 15/13; one LSB is 2.62 mV at VOUT and HALF 0.53 to 0.56 LSB.
 
 ![PSRR against frequency](psrr.png)
 
-The rejection is least, about 41 dB, between 300 kHz and 1 MHz, where the preregulator's
-loop has run out of gain and the RC filter has not yet taken over (PSRR plot); the
-specification's rows are at 1 kHz and 10 MHz.
+The rejection is least, 57 to 60 dB, between 280 and 420 kHz, where the preregulator's
+loop runs out of gain and the RC filter has not yet taken over. The buffer's cascode
+compensation keeps its output stage referred to VPS there, and an RC at its input keeps
+the core's own VPS ripple on VBG from reaching VOUT. A 100 mV VDD step moves VOUT by
++53 and -28 uV at tt (`signoff sim benches/blocks.toml steps --corner tt`).
 
-## Limits of this first cut
+## Limits
 
 The supply rejection figures come from an ideal VSS: substrate and ground-return coupling
 are not modelled. Nothing here is from extracted layout: the core is not drawn yet. The

@@ -382,9 +382,12 @@ otherwise; the run that showed each is named.
   (20 samples at tt and the four corners tried give the same figures to the digits
   printed, in 18 s a run instead of 38) and the trim deck's 50 ns (the same code, error
   and DONE at tt and slow_cold, 68 s instead of 134). A code sweep by transient needs its
-  12 us a code: with 8 us, VOUT lagged its settled value by 0.2 mV. Runs:
-  `signoff sim signoff/gembar.toml drift --corner slow_cold`, the others in the run folder
-  of that CI run.
+  12 us a code: with 8 us, VOUT lagged its settled value by 0.2 mV. With these, commit
+  dc73315 took 101.1 CPU-minutes; the command benches' power-ups then ended 40 us after the
+  ramp instead of 50 (VOUT within 10 uV of its later value in all 20 slow_cold samples of
+  headroom), and commit 6d96e6d took 98.1 CPU-minutes (13 min 1 s on 8 cores). Runs:
+  `signoff sim signoff/gembar.toml drift --corner slow_cold`, `bash .ci/run` on clean
+  clones of those commits.
 
 ## Flow
 
