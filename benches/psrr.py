@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""psrr: VDD to VOUT rejection of the macro at the reset code, HALF in, comparator off,
-10 pF load, VDD through 10 Ohm, at the operating point that the sample's own power-up
-reaches at the corner's temperature.
-
-Prints vout_op_v, db_100, db_1k, db_100k, db_10m, db_min (lowest from 10 Hz to 10 MHz) and
-fmin_hz; the curve goes to psrr_curve.txt in the run folder.
-"""
+"""psrr: VDD to VOUT rejection at the operating point of the sample's own power-up."""
 
 import sys
 
