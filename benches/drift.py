@@ -80,26 +80,19 @@ def search_transient(nodes, vddd):
                "asearch_in [keep sample] [dkeep dsample] adc_search\n"
                f"asearch [dkeep dsample] [{bits}] sar_search\n"
                f"asearch_out [{bits}] [{levels}] dac_search\n" + lines)
-    pins = gr.SUPPLIES + gr.replace_lines(gr.PINS, {
-        f"vl{k} lc{k} 0 {{vddd}}" if k == 4 else f"vl{k} lc{k} 0 0": "" for k in range(gm.NBITS)})
+    pins = gr.SUPPLIES + gr.replace_lines(gr.PINS, {gr.code_line(k): "" for k in range(gm.NBITS)})
     pins += drivers
     end = first + (gm.NBITS - 1) * step + 1
     tail = ["let n = length(time) - 1",
             "let found = " + " + ".join(f"{1 << k}*(v(a{k})[n] gt 0.5)"
                                         for k in reversed(range(gm.NBITS))),
             'echo "code = $&found"']
-    for attempt, integration in enumerate(gr.INTEGRATIONS):
-        control = ["alterparam hs=1", "reset", "option temp=27"] + integration + [
-            f"tran 10n {end}u 0 1u"] + tail
-        try:
-            out = gr.run_deck("drift_sar" if attempt == 0 else f"drift_sar_{attempt}",
-                              ".save v(vout) " + " ".join(f"v(a{k})" for k in range(gm.NBITS)),
-                              "\n".join(control), pins=pins,
-                              nodesets=gr.nodesets(nodes, same_state=True))
-            break
-        except gr.RunError as err:
-            if gr.TOO_SMALL not in str(err).lower() or attempt == len(gr.INTEGRATIONS) - 1:
-                raise
+    _, out = gr.run_retried(
+        "drift_sar", ".save v(vout) " + " ".join(f"v(a{k})" for k in range(gm.NBITS)),
+        lambda name, integration: "\n".join(
+            ["alterparam hs=1", "reset", "option temp=27"] + integration +
+            [f"tran 10n {end}u 0 1u"] + tail),
+        pins=pins, nodesets=gr.nodesets(nodes, same_state=True))
     return int(round(gr.read_figures(out, ["code"])["code"]))
 
 
@@ -116,8 +109,8 @@ def main():
     dn = [f"dn_{i}" for i in range(len(T_DOWN))]
     out = gr.run_deck("drift", "", sweep_control(), nodesets=gr.nodesets(nodes, same_state=True),
                       pins=gr.SUPPLIES + gr.replace_lines(gr.PINS, {
-                          f"vl{k} lc{k} 0 {{vddd}}" if k == 4 else f"vl{k} lc{k} 0 0":
-                          f"vl{k} lc{k} 0 {{{(code >> k) & 1}*vddd}}" for k in range(gm.NBITS)}))
+                          gr.code_line(k): f"vl{k} lc{k} 0 {{{(code >> k) & 1}*vddd}}"
+                          for k in range(gm.NBITS)}))
     fig = gr.read_figures(out, up + dn + ["v27"])
     gr.check_agrees("drift", fig["v27"], nodes)
     for part in (up, dn):

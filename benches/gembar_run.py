@@ -146,6 +146,24 @@ def run_deck(name, body, control, macro=True, nodesets=None, pins=None, op_misse
     return out
 
 
+def run_retried(tag, body, control_of, **kw):
+    """run_deck with each of INTEGRATIONS in turn while a run stops with its time step too
+    small; control_of(name, integration) gives the control lines. The first attempt is TAG,
+    the next TAG_1, TAG_2. Returns the name of the run that passed and its output."""
+    for attempt, integration in enumerate(INTEGRATIONS):
+        name = tag if attempt == 0 else f"{tag}_{attempt}"
+        try:
+            return name, run_deck(name, body, control_of(name, integration), **kw)
+        except RunError as err:
+            if TOO_SMALL not in str(err).lower() or attempt == len(INTEGRATIONS) - 1:
+                raise
+
+
+def code_line(k):
+    """The line of PINS that holds code line K at the reset code."""
+    return f"vl{k} lc{k} 0 {{vddd}}" if (RESET_CODE >> k) & 1 else f"vl{k} lc{k} 0 0"
+
+
 def read_last_point(path):
     """Node voltages {net: volts} at the last point of an ascii raw file."""
     if not os.path.isfile(path):
@@ -180,9 +198,9 @@ def power_up(tag, code=RESET_CODE, hs=0, temp=None):
     if "vl4 lc4" in pins or "{hs*vddd}" in pins:
         raise RunError("power_up: the code lines of PINS are not the ones expected")
     end = POWER_UP_US * 1e-6
-    for attempt, integration in enumerate(INTEGRATIONS):
-        name = tag if attempt == 0 else f"{tag}_{attempt}"
-        control = "\n".join(
+
+    def control(name, integration):
+        return "\n".join(
             ([f"option temp={temp}"] if temp is not None else []) + integration +
             ["set filetype=ascii",
              f"tran {POWER_UP_STEP} {end} {end - 2e-6} {POWER_UP_STEP} uic",
@@ -192,12 +210,8 @@ def power_up(tag, code=RESET_CODE, hs=0, temp=None):
              "let vend = v(vout)[n]",
              'echo "power_up_vout = $&vend"',
              'echo "power_up_drift = $&vlate"'])
-        try:
-            out = run_deck(name, "", control, pins=RAMP + pins)
-            break
-        except RunError as err:
-            if TOO_SMALL not in str(err).lower() or attempt == len(INTEGRATIONS) - 1:
-                raise
+
+    name, out = run_retried(tag, "", control, pins=RAMP + pins)
     nodes = read_last_point(os.path.join(env("SIGNOFF_DIR"), name + ".raw"))
     late = read_figures(out, ["power_up_drift"])["power_up_drift"]
     if "vout" not in nodes or abs(nodes["vout"] - late) > SETTLED_V:
@@ -242,25 +256,19 @@ def step_through(tag, nodes, start, steps, temp=None, step_limit="3u"):
             points += [f"{t:.9g} {level(old, line)}", f"{t + edge:.9g} {level(new, line)}"]
         name = "ph" if line == "hs" else f"p{line}"
         sources += f"v{name} {name} 0 pwl({' '.join(points)})\n"
-    changes = {f"vl{k} lc{k} 0 {{vddd}}" if k == 4 else f"vl{k} lc{k} 0 0":
-               f"bl{k} lc{k} 0 v=v(vddd)*v(p{k})" for k in range(5)}
+    changes = {code_line(k): f"bl{k} lc{k} 0 v=v(vddd)*v(p{k})" for k in range(5)}
     changes["vlh lhs 0 {hs*vddd}"] = "blh lhs 0 v=v(vddd)*v(ph)"
     pins = SUPPLIES + replace_lines(PINS, changes) + sources
     # "timestep too small" in an npn13G2 after a code step, as in the power-ups: the next
     # integration method runs the same steps again
     measures = [f"meas tran vstep_{i} find v(vout) at={t - 10e-9:.9g}"
                 for i, t in enumerate(times[1:])]
-    for attempt, integration in enumerate(INTEGRATIONS):
-        control = ([f"option temp={temp}"] if temp is not None else []) + integration + [
-            f"tran 10n {times[-1]:.9g} 0 {step_limit}"] + measures
-        try:
-            out = run_deck(tag if attempt == 0 else f"{tag}_{attempt}", ".save v(vout)",
-                           "\n".join(control), pins=pins,
-                           nodesets=nodesets(nodes, same_state=True))
-            break
-        except RunError as err:
-            if TOO_SMALL not in str(err).lower() or attempt == len(INTEGRATIONS) - 1:
-                raise
+    _, out = run_retried(
+        tag, ".save v(vout)",
+        lambda name, integration: "\n".join(
+            ([f"option temp={temp}"] if temp is not None else []) + integration +
+            [f"tran 10n {times[-1]:.9g} 0 {step_limit}"] + measures),
+        pins=pins, nodesets=nodesets(nodes, same_state=True))
     fig = read_figures(out, [f"vstep_{i}" for i in range(len(steps))])
     return [fig[f"vstep_{i}"] for i in range(len(steps))]
 
