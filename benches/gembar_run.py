@@ -94,16 +94,19 @@ def code_alters(code, vddd):
 
 
 OP_FAILED = "The operating point could not be simulated successfully"
+# d_cosim only warns where Icarus can't load its image, and its outputs then stay at 0
+COSIM_FAILED = ("unable to open input file", "mismatched xspice/co-simulator")
 
 
 def log_errors(out, op_misses=False):
     """The lines of an ngspice log that make a run fail: errors (with op_misses, not an
-    operating point that did not converge), interruptions, a time step too small and a
-    transient fall-back for an operating point."""
+    operating point that did not converge), interruptions, a time step too small, a
+    transient fall-back for an operating point and a co-simulation that did not load."""
     return [l for l in out.splitlines()
             if (l.lower().startswith("error") and not (op_misses and OP_FAILED in l))
             or "simulation interrupted" in l.lower()
-            or "timestep too small" in l.lower() or FALLBACK in l.lower()]
+            or "timestep too small" in l.lower() or FALLBACK in l.lower()
+            or any(c in l.lower() for c in COSIM_FAILED)]
 
 
 def run_deck(name, body, control, macro=True, nodesets=None, pins=None, op_misses=False):
@@ -274,11 +277,16 @@ def step_through(tag, nodes, start, steps, temp=None, step_limit="3u"):
 
 
 def sar_image(name, bits):
-    """benches/offset_sar.v with BITS bits compiled for d_cosim into the run folder."""
-    image = os.path.join(env("SIGNOFF_DIR"), name + ".vvp")
+    """benches/offset_sar.v with BITS bits compiled for d_cosim into the run folder; returns
+    its file name, which a deck there names as it is. ngspice lower-cases a .model line, so
+    a full path with a capital letter would name a file that is not there."""
+    if name != name.lower():
+        raise RunError(f"sar_image: {name} must be in lower case")
+    image = name + ".vvp"
     source = os.path.join(ROOT, "benches", "offset_sar.v")
     proc = subprocess.run(["iverilog", "-g2012", "-Wall", f"-Poffset_sar.BITS={bits}",
-                           "-o", image, source], capture_output=True, text=True)
+                           "-o", os.path.join(env("SIGNOFF_DIR"), image), source],
+                          capture_output=True, text=True)
     if proc.returncode != 0 or proc.stderr.strip():
         raise RunError("iverilog: " + (proc.stderr.strip() or f"exit {proc.returncode}"))
     return image

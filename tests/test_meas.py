@@ -128,6 +128,14 @@ def test_log_errors_keeps_a_missed_point_only_when_asked():
     assert len(gr.log_errors(text, op_misses=True)) == 2
 
 
+def test_log_errors_fails_a_cosimulation_that_did_not_load():
+    import gembar_run as gr
+    text = ("/tmp/xa/drift_sar.vvp: Unable to open input file.\n"
+            "Instance: asearch   Message: Warning: mismatched XSPICE/co-simulator input counts: 2/0.\n"
+            "code = 0\n")
+    assert len(gr.log_errors(text)) == 2
+
+
 def test_log_errors_passes_a_clean_log():
     import gembar_run as gr
     assert gr.log_errors("Note: Starting dynamic gmin stepping\nvout = 1.2\n") == []
