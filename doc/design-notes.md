@@ -389,6 +389,19 @@ otherwise; the run that showed each is named.
   `signoff sim signoff/gembar.toml drift --corner slow_cold`, `bash .ci/run` on clean
   clones of those commits.
 
+## Co-simulation
+
+- **A search under d_cosim found code 0 with no error.** drift's search transient at
+  slow_cold gave code 0 (101 ppm/C) in a run folder whose path held a capital letter, and
+  code 14 in one that did not. Cause: ngspice lower-cases a .model line, so d_cosim asked
+  Icarus for a file that does not exist; it only warns ("Unable to open input file",
+  "mismatched XSPICE/co-simulator input counts") and its outputs stay at 0. Fix: the
+  command benches name their compiled image relative to the run folder, where ngspice
+  runs, and a log with either warning fails the run. The trim and logic decks still name
+  $ROOT/build/cosim/gembar_sar.vvp, so a checkout path with a capital letter stops their
+  search (DONE never rises and their rows fail). Run: `signoff sim signoff/gembar.toml
+  drift --corner slow_cold --out build/explore/drR` before and after the fix.
+
 ## Flow
 
 - The router's DRC check run after extraction inside the final step reported 496 markers
