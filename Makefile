@@ -2,11 +2,12 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON_EXE ?= python3
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists clean test trim blocks crossings
-all: netlists cosim build/model/tb_model_sweep.vvp
+.PHONY: all netlists layout extract clean test trim blocks crossings
+all: netlists layout extract cosim build/model/tb_model_sweep.vvp
 
 include rtl/rtl.mk
 include flow/flow.mk
@@ -23,15 +24,30 @@ build/cells/%.spice: cells/%.sch Makefile
 	  -o build/cells -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+# the core's layout, drawn from the kit's PCells
+layout: build/gds/gembar_core.gds
+
+build/gds/gembar_core.gds: layout/gembar_core.py
+	$(PYTHON_EXE) layout/gembar_core.py $@
+
+# the netlist that the macro's benches simulate: signoff's extraction of the core with the
+# schematic's npn13G2 setting, its shorted dummies dropped and the rppd bodies on VSS
+extract: build/extracted/gembar_core_sim.spice
+
+build/extracted/gembar_core_sim.spice: build/gds/gembar_core.gds build/cells/gembar_core.spice layout/extraction.py
+	signoff extract signoff/gembar_core.toml gembar_core
+	python3 layout/extraction.py build/extracted/gembar_core.spice $@
+
 # The main job: the whole circuit trims itself at the typical corner (transistors, the
 # logic under d_cosim); prints the code found and VOUT after trim.
 trim: netlists cosim
 	signoff sim signoff/gembar.toml trim --corner tt --samples 0
 
-# The tests: the measurement code's unit tests, the logic's Icarus benches, and the
-# typed-out schematics against their scripts.
-test: schematics-check
+# The tests: the measurement code's unit tests, the logic's Icarus benches, the typed-out
+# schematics against their scripts, and two of the kit's rules measured on the core's GDS.
+test: schematics-check build/gds/gembar_core.gds
 	python3 -m pytest -q tests
+	python3 layout/rules.py build/gds/gembar_core.gds
 	$(MAKE) -s logic-test
 	$(MAKE) -s build/model/tb_model_sweep.vvp
 

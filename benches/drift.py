@@ -3,7 +3,7 @@
 
 At 27 C the macro is powered up at the reset code with HALF shorted; the search then runs
 on DC operating points with an ideal comparator against 1.2 V, and at the code found, HALF
-in, VOUT is solved from 27 C up to 125 C and down to -40 C in 1 C steps.
+in, VOUT is solved at 27 C and from 26 C up to 125 C and down to -40 C in 3 C steps.
 Prints: ppm_c, code, v27_v, vmin_v, vmax_v.
 """
 
@@ -12,29 +12,15 @@ import sys
 import gembar_meas as gm
 import gembar_run as gr
 
-T_UP = list(range(27, 126))
-T_DOWN = list(range(27, -41, -1))
+# 3 C steps from 26 C reach both ends in a third of the points of 1 C steps (tt: 5.30
+# ppm/C against 5.25)
+T_UP = list(range(26, 126, 3))
+T_DOWN = list(range(26, -41, -3))
 
-# A sweep's 27 C point must agree with the operating point at the code found, and
-# neighbouring 1 C points must not jump: either would mean that a point left the working
-# state.
+# A sweep's first point must agree with the operating point at 27 C, and neighbouring
+# points must not jump: either would mean that a point left the working state.
 AGREE_V = 0.5e-3
 JUMP_V = 2e-3
-
-
-def search_lines(vddd):
-    """The search on operating points, HALF shorted: bit 4 down to 0, set, solve, clear if
-    VOUT > 1.2 V. Leaves the code in the vector code."""
-    lines = ["alterparam hs=1", "reset", "option temp=27", gr.NEWTON_ONLY, "let code = 0"]
-    for bit in reversed(range(gm.NBITS)):
-        lines += [f"let code = code + {1 << bit}"]
-        for k in range(gm.NBITS):
-            lines += [f"let b = floor(code / {1 << k}) - 2 * floor(code / {1 << (k + 1)})",
-                      f"let lv = b * {vddd}",
-                      f"alter vl{k} dc=$&lv"]
-        lines += gr.op_lines(f"vsearch_{bit}") + [
-            "if v(vout) gt 1.2", f"  let code = code - {1 << bit}", "end"]
-    return lines + ['echo "code = $&code"']
 
 
 def sweep_lines(tag, temps):
@@ -49,15 +35,26 @@ def sweep_lines(tag, temps):
 
 
 def search(nodes, vddd):
-    """The code found with HALF shorted: operating points from the power-up by Newton, or
-    where one does not converge, the search in a transient."""
-    out = gr.run_deck("drift_search", "", "\n".join(search_lines(vddd)),
-                      nodesets=gr.nodesets(nodes), op_misses=True)
-    if "op_missed = 1" not in out:
-        fig = gr.read_figures(out, ["code", "vsearch_4"])
-        gr.check_agrees("drift_search", fig["vsearch_4"], nodes)
-        return int(fig["code"])
-    return search_transient(nodes, vddd)
+    """The code found with HALF shorted: bit 4 down to 0 set, solved and cleared if VOUT >
+    1.2 V, one operating point a deck from the power-up's nets set to its code; where one
+    does not converge, the search in a transient."""
+    code = 0
+    for bit in reversed(range(gm.NBITS)):
+        trial = code + (1 << bit)
+        tag = f"vsearch_{bit}"
+        control = ["alterparam hs=1", "reset", "option temp=27", gr.NEWTON_ONLY]
+        out = gr.run_deck(f"drift_{tag}", "", "\n".join(control + gr.code_alters(trial, vddd) +
+                                                      gr.op_lines(tag)),
+                          nodesets=gr.code_nodesets(nodes, trial, 1, gm.RESET_CODE, 1),
+                          op_misses=True, dc_only=True)
+        if "op_missed = 1" in out:
+            return search_transient(nodes, vddd)
+        vout = gr.read_figures(out, [tag])[tag]
+        if trial == gm.RESET_CODE:
+            gr.check_agrees("drift_search", vout, nodes)
+        if vout <= 1.2:
+            code = trial
+    return code
 
 
 def search_transient(nodes, vddd):
@@ -108,7 +105,7 @@ def main():
     up = [f"up_{i}" for i in range(len(T_UP))]
     dn = [f"dn_{i}" for i in range(len(T_DOWN))]
     out = gr.run_deck("drift", "", sweep_control(), nodesets=gr.nodesets(nodes, same_state=True),
-                      pins=gr.SUPPLIES + gr.replace_lines(gr.PINS, {
+                      dc_only=True, pins=gr.SUPPLIES + gr.replace_lines(gr.PINS, {
                           gr.code_line(k): f"vl{k} lc{k} 0 {{{(code >> k) & 1}*vddd}}"
                           for k in range(gm.NBITS)}))
     fig = gr.read_figures(out, up + dn + ["v27"])
@@ -120,7 +117,7 @@ def main():
         values = [fig[n] for n in part]
         jump = max(abs(b - a) for a, b in zip(values, values[1:]))
         if jump > JUMP_V:
-            raise gr.RunError(f"drift: VOUT jumps {jump * 1e3:.2f} mV between 1 C points")
+            raise gr.RunError(f"drift: VOUT jumps {jump * 1e3:.2f} mV between neighbouring points")
     vout = [fig[n] for n in up + dn]
     temps = T_UP + T_DOWN
     print(f"ppm_c = {gm.box_drift_ppm(temps, vout):.4f}")

@@ -109,12 +109,35 @@ def log_errors(out, op_misses=False):
             or any(c in l.lower() for c in COSIM_FAILED)]
 
 
-def run_deck(name, body, control, macro=True, nodesets=None, pins=None, op_misses=False):
+def without_capacitors(netlist, folder):
+    """A copy of NETLIST in FOLDER without its capacitor elements (the extraction's wiring
+    capacitance), for decks that solve only at DC, where a capacitor is an open circuit."""
+    path = os.path.join(folder, "cells_dc.spice")
+    kept, skipping = [], False
+    with open(netlist) as f:
+        for line in f:
+            if line[:1] in "Cc":
+                skipping = True
+                continue
+            if skipping and line.startswith("+"):
+                continue
+            skipping = False
+            kept.append(line)
+    with open(path, "w") as f:
+        f.writelines(kept)
+    return path
+
+
+def run_deck(name, body, control, macro=True, nodesets=None, pins=None, op_misses=False,
+             dc_only=False):
     """Write NAME.sp in $SIGNOFF_DIR (corner models, the cells' netlists, with macro the top
     level and its pins, at DC unless PINS says otherwise, the nodesets, BODY and a .control
     section), run ngspice and return its output. Any error line or a transient fall-back
     raises RunError; with op_misses an operating point that does not converge does not,
-    and the bench reads which points are missing."""
+    and the bench reads which points are missing. A dc_only deck leaves the cells'
+    capacitors out, which change no DC point, and solves with KLU: the extraction's 950
+    capacitors made the macro's operating points twice as slow, and KLU is four times as
+    fast as ngspice's default solver there, with the same figures."""
     folder = env("SIGNOFF_DIR")
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
@@ -122,6 +145,8 @@ def run_deck(name, body, control, macro=True, nodesets=None, pins=None, op_misse
     for path in (header, netlist) + ((STDCELL, top) if macro else ()):
         if not os.path.isfile(path):
             raise RunError(f"missing file {path}")
+    if dc_only:
+        netlist = without_capacitors(netlist, folder)
     with open(os.path.join(KIT, "libs.tech", "ngspice", ".spiceinit")) as f:
         spiceinit = f.read()
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
@@ -132,7 +157,7 @@ def run_deck(name, body, control, macro=True, nodesets=None, pins=None, op_misse
         f.write(f".include {header}\n.include {netlist}\n")
         if macro:
             f.write(f".include {top}\n.include {STDCELL}\n")
-        f.write(f".options {OPTIONS}\n")
+        f.write(f".options {OPTIONS}{' klu' if dc_only else ''}\n")
         if nodesets:
             f.write("".join(f".nodeset v({n})={v:.7g}\n" for n, v in sorted(nodesets.items())))
         f.write(((pins or SUPPLIES + PINS) if macro else "") + body + "\n.control\n" + NO_FALLBACK + "\n" +
@@ -290,6 +315,49 @@ def sar_image(name, bits):
     if proc.returncode != 0 or proc.stderr.strip():
         raise RunError("iverilog: " + (proc.stderr.strip() or f"exit {proc.returncode}"))
     return image
+
+
+def bit_nets(bit):
+    """The nets that hold trim bit BIT's state (0 to 4, or h for HALF): on the input side
+    its code line, its logic buffer's inner net and the level shifter's inverted input,
+    which follow the logic level; on the output side the level shifter's two nodes and the
+    switch gate, which follow the gate's level."""
+    line = "xg.halfs" if bit == "h" else f"co{bit}"
+    return ([line, f"xg.xio.xb{bit}.net1", f"xg.xtd.db{bit}"],
+            [f"xg.g{bit}", f"xg.xtd.x1{bit}", f"xg.xtd.x2{bit}"])
+
+
+def gate_level(bit, level):
+    """A code bit at 1 opens its switch (gate low); HALF at 1 closes it (gate high)."""
+    return level if bit == "h" else 1 - level
+
+
+def code_nodesets(nodes, code, hs, up_code, up_hs):
+    """Nodesets for an operating point at CODE and HALF setting HS, from a power-up taken at
+    UP_CODE and UP_HS: the power-up's nets, where each bit whose state differs takes the
+    nets of bits that are in the wanted state at the power-up (the six drivers and buffers
+    are alike). With the drivers left to Newton, a point at another code than the
+    power-up's missed in 8 of 20 samples at tt."""
+    have = {k: (up_code >> k) & 1 for k in range(5)}
+    have["h"] = up_hs
+    want = {k: (code >> k) & 1 for k in range(5)}
+    want["h"] = hs
+    out = nodesets(nodes, same_state=True)
+    for bit, level in want.items():
+        if have[bit] == level:
+            continue
+        by_input = next((b for b, v in have.items() if v == level), None)
+        by_gate = next((b for b, v in have.items()
+                        if gate_level(b, v) == gate_level(bit, level)), None)
+        if by_input is None or by_gate is None:
+            raise RunError(f"code_nodesets: no bit of the power-up has the state of bit {bit}")
+        for nets, like in zip(bit_nets(bit), (bit_nets(by_input)[0], bit_nets(by_gate)[1])):
+            for net, source in zip(nets, like):
+                if source in nodes:
+                    out[net] = nodes[source]
+                else:
+                    out.pop(net, None)
+    return out
 
 
 def nodesets(nodes, same_state=False):

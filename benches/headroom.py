@@ -14,10 +14,16 @@ import gembar_run as gr
 COLD, HOT = -40, 125
 
 
+# 3 C steps from 26 C carry the solution to both ends, three times as fast as 1 C steps
+START, STEP = 26, 3
+
+
 def sweep(tag, stop):
-    step = 1 if stop > 27 else -1
-    n = abs(stop - 27)
-    return [f"dc temp 27 {stop} {step}",
+    step = STEP if stop > START else -STEP
+    n = abs(stop - START) // STEP
+    if abs(stop - START) % STEP:
+        raise gr.RunError(f"headroom: {stop} C is not on the sweep's grid")
+    return [f"dc temp {START} {stop} {step}",
             f"let v = v(vout)[{n}]", f'echo "{tag}_vout = $&v"',
             f"let v = v(xg.vps)[{n}]", f'echo "{tag}_vps = $&v"',
             f"let v = v(xg.lx)[{n}]", f'echo "{tag}_lx = $&v"',
@@ -28,7 +34,7 @@ def main():
     nodes = gr.power_up("headroom_up", gm.RESET_CODE, hs=0, temp=27)
     control = ["option temp=27"] + gr.op_lines("v27") + sweep("cold", COLD) + sweep("hot", HOT)
     out = gr.run_deck("headroom", "", "\n".join(control),
-                      nodesets=gr.nodesets(nodes, same_state=True))
+                      nodesets=gr.nodesets(nodes, same_state=True), dc_only=True)
     names = [f"{t}_{q}" for t in ("cold", "hot") for q in ("vout", "vps", "lx", "vdd")]
     fig = gr.read_figures(out, names + ["v27"])
     gr.check_agrees("headroom", fig["v27"], nodes)

@@ -69,7 +69,7 @@ class BenchError(RuntimeError):
 def run_block(name, body, control):
     """Write NAME.sp in $SIGNOFF_DIR with the corner's models, the cells' netlists, BODY
     and a .control section (no macro around it), run ngspice and return its output."""
-    return gr.run_deck(name, body, control, macro=False)
+    return gr.run_deck(name, body, control, macro=False, dc_only=True)
 
 
 def fresh(*names):
@@ -183,12 +183,15 @@ def buf_control():
     return "\n".join(lines)
 
 
-def line_control(vddd):
+def line_control(vddd, vdd):
+    """VOUT against VDD in two sweeps that start at the corner's VDD, where the power-up
+    was taken: at tt an operating point solved first at 3.0 V did not converge."""
     a, b, s = VDD_LINE
     return "\n".join(gr.code_alters(CODE, vddd) + [
         f"alterparam hs={0 if HALF_IN else 1}", "reset", NEWTON,
         "set wr_singlescale", "set wr_vecnames", "set numdgt=10", "option temp=27",
-        f"dc vvdd {a} {b} {s}", "wrdata line.txt v(vout)"])
+        f"dc vvdd {vdd} {b} {s}", "wrdata line_up.txt v(vout)",
+        f"dc vvdd {vdd} {a} {-s}", "wrdata line_dn.txt v(vout)"])
 
 
 def psrr_control(vddd):
@@ -255,11 +258,18 @@ def fit_buffer():
 
 
 def fit_line(vddd):
-    fresh("line.txt")
+    fresh("line_up.txt", "line_dn.txt")
+    a, b, s = VDD_LINE
+    start = float(gr.env("SIGNOFF_VDD"))
     nodes = gr.power_up("model_line_up", CODE, hs=1 - HALF_IN, temp=27)
-    gr.run_deck("model_line", "", line_control(vddd), nodesets=gr.nodesets(nodes, same_state=True))
+    gr.run_deck("model_line", "", line_control(vddd, start),
+                nodesets=gr.nodesets(nodes, same_state=True), dc_only=True)
+    x_up, v_up = read_table("line_up.txt", 1, int(round((b - start) / s)) + 1)
+    x_dn, v_dn = read_table("line_dn.txt", 1, int(round((start - a) / s)) + 1)
+    x, vout = x_dn[::-1] + x_up[1:], v_dn[::-1] + v_up[1:]
     n, vdd = sweep_points(*VDD_LINE)
-    x, vout = read_table("line.txt", 1, n)
+    if len(x) != n:
+        raise BenchError(f"line sweep: {len(x)} VDD points, want {n}")
     if max(abs(a - b) for a, b in zip(x, vdd)) > 1e-9:
         raise BenchError("line sweep: VDD points are not the ones asked for")
     p, res = fp.fit_line(x, vout)
@@ -306,7 +316,8 @@ def run_model(params_file, vdd):
 def run_macro(vddd):
     fresh("macro_up.txt", "macro_dn.txt")
     nodes = gr.power_up("model_macro_up", CODE, hs=1 - HALF_IN, temp=T_MID)
-    gr.run_deck("model_macro", "", macro_control(vddd), nodesets=gr.nodesets(nodes, same_state=True))
+    gr.run_deck("model_macro", "", macro_control(vddd), nodesets=gr.nodesets(nodes, same_state=True),
+                dc_only=True)
     up = [t for t in TEMPS if t >= T_MID]
     dn = [t for t in reversed(TEMPS) if t <= T_MID]
     t_up, v_up = read_table("macro_up.txt", 1, len(up))

@@ -53,23 +53,28 @@ def tester(vddd, start_us, image):
     return changes, control, saves, lsb
 
 
-def code_control(vddd):
-    lines = ["alterparam hs=1", "reset", "option temp=27", gr.NEWTON_ONLY]
-    for code in range(gm.NCODES):
-        lines += gr.code_alters(code, vddd) + gr.op_lines(f"vs_{code}")
-    lines += ["alterparam hs=0", "reset", "option temp=27"] + gr.code_alters(gm.RESET_CODE, vddd)
-    return "\n".join(lines + gr.op_lines("vi_16"))
+def code_control(vddd, code, hs, tag):
+    return "\n".join(([f"alterparam hs={hs}", "reset"] if hs else []) +
+                     ["option temp=27", gr.NEWTON_ONLY] + gr.code_alters(code, vddd) +
+                     gr.op_lines(tag))
 
 
 def code_sweep(nodes, vddd):
-    """VOUT for every code with HALF shorted, and at the reset code with HALF in: operating
-    points from the power-up; where one does not converge, a transient through the codes."""
+    """VOUT for every code with HALF shorted, and at the reset code with HALF in: one
+    operating point a deck, each from the power-up's nets set to its code; where one does
+    not converge, a transient through the codes."""
     reset = gm.RESET_CODE
-    out = gr.run_deck("trim_mc_codes", "", code_control(vddd), nodesets=gr.nodesets(nodes),
-                      op_misses=True)
-    if "op_missed = 1" not in out:
-        fig = gr.read_figures(out, [f"vs_{c}" for c in range(gm.NCODES)] + ["vi_16"])
-        return [fig[f"vs_{c}"] for c in range(gm.NCODES)], fig["vi_16"]
+    points = [(c, 1, f"vs_{c}") for c in range(gm.NCODES)] + [(reset, 0, "vi_16")]
+    found = {}
+    for code, hs, tag in points:
+        out = gr.run_deck(f"trim_mc_{tag}", "", code_control(vddd, code, hs, tag),
+                          nodesets=gr.code_nodesets(nodes, code, hs, reset, 1),
+                          op_misses=True, dc_only=True)
+        if "op_missed = 1" in out:
+            break
+        found.update(gr.read_figures(out, [tag]))
+    else:
+        return [found[f"vs_{c}"] for c in range(gm.NCODES)], found["vi_16"]
     order = list(range(reset + 1)) + [reset] + list(range(reset + 1, gm.NCODES))
     steps = [(c, 0 if k == reset + 1 else 1, 2 * gr.STEP_US if k == 0 else gr.STEP_US)
              for k, c in enumerate(order)]
@@ -83,9 +88,9 @@ def code_sweep(nodes, vddd):
     return vs, half_in
 
 
-def offset_control(vddd, end_us):
+def offset_control(vddd, end_us, integration):
     return "\n".join(["alterparam hs=1", "reset", "option temp=27"] +
-                     gr.code_alters(gm.RESET_CODE, vddd) +
+                     gr.code_alters(gm.RESET_CODE, vddd) + integration +
                      [f"tran 10n {end_us}u 0 50n"])
 
 
@@ -101,9 +106,12 @@ def main():
     changes["vle len 0 {en*vddd}"] = f"vle len 0 pwl(0 0 1u 0 1.01u {vddd})"
     pins = gr.SUPPLIES + gr.replace_lines(gr.PINS, changes)
     end_us = start_us + (BITS + 0.5) * CLOCK_US
-    out = gr.run_deck("trim_mc_offset", ".save v(vout) " + " ".join(saves),
-                      offset_control(vddd, end_us) + "\n" + "\n".join(tail),
-                      nodesets=gr.nodesets(nodes, same_state=True), pins=pins)
+    # "timestep too small" in the preregulator's QD as the comparator powers up (tt sample
+    # 16): the next integration method runs it again
+    _, out = gr.run_retried(
+        "trim_mc_offset", ".save v(vout) " + " ".join(saves),
+        lambda name, integration: "\n".join([offset_control(vddd, end_us, integration)] + tail),
+        nodesets=gr.nodesets(nodes, same_state=True), pins=pins)
     found = gr.read_figures(out, ["offset_code"])["offset_code"]
     if not 0.5 < found < (1 << BITS) - 1.5:
         raise gr.RunError(f"trim_mc: the comparator's trip lies outside VOUT +- {SPAN_V / 2 * 1e3} mV")

@@ -7,10 +7,10 @@ E {}
 T {gembar_core: Brokaw-type bandgap core on the pseudo-supply VPS.
 VBG = V_BE(Q12) + 2 (R4/R3) V_T ln 6, the base node of Q11/Q12, driven by the follower MNO.
 Q11 = 72 unit npn13G2, Q12 = 12 units: emitter ratio n = 6, separate instances (one IS draw each).
-I = V_T ln 6 / R3 = 2 uA a branch at 27 C (R3 = 4 units of 5.75 kOhm).
+I = V_T ln 6 / R3 = 2 uA a branch at 27 C (R3 = 5 units of 4.58 kOhm).
 The buffer scales VBG by k = 1 + R5/R6 = 1 + 2/13 = 1.154 to VOUT (R5, R6 are here, matched units).
 Trim: R4 = fixed part + five binary segments + HALF at its ground end; bit = 1 opens the switch
-MSWk and puts its segment in (VOUT up, LSB about 2.7 mV at VOUT). Each segment sits in series
+MSWk and puts its segment in (VOUT up, LSB about 2.8 mV at VOUT). Each segment sits in series
 with an always-on switch MONk equal to MSWk, so that its weight is its resistance alone.
 The loop is broken for the return-ratio probe between LX (loop node) and LG (follower gate);
 the top ties them.} -1200 -1200 0 0 0.3 0.3 {}
@@ -64,24 +64,22 @@ C {lab_pin.sym} -380 -530 0 1 {name=l21 lab=c12}
 C {lab_pin.sym} -420 -500 0 0 {name=l22 lab=VBG}
 C {lab_pin.sym} -380 -470 0 1 {name=l23 lab=e12}
 C {lab_pin.sym} -380 -500 0 1 {name=l24 lab=VSS}
-T {R3: 4 big units (w 2u, l 44u, 5.75 kOhm each) = 23 kOhm: I = V_T ln 6 / R3 = 2 uA} -800 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -700 -300 0 0 {name=R3[3:0] w=2e-6 l=44e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -700 -330 0 0 {name=l25 lab=e11,r3[2:0]}
-C {lab_pin.sym} -700 -270 0 0 {name=l26 lab=r3[2:0],e12}
-T {R4 fixed part: 16 big units + 1 LSB unit = 92.6 kOhm; with code 10000 R4 = 101.5 kOhm,
+T {R3, R4 and the trim segments: one rppd unit, w 2u l 35.1u (4.58 kOhm).
+R3 = 5 units = 22.9 kOhm: I = V_T ln 6 / R3 = 2 uA} -800 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -700 -300 0 0 {name=R3[4:0] w=2e-6 l=35.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -700 -330 0 0 {name=l25 lab=e11,r3[3:0]}
+C {lab_pin.sym} -700 -270 0 0 {name=l26 lab=r3[3:0],e12}
+T {R4 fixed part: 20 units = 91.7 kOhm; with code 10000 R4 = 100.9 kOhm,
 near the zero-TC ratio R4/R3 = 4.45 found at tt with VBG = 1.04 V} -400 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -400 -300 0 0 {name=R4F[15:0] w=2e-6 l=44e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -400 -330 0 0 {name=l27 lab=e12,r4f[14:0]}
-C {lab_pin.sym} -400 -270 0 0 {name=l28 lab=r4f[14:0],r4g}
-C {sg13g2_pr/rppd.sym} -250 -300 0 0 {name=R4L w=2e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -250 -330 0 0 {name=l29 lab=r4g}
-C {lab_pin.sym} -250 -270 0 0 {name=l30 lab=t4}
-T {Trim segments, one LSB unit = rppd w 2u l 4u (555 Ohm: 2.7 mV at VOUT). Segment k = 2^k units
-in series, then its always-on MONk (gate VPS); MSWk shorts segment and MONk together.
+C {sg13g2_pr/rppd.sym} -400 -300 0 0 {name=R4F[19:0] w=2e-6 l=35.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 -330 0 0 {name=l27 lab=e12,r4f[18:0]}
+C {lab_pin.sym} -400 -270 0 0 {name=l28 lab=r4f[18:0],t4}
+T {Trim segments: LSB = 8 units in parallel (573 Ohm, 2.8 mV at VOUT); segment k = 2^k LSB as
+units in series or in parallel, then its always-on MONk (gate VPS); MSWk shorts segment and MONk together.
 Switches 20u/0.5u hv NMOS: Ron about 60 Ohm at V_GS 2 V, matched pairs cancel. Bit 4 first.} -100 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -100 -200 0 0 {name=RS4[15:0] w=2e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -100 -230 0 0 {name=l31 lab=t4,s4[14:0]}
-C {lab_pin.sym} -100 -170 0 0 {name=l32 lab=s4[14:0],m4}
+C {sg13g2_pr/rppd.sym} -100 -200 0 0 {name=RS4[1:0] w=2e-6 l=35.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 -230 0 0 {name=l31 lab=t4,s4}
+C {lab_pin.sym} -100 -170 0 0 {name=l32 lab=s4,m4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MON4 l=0.5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l33 lab=m4}
 C {lab_pin.sym} -20 -200 0 0 {name=l34 lab=VPS}
@@ -92,9 +90,9 @@ C {lab_pin.sym} 170 -230 0 1 {name=l37 lab=t4}
 C {lab_pin.sym} 130 -200 0 0 {name=l38 lab=G4}
 C {lab_pin.sym} 170 -170 0 1 {name=l39 lab=t3}
 C {lab_pin.sym} 170 -200 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/rppd.sym} -100 -50 0 0 {name=RS3[7:0] w=2e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -100 -80 0 0 {name=l41 lab=t3,s3[6:0]}
-C {lab_pin.sym} -100 -20 0 0 {name=l42 lab=s3[6:0],m3}
+C {sg13g2_pr/rppd.sym} -100 -50 0 0 {name=RS3 w=2e-6 l=35.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 -80 0 0 {name=l41 lab=t3}
+C {lab_pin.sym} -100 -20 0 0 {name=l42 lab=m3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -50 0 0 {name=MON3 l=0.5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -80 0 1 {name=l43 lab=m3}
 C {lab_pin.sym} -20 -50 0 0 {name=l44 lab=VPS}
@@ -105,9 +103,9 @@ C {lab_pin.sym} 170 -80 0 1 {name=l47 lab=t3}
 C {lab_pin.sym} 130 -50 0 0 {name=l48 lab=G3}
 C {lab_pin.sym} 170 -20 0 1 {name=l49 lab=t2}
 C {lab_pin.sym} 170 -50 0 1 {name=l50 lab=VSS}
-C {sg13g2_pr/rppd.sym} -100 100 0 0 {name=RS2[3:0] w=2e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -100 70 0 0 {name=l51 lab=t2,s2[2:0]}
-C {lab_pin.sym} -100 130 0 0 {name=l52 lab=s2[2:0],m2}
+C {sg13g2_pr/rppd.sym} -100 100 0 0 {name=RS2[1:0] w=2e-6 l=35.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 70 0 0 {name=l51 lab=t2}
+C {lab_pin.sym} -100 130 0 0 {name=l52 lab=m2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MON2 l=0.5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l53 lab=m2}
 C {lab_pin.sym} -20 100 0 0 {name=l54 lab=VPS}
@@ -118,9 +116,9 @@ C {lab_pin.sym} 170 70 0 1 {name=l57 lab=t2}
 C {lab_pin.sym} 130 100 0 0 {name=l58 lab=G2}
 C {lab_pin.sym} 170 130 0 1 {name=l59 lab=t1}
 C {lab_pin.sym} 170 100 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/rppd.sym} -100 250 0 0 {name=RS1[1:0] w=2e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -100 220 0 0 {name=l61 lab=t1,s1}
-C {lab_pin.sym} -100 280 0 0 {name=l62 lab=s1,m1}
+C {sg13g2_pr/rppd.sym} -100 250 0 0 {name=RS1[3:0] w=2e-6 l=35.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 220 0 0 {name=l61 lab=t1}
+C {lab_pin.sym} -100 280 0 0 {name=l62 lab=m1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=MON1 l=0.5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=l63 lab=m1}
 C {lab_pin.sym} -20 250 0 0 {name=l64 lab=VPS}
@@ -131,7 +129,7 @@ C {lab_pin.sym} 170 220 0 1 {name=l67 lab=t1}
 C {lab_pin.sym} 130 250 0 0 {name=l68 lab=G1}
 C {lab_pin.sym} 170 280 0 1 {name=l69 lab=t0}
 C {lab_pin.sym} 170 250 0 1 {name=l70 lab=VSS}
-C {sg13g2_pr/rppd.sym} -100 400 0 0 {name=RS0 w=2e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 400 0 0 {name=RS0[7:0] w=2e-6 l=35.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 370 0 0 {name=l71 lab=t0}
 C {lab_pin.sym} -100 430 0 0 {name=l72 lab=m0}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MON0 l=0.5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -144,8 +142,8 @@ C {lab_pin.sym} 170 370 0 1 {name=l77 lab=t0}
 C {lab_pin.sym} 130 400 0 0 {name=l78 lab=G0}
 C {lab_pin.sym} 170 430 0 1 {name=l79 lab=th}
 C {lab_pin.sym} 170 400 0 1 {name=l80 lab=VSS}
-T {HALF: two LSB units in parallel (half an LSB), in only outside the search (GH low)} -100 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -100 550 0 0 {name=RSH[1:0] w=2e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {HALF: 16 units in parallel (half an LSB), in only outside the search (GH low)} -100 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -100 550 0 0 {name=RSH[15:0] w=2e-6 l=35.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 520 0 0 {name=l81 lab=th}
 C {lab_pin.sym} -100 580 0 0 {name=l82 lab=mh}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 550 0 0 {name=MONH l=0.5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -213,28 +211,3 @@ C {lab_pin.sym} 820 -80 0 1 {name=l119 lab=VPS}
 C {lab_pin.sym} 780 -50 0 0 {name=l120 lab=sub}
 C {lab_pin.sym} 820 -20 0 1 {name=l121 lab=LX}
 C {lab_pin.sym} 820 -50 0 1 {name=l122 lab=VPS}
-T {Estimated wire loads} 300 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 350 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 400 320 0 0 {name=l123 lab=VBG}
-C {lab_pin.sym} 400 380 0 0 {name=l124 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 350 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 500 320 0 0 {name=l125 lab=c11}
-C {lab_pin.sym} 500 380 0 0 {name=l126 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 350 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 600 320 0 0 {name=l127 lab=e11}
-C {lab_pin.sym} 600 380 0 0 {name=l128 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 350 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 700 320 0 0 {name=l129 lab=c12}
-C {lab_pin.sym} 700 380 0 0 {name=l130 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 350 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 800 320 0 0 {name=l131 lab=LX}
-C {lab_pin.sym} 800 380 0 0 {name=l132 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 350 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 900 320 0 0 {name=l133 lab=d11}
-C {lab_pin.sym} 900 380 0 0 {name=l134 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 350 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 320 0 0 {name=l135 lab=FB}
-C {lab_pin.sym} 1000 380 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 350 0 0 {name=CW8 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1100 320 0 0 {name=l137 lab=e12}
-C {lab_pin.sym} 1100 380 0 0 {name=l138 lab=VSS}

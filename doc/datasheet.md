@@ -75,6 +75,33 @@ doc/crossings.md.
 - **Normal.** The code holds until reset, a new LOAD edge or a new search; LOAD may be tied
   high (it acts only on its edge).
 
+## Core layout
+
+The core, gembar_core, is drawn by `layout/gembar_core.py` from the kit's PCells (`make
+layout`, build/gds/gembar_core.gds). It measures 306.6 x 251.7 um (77,146 um2 by signoff's
+lvs). The matched arrays sit above one channel of Metal3 tracks, one a net; the
+transistors and the MIM capacitor sit below it. Every port is labelled on its track.
+
+![gembar_core layout](layout.png)
+
+| Part | Arrangement |
+|---|---|
+| Q11, Q12 | 84 npn13G2 units in 7 rows of 12 at 7.3 x 7.7 um, in a ring of 42 dummy units (every terminal on VSS); Q12's 12 units at places point-symmetric about the array's centre; in every unit the collector, base and emitter reach their row lines by the same stubs and vias; a contacted p+ strip between every two columns |
+| R3, R4 and the trim segments | one row of 58 rppd units (2 x 35.1 um) with two dummies at each end: R3 (5 units) and R4's fixed part (20 units) interleaved in five groups AABAA, then the segments (2 and 1 units in series, 2, 4, 8 and 16 in parallel) |
+| Trim switches | 12 hv NMOS 20/0.5 um in one row, each MSWk beside its always-on MONk, between two substrate tie strips |
+| MN1, MN2 | ABBA, halves of 20/0.5 um, in the same row |
+| MP11, MP12 | ABBA, halves of 10/10 um, in one NWell with the start-up PMOS and an ntap strip |
+| R5, R6 and the follower's load | rows of 1 x 154 um units with a dummy at each end: R5's 2 units in the middle of R6's 13; 8 load units |
+| CLX | cmim 60 x 60 um |
+
+`signoff run signoff/gembar_core.toml` holds the drawing to the kit's DRC (zero errors)
+and to LVS (a unique match), and runs core_startup on signoff's extraction of the core
+alone. `python3 layout/rules.py build/gds/gembar_core.gds` (in `make test`) measures LU.b
+read strictly and the wide-metal spacing: no violation. The macro's benches simulate
+build/extracted/gembar_core_sim.spice: signoff's extraction with the schematic's selft=0
+on every npn13G2, the shorted dummies dropped and each rppd body joined to one of its pads
+(the design notes give the reasons).
+
 ## Plots
 
 ![VOUT against temperature after trim](vout_temperature.png)

@@ -29,6 +29,74 @@ otherwise; the run that showed each is named.
   an inverter on VBG (long PMOS, tens of nA) and a second inverter driving a PMOS that pulls
   LX up; released, the injector has V_GS = 0.
 
+## Core layout (layout/gembar_core.py)
+
+- **R3 and R4 could not form one array of equal units.** R3 and R4's fixed part were
+  units of 44 um and the trim segments units of 4 um. A first fix took one unit of
+  2 x 17.4 um (R3 = 10 units, R4's fixed part 40 and 4 in parallel, 75 units with the
+  segments) and halved the divider units to 1 x 77 um (46 units) to keep their rows as
+  low as the npn array. That macro simulated about 45 % slower (headroom at tt 67 s
+  against 48 s, startup 49 s against 33 s, schematic): each rppd is a compact model with
+  internal nodes, and the core then held 121 of the macro's 162. Fix: the unit is
+  rppd 2 x 35.1 um (4.58 kOhm, 8 LSB). R3 = 5 units, R4's fixed part 20 units, the
+  segments 2 and 1 units in series and 2, 4, 8 and 16 units in parallel (LSB and HALF),
+  58 units in all; the divider units are 1 x 154 um again (23). R4's fixed part lost the
+  one-LSB unit that it had, so the zero-TC code moved from 14.9 to 16.0 at tt (core bench)
+  and the search finds code 16 (VOUT 1.1988 V, error 1.16 mV). Runs: `signoff sim
+  signoff/gembar.toml trim --corner tt --samples 0 --schematic`, `signoff sim
+  benches/blocks.toml core --corner tt --samples 0 --schematic`, and the headroom and
+  startup benches at tt on this commit's schematic and the one before.
+- **LU.b read strictly failed in the npn array.** layout/rules.py found 36 N+ areas (the
+  npn13G2 collector contacts) 21.5 to 34.1 um from a contacted substrate tie, though the
+  kit's deck passed them. Cause: the kit's deck counts the units' uncontacted p+ rings as
+  ties. Fix: a contacted p+ strip between every two columns of the array, within 4 um of
+  every collector. Run: `python3 layout/rules.py build/gds/gembar_core.gds`.
+- **The kit's ptap1 drawn 0.56 um wide failed DRC** (CntB.a, CntB.b, M1.c1): the PCell
+  merges its contacts into bars at that width. Fix: the strips are drawn as Activ, pSD,
+  0.16 um contacts at a 0.36 um pitch and Metal1. Run: `signoff run
+  signoff/gembar_core.toml`.
+- **The macro's operating points missed on signoff's extraction.** With the core's layout
+  key alone, trim_mc's Newton operating points missed in every sample, so each sample ran
+  its code sweep as a 7.5-minute transient, and the offset transient took 173 s, against
+  48 s on the schematic (tt, sample 2). Three causes were found by changing one thing at a
+  time in that sample's decks. The npn13G2 lines of the extraction lose the schematic's
+  selft=0, and with self-heating the model's temperature limit received NaN, which ended a
+  transient with "timestep too small" in an active unit. The 42 shorted dummy units (every
+  terminal on VSS) made the operating point need gmin stepping (188 s with selft=0, 101 s
+  without the dummies). Each rppd body is a node held only by capacitors (signoff ties it
+  to ground through 1e15 Ohm), and these nodes doubled the transient's time (57 s
+  without their capacitors). Fix: the macro's benches simulate
+  build/extracted/gembar_core_sim.spice, written by layout/extraction.py from signoff's
+  extraction. It carries the schematic's selft=0 and drops the shorted dummies, as LVS
+  does. Each rppd body joins the net that it couples to most (one of its own pads), and
+  its capacitance to VSS drops out, since the kit's rppd model already carries it. Of
+  2.461 pF of wiring, 1.130 pF drops out, most of it the bodies' capacitance to VSS;
+  signoff holds an own extraction to at least half of Magic's capacitance. A first
+  version joined every body to VSS and kept 49 %, which signoff refused. The offset
+  transient took 52.9 s on the own extraction (48.1 s on the schematic), and the core
+  alone settled at VBG = 1.04120 V at tt against 1.04118 V on signoff's own extraction,
+  which signoff/gembar_core.toml still simulates. Runs: the trim_mc decks of tt sample 2
+  from `signoff run signoff/gembar.toml`, run by hand with each change; `signoff run
+  signoff/gembar_core.toml`.
+- **Operating points at other codes than the power-up's missed in 8 of 20 samples.**
+  trim_mc's code sweep and drift's search solve each code by Newton from the power-up's
+  node voltages, leaving the nets of the trim drivers and logic buffers to Newton since
+  they depend on the code. On the new core 8 of 20 samples at tt missed at some code and
+  ran the 7.5-minute transient instead; the whole sign-off took 214 CPU-minutes. Cause:
+  the level shifters' nodes started from nothing. Fix: each operating point is a deck of
+  its own whose nodesets put every bit's driver and buffer nets at the values of a bit
+  that is in the wanted state at the power-up (gembar_run.code_nodesets). The HALF driver
+  takes its input side from a bit at the same logic level and its output side from a bit
+  at the same gate level, since its gate follows its input where a code bit's gate is
+  inverted. Sample 6 at tt, which missed, then converged at codes 0, 5, 17 and 31, 1.8 s
+  a deck.
+- **Operating points on the extraction took twice as long.** trim_mc's 32 operating points
+  took 85 s on the extracted core and 40 s with its capacitors left out (tt, sample 1),
+  and 20 s with ngspice's KLU solver, with the same figures to the digits printed. A
+  capacitor is an open circuit at DC, so the decks that solve only at DC (trim_mc's code
+  sweep, drift, headroom and the model's fits) leave the cells' capacitors out and use
+  KLU (gembar_run.run_deck, dc_only). In transients KLU gained under 10 % and is not used.
+
 ## Preregulator (gembar_prereg)
 
 - **Loop would not compensate with a pole on the error node alone** (40 to 100 pF needed).
