@@ -31,6 +31,29 @@ TRIM = {
 }
 
 
+def core_benches(project):
+    """The benches that simulate the core: a command bench that lists it, or a deck that
+    instantiates it or the macro. Their figures come from the core's extracted layout."""
+    out = set()
+    for bench in project.get("bench", []):
+        if "command" in bench:
+            if "gembar_core" in bench.get("cell", []):
+                out.add(bench["name"])
+            continue
+        with open(os.path.join(HERE, "..", bench["deck"])) as f:
+            text = f.read()
+        if "gembar_core" in text or "cells/gembar.spice" in text:
+            out.add(bench["name"])
+    return out
+
+
+def view(status, figure, core):
+    """signoff's status, with the core's extraction named where the row's bench holds it."""
+    if figure.split(".")[0] in core and status.startswith("met on the schematic"):
+        return status.replace("on the schematic", "on the schematic with the core extracted")
+    return status
+
+
 def table_rows(path):
     rows = {}
     with open(path) as f:
@@ -45,6 +68,9 @@ def main(run, name):
     with open(LIMITS, "rb") as f:
         limits = tomllib.load(f)
     rows = table_rows(os.path.join(run, "spec", "table.md"))
+    with open(PROJECT, "rb") as f:
+        project = tomllib.load(f)
+    core = core_benches(project)
     out = ["| Row | Limit | Worst | Where | Trim | View, status | Run |",
            "|---|---|---|---|---|---|---|"]
     for spec in limits["spec"]:
@@ -53,17 +79,15 @@ def main(run, name):
             sys.exit(f"results_table: no row '{spec['name']}' in the run's table")
         _, limit, worst, unit, where, _, _, status = rows[about]
         if spec["name"] == "model":
-            view = status.replace("on the schematic", "").strip() + " (model against transistors)"
+            shown = status.replace("on the schematic", "").strip() + " (model against transistors)"
         elif spec["name"].startswith("logic"):
-            view = status + " (RTL in Icarus)"
+            shown = status + " (RTL in Icarus)"
         elif spec["name"].startswith("flow"):
-            view = status + " (routed netlist)"
+            shown = status + " (routed netlist)"
         else:
-            view = status
+            shown = view(status, spec["figure"], core)
         out.append(f"| {spec['name']} | {limit} {unit} | {worst or '-'} {unit if worst else ''} "
-                   f"| {where or '-'} | {TRIM[spec['name']]} | {view} | {name} |")
-    with open(PROJECT, "rb") as f:
-        project = tomllib.load(f)
+                   f"| {where or '-'} | {TRIM[spec['name']]} | {shown} | {name} |")
     out += ["", "| Project row | Limit | Worst | Where | Status | Run |", "|---|---|---|---|---|---|"]
     for spec in project.get("spec", []):
         about = spec.get("about", "")
@@ -71,7 +95,7 @@ def main(run, name):
             sys.exit(f"results_table: no row '{spec['name']}' in the run's table")
         _, limit, worst, unit, where, _, _, status = rows[about]
         out.append(f"| {spec['name']} | {limit} {unit} | {worst or '-'} {unit if worst else ''} "
-                   f"| {where or '-'} | {status} | {name} |")
+                   f"| {where or '-'} | {view(status, spec['figure'], core)} | {name} |")
     print("\n".join(out))
 
 

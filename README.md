@@ -7,7 +7,7 @@ a preregulated pseudo-supply, VPS: a self-biased cascode PTAT loop on an npn pai
 emitter ratio 2 (V_T ln 2 over one resistor) makes a quiet 2.3 V from VDD, and the
 bandgap core, its output buffer and the trim drivers run from VPS, never from VDD. The
 core is a Brokaw-type cell on npn13G2 (Q11 = 72 units, Q12 = 12 units, n = 6) whose base
-voltage is V_BE + 2 (R4/R3) V_T ln 6; a 5-bit binary trim of R4 (LSB about 2.6 mV) is set
+voltage is V_BE + 2 (R4/R3) V_T ln 6; a 5-bit binary trim of R4 (LSB about 2.7 mV) is set
 at 27 C by an on-chip successive-approximation search against a tester's reference pin.
 
 ```
@@ -38,82 +38,100 @@ Leaf cells are xschem schematics in `cells/` (three of them typed out from devic
 by the scripts in `cells/gen/`, checked by `make schematics-check`); the top level,
 `cells/gembar.spice`, and the logic's drivers, `cells/gembar_logic_io.spice`, are
 hand-written SPICE; the logic is `rtl/gembar_sar.sv`; the real-number model is
-`model/gembar_model.sv`. The datasheet is `doc/datasheet.md`; the review table
-`doc/design_review.rst`; design failures and their fixes `doc/design-notes.md`.
+`model/gembar_model.sv`. The core, gembar_core, is drawn by `layout/gembar_core.py` from
+the kit's PCells (306.6 x 251.7 um, 77,146 um2): the npn array in common centroid inside
+a ring of dummy units, R3, R4 and the trim segments in one interleaved row of equal rppd
+units, the trim switches beside their replicas, and the matched pairs ABBA; the
+datasheet's section Core layout gives the arrangement. The datasheet is
+`doc/datasheet.md`; the review table `doc/design_review.rst`; design failures and their
+fixes `doc/design-notes.md`.
+
+![gembar_core layout](doc/layout.png)
 
 ## Results
 
 Every row of the specification's locked limits and every project row, from one run:
-`bash .ci/run` on a clean clone of commit 6d96e6d (`signoff run signoff/gembar.toml -j 8`,
-last line SIGNOFF PASS, 13 min 1 s on 8 cores and 98.1 CPU-minutes), at the corners tt
-(3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and npn) and fast_hot (ff, 3.6 V,
-125 C, bcs), with 20 fixed-seed mismatch samples where a row asks for them. "Schematic" is
-transistors with estimated wire loads: no block is drawn yet, so no figure is from
-extracted layout. "Before (code 10000)" is the untrimmed reset code with HALF in. The
-tables are typed out by `doc/results_table.py` from that run's `spec/table.md`.
+`bash .ci/run` on a clean clone of commit b5b6aa0 (`signoff run signoff/gembar.toml -j 8`
+and `signoff run signoff/gembar_core.toml -j 8`, both with the last line SIGNOFF PASS;
+22 min 4 s on 8 cores and 166.4 CPU-minutes), at the corners tt (3.3 V, 27 C), slow_cold
+(ss, 3.0 V, -40 C, wcs passives and npn) and fast_hot (ff, 3.6 V, 125 C, bcs), with 20
+fixed-seed mismatch samples where a row asks for them. "With the core extracted" marks a
+row whose bench simulates gembar_core from its extracted layout
+(build/extracted/gembar_core_sim.spice) and the other blocks from their schematics with
+estimated wire loads; "on the schematic" alone marks a bench without the core. "Before
+(code 10000)" is the untrimmed reset code with HALF in. The tables are typed out by
+`doc/results_table.py` from that run's `spec/table.md`.
 
 | Row | Limit | Worst | Where | Trim | View, status | Run |
 |---|---|---|---|---|---|---|
-| trim_tt | at most 5 mV | 0.161 mV | tt temp=27 | after | met on the schematic | CI run of commit 6d96e6d |
-| trim | at most 5 mV | 0.758 mV | fast_hot temp=27 | after | met on the schematic | CI run of commit 6d96e6d |
-| trim_mc | at most 5 mV | 1.37 mV | tt sample 11 | after | met on the schematic | CI run of commit 6d96e6d |
-| drift | at most 50 ppm/C | 6.4646 ppm/C | fast_hot | after | met on the schematic | CI run of commit 6d96e6d |
-| drift_mc | at most 50 ppm/C | 15.354 ppm/C | tt sample 11 | after | met on the schematic | CI run of commit 6d96e6d |
-| drift_tt_stretch | at most 25 ppm/C | 5.4545 ppm/C | tt | after | met on the schematic (stretch) | CI run of commit 6d96e6d |
-| psrr_1k | at least 60 dB | 131.13 dB | slow_cold | before (code 10000) | met on the schematic | CI run of commit 6d96e6d |
-| psrr_10m | at least 30 dB | 86.957 dB | fast_hot | before (code 10000) | met on the schematic | CI run of commit 6d96e6d |
-| psrr_1k_stretch | at least 70 dB | 131.13 dB | slow_cold | before (code 10000) | met on the schematic (stretch) | CI run of commit 6d96e6d |
-| buffer_pm | at least 55 deg | 73.655 deg | fast_hot | before (code 10000) | met on the schematic | CI run of commit 6d96e6d |
-| prereg_pm | at least 45 deg | 61.344 deg | fast_hot | no trim | met on the schematic | CI run of commit 6d96e6d |
-| core_pm | at least 45 deg | 90.013 deg | fast_hot | before (code 10000) | met on the schematic | CI run of commit 6d96e6d |
-| startup | at most 1 % | 0 % | tt | before (code 10000) | met on the schematic | CI run of commit 6d96e6d |
-| startup_state | at least 1.1 V | 1.1947 V | fast_hot | before (code 10000) | met on the schematic | CI run of commit 6d96e6d |
-| idd | at most 60 uA | 30.39 uA | tt | before (code 10000) | met on the schematic | CI run of commit 6d96e6d |
-| npn_vce | at most 1.2 V | 0.75396 V | slow_cold | before (code 10000) | met on the schematic | CI run of commit 6d96e6d |
-| cmp_offset | at most 1 mV | 0.45979 mV | tt, sigma of 20 samples | no trim | met on the schematic | CI run of commit 6d96e6d |
-| model | at most 2 mV | 0.6321 mV | slow_cold | before (code 10000) | met (model against transistors) | CI run of commit 6d96e6d |
-| logic_bench | at most 0  | 0  | tt | no trim | met (RTL in Icarus) | CI run of commit 6d96e6d |
-| logic_reset | at most 0  | 0  | tt | no trim | met (RTL in Icarus) | CI run of commit 6d96e6d |
-| flow_violations | at most 0  | 0  | tt | no trim | met (routed netlist) | CI run of commit 6d96e6d |
-| flow_slack_slow | at least 0 ns | 0.2784 ns | tt | no trim | met (routed netlist) | CI run of commit 6d96e6d |
-| flow_slack_fast | at least 0 ns | 0.1173 ns | tt | no trim | met (routed netlist) | CI run of commit 6d96e6d |
+| trim_tt | at most 5 mV | 1.127 mV | tt temp=27 | after | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| trim | at most 5 mV | 1.127 mV | tt temp=27 | after | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| trim_mc | at most 5 mV | 1.94 mV | tt sample 16 | after | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| drift | at most 50 ppm/C | 7.7778 ppm/C | fast_hot | after | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| drift_mc | at most 50 ppm/C | 20.707 ppm/C | tt sample 18 | after | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| drift_tt_stretch | at most 25 ppm/C | 5.303 ppm/C | tt | after | met on the schematic with the core extracted (stretch) | CI run of commit b5b6aa0 |
+| psrr_1k | at least 60 dB | 131.54 dB | slow_cold | before (code 10000) | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| psrr_10m | at least 30 dB | 86.92 dB | fast_hot | before (code 10000) | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| psrr_1k_stretch | at least 70 dB | 131.54 dB | slow_cold | before (code 10000) | met on the schematic with the core extracted (stretch) | CI run of commit b5b6aa0 |
+| buffer_pm | at least 55 deg | 73.835 deg | fast_hot | before (code 10000) | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| prereg_pm | at least 45 deg | 61.344 deg | fast_hot | no trim | met on the schematic | CI run of commit b5b6aa0 |
+| core_pm | at least 45 deg | 89.858 deg | fast_hot | before (code 10000) | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| startup | at most 1 % | 0 % | tt | before (code 10000) | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| startup_state | at least 1.1 V | 1.1934 V | fast_hot | before (code 10000) | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| idd | at most 60 uA | 30.392 uA | tt | before (code 10000) | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| npn_vce | at most 1.2 V | 0.7574 V | slow_cold | before (code 10000) | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| cmp_offset | at most 1 mV | 0.45979 mV | tt, sigma of 20 samples | no trim | met on the schematic | CI run of commit b5b6aa0 |
+| model | at most 2 mV | 0.6243 mV | slow_cold | before (code 10000) | met (model against transistors) | CI run of commit b5b6aa0 |
+| logic_bench | at most 0  | 0  | tt | no trim | met (RTL in Icarus) | CI run of commit b5b6aa0 |
+| logic_reset | at most 0  | 0  | tt | no trim | met (RTL in Icarus) | CI run of commit b5b6aa0 |
+| flow_violations | at most 0  | 0  | tt | no trim | met (routed netlist) | CI run of commit b5b6aa0 |
+| flow_slack_slow | at least 0 ns | 0.2784 ns | tt | no trim | met (routed netlist) | CI run of commit b5b6aa0 |
+| flow_slack_fast | at least 0 ns | 0.1173 ns | tt | no trim | met (routed netlist) | CI run of commit b5b6aa0 |
 
 | Project row | Limit | Worst | Where | Status | Run |
 |---|---|---|---|---|---|
-| trim_done_cycles | at least -0.1, at most 0.1 cycles | 0.0038 cycles | slow_cold temp=27 | met on the schematic | CI run of commit 6d96e6d |
-| trim_cmp_clk_pulses | at least 5, at most 5 pulses | 5 pulses | tt temp=27 | met on the schematic | CI run of commit 6d96e6d |
-| trim_cmp_clk_narrowest | at least 0.99 us | 1 us | tt temp=27 | met on the schematic | CI run of commit 6d96e6d |
-| trim_cmp_clk_widest | at most 1.01 us | 1.0015 us | tt temp=27 | met on the schematic | CI run of commit 6d96e6d |
-| psrr_min | at least 50 dB | 57.32 dB | fast_hot | met on the schematic | CI run of commit 6d96e6d |
-| startup_mc | at most 1 % | 0 % | tt sample 1 | met on the schematic | CI run of commit 6d96e6d |
-| startup_state_mc | at least 1.1 V | 1.1724 V | tt sample 15 | met on the schematic | CI run of commit 6d96e6d |
-| startup_slow_state | at least 1.1 V | 1.1947 V | fast_hot | met on the schematic | CI run of commit 6d96e6d |
-| startup_slow_vce | at most 1.2 V | 0.74336 V | slow_cold | met on the schematic | CI run of commit 6d96e6d |
-| headroom_cold_mc | at least 0.25 V | 0.3816 V | slow_cold sample 16 | met on the schematic | CI run of commit 6d96e6d |
-| headroom_hot_mc | at least 0.2 V | 0.302 V | slow_cold sample 20 | met on the schematic | CI run of commit 6d96e6d |
-| cmp_offset_bound | at most 0.73 mV | 0.45979 mV | tt, sigma of 20 samples | met on the schematic | CI run of commit 6d96e6d |
-| cmp_latch_swing | at most 1 V | 0.81383 V | fast_hot | met on the schematic | CI run of commit 6d96e6d |
-| cmp_latch_powerup | at most 0.1 V | 2.0768e-05 V | fast_hot | met on the schematic | CI run of commit 6d96e6d |
-| trimdrv_preset_mc | at most 1.5 V | 0.58283 V | fast_hot sample 4 | met on the schematic | CI run of commit 6d96e6d |
-| trimdrv_force_mc | at most 1.8 V | 1 V | fast_hot sample 1 | met on the schematic | CI run of commit 6d96e6d |
-| trimdrv_force | at most 1.8 V | 1.4639 V | slow_cold | met on the schematic | CI run of commit 6d96e6d |
-| vddd_loss_drivers | at most 0  | 0  | tt | met on the schematic | CI run of commit 6d96e6d |
-| vddd_loss_vout | at most 0.5 mV | 0.00066614 mV | slow_cold | met on the schematic | CI run of commit 6d96e6d |
-| vddd_loss_surge | at most 5 uA | 0.99643 uA | fast_hot | met on the schematic | CI run of commit 6d96e6d |
-| vddd_loss_iddd | at most 2 uA | 0.37377 uA | fast_hot | met on the schematic | CI run of commit 6d96e6d |
-| vddd_loss_latch | at most 0.1 V | 2.0768e-05 V | fast_hot | met on the schematic | CI run of commit 6d96e6d |
+| trim_done_cycles | at least -0.1, at most 0.1 cycles | 0.0038 cycles | slow_cold temp=27 | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| trim_cmp_clk_pulses | at least 5, at most 5 pulses | 5 pulses | tt temp=27 | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| trim_cmp_clk_narrowest | at least 0.99 us | 1 us | tt temp=27 | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| trim_cmp_clk_widest | at most 1.01 us | 1.0015 us | tt temp=27 | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| psrr_min | at least 50 dB | 56.998 dB | fast_hot | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| startup_mc | at most 1 % | 0 % | tt sample 1 | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| startup_state_mc | at least 1.1 V | 1.184 V | tt sample 5 | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| startup_slow_state | at least 1.1 V | 1.1934 V | fast_hot | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| startup_slow_vce | at most 1.2 V | 0.74336 V | slow_cold | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| headroom_cold_mc | at least 0.25 V | 0.3832 V | slow_cold sample 19 | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| headroom_hot_mc | at least 0.2 V | 0.302 V | slow_cold sample 20 | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| cmp_offset_bound | at most 0.73 mV | 0.45979 mV | tt, sigma of 20 samples | met on the schematic | CI run of commit b5b6aa0 |
+| cmp_latch_swing | at most 1 V | 0.81383 V | fast_hot | met on the schematic | CI run of commit b5b6aa0 |
+| cmp_latch_powerup | at most 0.1 V | 2.0768e-05 V | fast_hot | met on the schematic | CI run of commit b5b6aa0 |
+| trimdrv_preset_mc | at most 1.5 V | 0.58283 V | fast_hot sample 4 | met on the schematic | CI run of commit b5b6aa0 |
+| trimdrv_force_mc | at most 1.8 V | 1 V | fast_hot sample 1 | met on the schematic | CI run of commit b5b6aa0 |
+| trimdrv_force | at most 1.8 V | 1.4639 V | slow_cold | met on the schematic | CI run of commit b5b6aa0 |
+| vddd_loss_drivers | at most 0  | 0  | tt | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| vddd_loss_vout | at most 0.5 mV | 0.00030878 mV | fast_hot | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| vddd_loss_surge | at most 5 uA | 0.99883 uA | fast_hot | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| vddd_loss_iddd | at most 2 uA | 0.37377 uA | fast_hot | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
+| vddd_loss_latch | at most 0.1 V | 2.0768e-05 V | fast_hot | met on the schematic with the core extracted | CI run of commit b5b6aa0 |
 
-Other figures of the same run: the code found by the search is 16 / 14 / 17 at tt /
+The drawn core's own configuration, signoff/gembar_core.toml, passed in the same run: zero
+DRC errors, a unique LVS match, core_startup met at the three corners (0 %, VBG settled at
+1.0388, 1.0415 and 1.0342 V at tt, slow_cold and fast_hot on signoff's extraction of the
+core alone, and 0.96, 0.89 and 1.00 V already 2 us after the end of the VPS ramp), and the
+layout fault caught by LVS.
+
+Other figures of the same run: the code found by the search is 16 / 14 / 18 at tt /
 slow_cold / fast_hot; under mismatch at tt the untrimmed VOUT at code 10000 spreads from
--27.6 to +23.3 mV (20 samples, codes found 7 to 27, none at code 0 or 31) and the
-comparator's offset from -0.80 to +0.73 mV; the supply current is 22.6 / 30.4 / 43.0 uA
+-16.0 to +26.8 mV (20 samples, codes found 6 to 22, none at code 0 or 31) and the
+comparator's offset from -0.80 to +0.89 mV; the supply current is 22.6 / 30.4 / 43.0 uA
 (slow_cold / tt / fast_hot, comparator off).
 
 SIGNOFF PASS here covers the locked rows and the project's own rows. The specification is
-not complete: the core's layout (DRC, LVS, extracted simulation), the four planted faults
-and the logic bench around the real-number model are not built yet and stand on
-`signoff/pending`, so no release can be cut. The range crossings are recorded in
-`doc/crossings.md` (`make crossings`, outside CI).
+not complete: the three planted faults of the macro and the logic bench around the
+real-number model are not built yet and stand on `signoff/pending`, so no release can be
+cut. The run took 166.4 CPU-minutes, over the 100 that CI is allowed; that too stands on
+`signoff/pending` (the design notes, section Sign-off time, give the measurements). The
+range crossings are recorded in `doc/crossings.md` (`make crossings`, outside CI); they
+were run on the schematic before the core was drawn.
 
 ## Commands
 
@@ -122,13 +140,23 @@ and the logic bench around the real-number model are not built yet and stand on
 
       make trim
 
+- The core's layout (build/gds/gembar_core.gds) and the netlist that the macro's benches
+  simulate, signoff's extraction of it with the changes in `layout/extraction.py`
+  (build/extracted/gembar_core_sim.spice):
+
+      make layout extract
+
+- The drawn core's own sign-off (DRC, LVS, the core alone from a VPS ramp, the layout
+  fault): `signoff run signoff/gembar_core.toml`.
+
 - The tests (measurement code, the model's fit, the logic's Icarus benches, the typed-out
-  schematics):
+  schematics, LU.b and the wide-metal spacing on the core's GDS):
 
       make test
 
 - The sign-off, as CI runs it: `bash .ci/run` (builds everything, runs `make test`, then
-  `signoff run signoff/gembar.toml`, and prints its wall and CPU time at the end).
+  `signoff run` on signoff/gembar.toml and signoff/gembar_core.toml, and prints its wall
+  and CPU time at the end).
 
 - The blocks' own benches (preregulator, core, VPS margin, buffer, trim drivers, logic
   under d_cosim, latch power-up, code and VDD steps), outside the sign-off:

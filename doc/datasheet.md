@@ -1,12 +1,15 @@
 # GEMBAR datasheet
 
 Trimmed 1.2 V bandgap reference hard macro, IHP SG13G2. Every figure here is from the
-schematic (transistors with estimated wire loads; no layout yet) and from the run of
-record: `bash .ci/run` on a clean clone of commit 6d96e6d (`signoff run
-signoff/gembar.toml -j 8`, last line SIGNOFF PASS; table in build/signoff/gembar/spec/table.md).
-The plots are drawn by `python3 doc/plots.py build/signoff/gembar/spec build/signoff/plots/spec`
-from that run's logs and, for VOUT against the code, from a nominal run of trim_mc at tt
-(`signoff sim signoff/gembar.toml trim_mc --corner tt --samples 0 --out build/signoff/plots`).
+run of record, `bash .ci/run` on a clean clone of commit b5b6aa0 (`signoff run
+signoff/gembar.toml -j 8`, last line SIGNOFF PASS; table in
+build/signoff/gembar/spec/table.md): transistors, with the core, gembar_core, simulated
+from its extracted layout and every other block from its schematic with estimated wire
+loads. The plots are drawn by `python3 doc/plots.py build/signoff/gembar/spec
+build/signoff/plots/spec` from a run's logs and, for VOUT against the code, from a
+nominal run of trim_mc at tt (`signoff sim signoff/gembar.toml trim_mc --corner tt
+--samples 0 --out build/signoff/plots`); they were drawn from commit 6d96e6d's schematic
+run and are not yet redrawn on the extracted core.
 
 ## Pins
 
@@ -25,31 +28,32 @@ from that run's logs and, for VOUT against the code, from a nominal run of trim_
 
 | Parameter | Condition | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|---|
-| VOUT after trim | search in the whole circuit's transient, 27 C | 1.19984 | 1.20047 | 1.19924 | V |
-| Trim error after trim | same | 0.161 | 0.471 | 0.758 | mV |
-| Code found | same | 16 | 14 | 17 | |
-| Trim error under mismatch, worst of 20 | tt, 27 C, code sweep and the sample's comparator offset | 1.37 | | | mV |
-| Untrimmed VOUT - 1.2 V under mismatch | tt, 27 C, code 10000, 20 samples | -27.6 to +23.3 | | | mV |
-| Drift after trim, box method | -40 to 125 C | 5.45 | 6.26 | 6.46 | ppm/C |
-| Drift after trim under mismatch, worst of 20 | tt | 15.4 | | | ppm/C |
-| PSRR, VDD to VOUT | 1 kHz, 10 pF, code 10000 | 135.8 | 131.1 | 141.6 | dB |
-| PSRR, VDD to VOUT | 10 MHz | 87.6 | 88.0 | 87.0 | dB |
-| PSRR, lowest from 10 Hz to 10 MHz | at the frequency given | 58.9 (335 kHz) | 59.9 (282 kHz) | 57.3 (422 kHz) | dB |
+| VOUT after trim | search in the whole circuit's transient, 27 C | 1.19887 | 1.19953 | 1.20075 | V |
+| Trim error after trim | same | 1.127 | 0.471 | 0.753 | mV |
+| Code found | same | 16 | 14 | 18 | |
+| Trim error under mismatch, worst of 20 | tt, 27 C, code sweep and the sample's comparator offset | 1.94 | | | mV |
+| Untrimmed VOUT - 1.2 V under mismatch | tt, 27 C, code 10000, 20 samples | -16.0 to +26.8 | | | mV |
+| Drift after trim, box method | -40 to 125 C | 5.30 | 5.81 | 7.78 | ppm/C |
+| Drift after trim under mismatch, worst of 20 | tt | 20.7 | | | ppm/C |
+| PSRR, VDD to VOUT | 1 kHz, 10 pF, code 10000 | 136.1 | 131.5 | 142.0 | dB |
+| PSRR, VDD to VOUT | 10 MHz | 87.5 | 87.9 | 86.9 | dB |
+| PSRR, lowest from 10 Hz to 10 MHz | at the frequency given | 58.7 (335 kHz) | 59.7 (282 kHz) | 57.0 (422 kHz) | dB |
 | Supply current, comparator off | VDD + VDDD, after start-up | 30.4 | 22.6 | 43.0 | uA |
 | Settling after a 10 us VDD ramp | 50 us after its end | < 0.001 | < 0.001 | < 0.001 | % |
-| Largest npn13G2 V_CE | start-up (10 us and 1 ms ramps) and steady state | 0.66 | 0.75 | 0.51 | V |
-| Buffer phase margin | with the filter, 10 pF and the comparator's input | 80.2 | 85.4 | 73.7 | deg |
-| Core loop phase margin | | 90.4 | 90.6 | 90.0 | deg |
+| Largest npn13G2 V_CE | start-up (10 us and 1 ms ramps) and steady state | 0.66 | 0.76 | 0.51 | V |
+| Buffer phase margin | with the filter, 10 pF and the comparator's input | 80.4 | 85.5 | 73.8 | deg |
+| Core loop phase margin | | 90.2 | 90.5 | 89.9 | deg |
 | Preregulator loop phase margin | | 66.9 | 71.1 | 61.3 | deg |
-| VPS | | 2.393 | 2.351 | 2.477 | V |
+| VPS | code 10000, after the power-up | 2.393 | 2.351 | 2.477 | V |
 | Comparator offset sigma | tt, 20 samples | 0.46 | | | mV |
-| Model against transistors | -40 to 125 C, code 10000 | 0.41 | 0.63 | 0.30 | mV |
+| Model against transistors | -40 to 125 C, code 10000 | 0.42 | 0.62 | 0.32 | mV |
 | Trim time | TRIM_EN to DONE, 1 MHz clock | 119.5 | 119.5 | 119.5 | us |
 
 The settling figure prints as 0: VOUT at 60 us and at 115 us agree to the six digits that
-ngspice's echo prints. One LSB is about 2.6 mV at VOUT and HALF 0.53 to 0.55 LSB (20
-samples at tt). The figures of the range crossings, ten corners beyond these three, are in
-doc/crossings.md.
+ngspice's echo prints. One LSB is about 2.7 mV at VOUT, the code steps 0.91 to 1.03 LSB
+and HALF 0.53 to 0.54 LSB (20 samples at tt, none at code 0 or 31). The range crossings,
+ten corners beyond these three, are in doc/crossings.md; they were run on the schematic
+before the core was drawn.
 
 ## Use
 
@@ -119,5 +123,8 @@ the core's own VPS ripple on VBG from reaching VOUT. A 100 mV VDD step moves VOU
 ## Limits
 
 The supply rejection figures come from an ideal VSS: substrate and ground-return coupling
-are not modelled. Nothing here is from extracted layout: the core is not drawn yet. The
-open items are those of `signoff/pending`.
+are not modelled. Only the core is drawn; every other block is simulated from its
+schematic with estimated wire loads. The figures in the sections Use and Plots (VDDD
+loss, the comparator's kick on VOUT, the VDD step and the curves) are from the schematic
+runs of commit 6d96e6d and have not been taken again with the core extracted. The open
+items are those of `signoff/pending`.

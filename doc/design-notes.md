@@ -420,6 +420,10 @@ otherwise; the run that showed each is named.
 
 ## Range crossings
 
+doc/crossings.md holds the runs of the schematic before the core was drawn (R3 and R4 of
+44 um units, segments of 4 um units); they were not run again on the drawn core's units or
+its extraction.
+
 - **The supply-rejection deck's operating point failed at ss and -40 C** at two crossings
   (3.6 V with wcs passives, 3.0 V with bcs), where gmin and source stepping both failed and
   the point was not taken from a transient. Fix: psrr starts from the power-up (see the
@@ -456,6 +460,22 @@ otherwise; the run that showed each is named.
   headroom), and commit 6d96e6d took 98.1 CPU-minutes (13 min 1 s on 8 cores). Runs:
   `signoff sim signoff/gembar.toml drift --corner slow_cold`, `bash .ci/run` on clean
   clones of those commits.
+
+- **The sign-off took 166.4 CPU-minutes with the core extracted** (`bash .ci/run` on a
+  clean clone of commit b5b6aa0, 22 min 4 s on 8 cores), against 100. Per bench, in
+  seconds of wall time summed over its runs: trim_mc 2864, drift 1664, cmp_offset 1399,
+  startup 1132, headroom 805, model 393, trim 356, startup_slow 299, trimdrv_preset 278,
+  buffer_loop 255, vddd_loss 186, flow 105, psrr 88, core_loop 74. Attempts, each a whole
+  `signoff run signoff/gembar.toml -j 7` or CI run: with the first drawn core (121 rppd in
+  the core) and the Newton code sweeps falling back to transients in 8 of 20 samples, 214
+  CPU-minutes; with the core's 81 rppd, one deck an operating point seeded at each bit's
+  state, and the DC decks without capacitors and with KLU, 190.7; with drift and headroom
+  in 3 C steps, 166.4. The startup deck of commit 3b0318d, the last before the layout, runs
+  alone in 28.7 s on this machine, where that commit's notes give 18 s a run, and this
+  commit's in 35.3 s. Not tried yet: each of trim_mc's 33 operating-point decks reloads
+  the circuit for HALF (1.68 s a deck, 1.04 s with the parameter set in the deck); drift's
+  second power-up; KLU in transients, which gained under 10 % on two decks. The miss
+  stands on signoff/pending.
 
 ## Co-simulation
 
