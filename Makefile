@@ -31,7 +31,7 @@ build/gds/gembar_core.gds: layout/gembar_core.py
 	$(PYTHON_EXE) layout/gembar_core.py $@
 
 # the netlist that the macro's benches simulate: signoff's extraction of the core with the
-# schematic's npn13G2 setting, its shorted dummies dropped and the rppd bodies on VSS
+# schematic's npn13G2 setting, its shorted dummies dropped and the rppd bodies on their pads
 extract: build/extracted/gembar_core_sim.spice
 
 build/extracted/gembar_core_sim.spice: build/gds/gembar_core.gds build/cells/gembar_core.spice layout/extraction.py

@@ -41,15 +41,9 @@ def search(nodes, vddd):
     code = 0
     for bit in reversed(range(gm.NBITS)):
         trial = code + (1 << bit)
-        tag = f"vsearch_{bit}"
-        control = ["alterparam hs=1", "reset", "option temp=27", gr.NEWTON_ONLY]
-        out = gr.run_deck(f"drift_{tag}", "", "\n".join(control + gr.code_alters(trial, vddd) +
-                                                      gr.op_lines(tag)),
-                          nodesets=gr.code_nodesets(nodes, trial, 1, gm.RESET_CODE, 1),
-                          op_misses=True, dc_only=True)
-        if "op_missed = 1" in out:
+        vout = gr.op_at_code(f"drift_vsearch_{bit}", nodes, trial, 1, (gm.RESET_CODE, 1), vddd)
+        if vout is None:
             return search_transient(nodes, vddd)
-        vout = gr.read_figures(out, [tag])[tag]
         if trial == gm.RESET_CODE:
             gr.check_agrees("drift_search", vout, nodes)
         if vout <= 1.2:

@@ -109,10 +109,16 @@ def log_errors(out, op_misses=False):
             or any(c in l.lower() for c in COSIM_FAILED)]
 
 
+_DC_COPIES = {}
+
+
 def without_capacitors(netlist, folder):
     """A copy of NETLIST in FOLDER without its capacitor elements (the extraction's wiring
-    capacitance), for decks that solve only at DC, where a capacitor is an open circuit."""
+    capacitance), for decks that solve only at DC, where a capacitor is an open circuit.
+    Written once a run: trim_mc runs 33 such decks."""
     path = os.path.join(folder, "cells_dc.spice")
+    if _DC_COPIES.get(path) == netlist:
+        return path
     kept, skipping = [], False
     with open(netlist) as f:
         for line in f:
@@ -125,6 +131,7 @@ def without_capacitors(netlist, folder):
             kept.append(line)
     with open(path, "w") as f:
         f.writelines(kept)
+    _DC_COPIES[path] = netlist
     return path
 
 
@@ -358,6 +365,18 @@ def code_nodesets(nodes, code, hs, up_code, up_hs):
                 else:
                     out.pop(net, None)
     return out
+
+
+def op_at_code(name, nodes, code, hs, up, vddd, temp=27):
+    """VOUT at an operating point at CODE and HALF setting HS, solved by Newton in a deck of
+    its own (NAME) from the power-up NODES taken at UP = (code, hs); None where it does
+    not converge."""
+    control = (["alterparam hs=1", "reset"] if hs else []) + [f"option temp={temp}", NEWTON_ONLY]
+    out = run_deck(name, "", "\n".join(control + code_alters(code, vddd) + op_lines("vop")),
+                   nodesets=code_nodesets(nodes, code, hs, *up), op_misses=True, dc_only=True)
+    if "op_missed = 1" in out:
+        return None
+    return read_figures(out, ["vop"])["vop"]
 
 
 def nodesets(nodes, same_state=False):

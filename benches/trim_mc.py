@@ -53,12 +53,6 @@ def tester(vddd, start_us, image):
     return changes, control, saves, lsb
 
 
-def code_control(vddd, code, hs, tag):
-    return "\n".join(([f"alterparam hs={hs}", "reset"] if hs else []) +
-                     ["option temp=27", gr.NEWTON_ONLY] + gr.code_alters(code, vddd) +
-                     gr.op_lines(tag))
-
-
 def code_sweep(nodes, vddd):
     """VOUT for every code with HALF shorted, and at the reset code with HALF in: one
     operating point a deck, each from the power-up's nets set to its code; where one does
@@ -67,12 +61,9 @@ def code_sweep(nodes, vddd):
     points = [(c, 1, f"vs_{c}") for c in range(gm.NCODES)] + [(reset, 0, "vi_16")]
     found = {}
     for code, hs, tag in points:
-        out = gr.run_deck(f"trim_mc_{tag}", "", code_control(vddd, code, hs, tag),
-                          nodesets=gr.code_nodesets(nodes, code, hs, reset, 1),
-                          op_misses=True, dc_only=True)
-        if "op_missed = 1" in out:
+        found[tag] = gr.op_at_code(f"trim_mc_{tag}", nodes, code, hs, (reset, 1), vddd)
+        if found[tag] is None:
             break
-        found.update(gr.read_figures(out, [tag]))
     else:
         return [found[f"vs_{c}"] for c in range(gm.NCODES)], found["vi_16"]
     order = list(range(reset + 1)) + [reset] + list(range(reset + 1, gm.NCODES))
