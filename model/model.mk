@@ -19,3 +19,12 @@ model-test: $(MODEL_BUILD)/tb_model_sweep.vvp
 $(MODEL_BUILD)/tb_model_sweep.vvp: model/tb_model_sweep.sv $(MODEL_SRC)
 	@mkdir -p $(MODEL_BUILD)
 	$(IVERILOG) -g2012 -Wall -s tb_model_sweep -o $@ $(MODEL_SRC) model/tb_model_sweep.sv
+
+# each corner's fitted parameters, committed in model/params/ for the logic's bench:
+# benches/model.py fits them in its run folder, and this copies them
+.PHONY: model-params
+
+model-params:
+	signoff sim signoff/gembar.toml model --samples 0 --out build/model/fit
+	@mkdir -p model/params
+	for c in tt slow_cold fast_hot; do cp build/model/fit/spec/model/$$c/params.txt model/params/$$c.txt; done
