@@ -22,6 +22,10 @@ T_DOWN = list(range(26, -41, -3))
 AGREE_V = 0.5e-3
 JUMP_V = 2e-3
 
+# HALF in raises VOUT by half an LSB (1.4 mV at tt); outside these bounds the trimmed point
+# is not the search's state
+HALF_V = (0.5e-3, 2.5e-3)
+
 
 def sweep_lines(tag, temps):
     step = temps[1] - temps[0]
@@ -35,20 +39,26 @@ def sweep_lines(tag, temps):
 
 
 def search(nodes, vddd):
-    """The code found with HALF shorted: bit 4 down to 0 set, solved and cleared if VOUT >
-    1.2 V, one operating point a deck from the power-up's nets set to its code; where one
-    does not converge, the search in a transient."""
-    code = 0
+    """The code found with HALF shorted and VOUT there: bit 4 down to 0 set, solved and
+    cleared if VOUT > 1.2 V, one operating point a deck from the power-up's nets set to its
+    code; where one does not converge, the search in a transient."""
+    code, solved = 0, {}
     for bit in reversed(range(gm.NBITS)):
         trial = code + (1 << bit)
         vout = gr.op_at_code(f"drift_vsearch_{bit}", nodes, trial, 1, (gm.RESET_CODE, 1), vddd)
         if vout is None:
-            return search_transient(nodes, vddd)
+            code, solved = search_transient(nodes, vddd), {}
+            break
+        solved[trial] = vout
         if trial == gm.RESET_CODE:
             gr.check_agrees("drift_search", vout, nodes)
         if vout <= 1.2:
             code = trial
-    return code
+    if code not in solved:
+        solved[code] = gr.op_at_code("drift_vfound", nodes, code, 1, (gm.RESET_CODE, 1), vddd)
+        if solved[code] is None:
+            raise gr.RunError(f"drift: no operating point at code {code} with HALF shorted")
+    return code, solved[code]
 
 
 def search_transient(nodes, vddd):
@@ -92,18 +102,33 @@ def sweep_control():
     return "\n".join(lines + sweep_lines("up", T_UP) + sweep_lines("dn", T_DOWN))
 
 
+def sweep(code, nodes, nodesets, vddd, tag):
+    pins = gr.SUPPLIES + gr.replace_lines(gr.PINS, {
+        gr.code_line(k): f"vl{k} lc{k} 0 {{{(code >> k) & 1}*vddd}}" for k in range(gm.NBITS)})
+    return gr.run_deck(tag, "", sweep_control(), nodesets=nodesets, dc_only=True, pins=pins)
+
+
 def main():
     vddd = float(gr.env("SIGNOFF_VDDD"))
-    code = search(gr.power_up("drift_up", gm.RESET_CODE, hs=1, temp=27), vddd)
-    nodes = gr.power_up("drift_trimmed", code, hs=0, temp=27)
+    nodes = gr.power_up("drift_up", gm.RESET_CODE, hs=1, temp=27)
+    code, v_shorted = search(nodes, vddd)
     up = [f"up_{i}" for i in range(len(T_UP))]
     dn = [f"dn_{i}" for i in range(len(T_DOWN))]
-    out = gr.run_deck("drift", "", sweep_control(), nodesets=gr.nodesets(nodes, same_state=True),
-                      dc_only=True, pins=gr.SUPPLIES + gr.replace_lines(gr.PINS, {
-                          gr.code_line(k): f"vl{k} lc{k} 0 {{{(code >> k) & 1}*vddd}}"
-                          for k in range(gm.NBITS)}))
-    fig = gr.read_figures(out, up + dn + ["v27"])
-    gr.check_agrees("drift", fig["v27"], nodes)
+
+    # the trimmed state seeded from the search's power-up, each changed bit from a bit
+    # already in that state; where Newton misses, a power-up at the code found
+    try:
+        out = sweep(code, nodes, gr.code_nodesets(nodes, code, 0, gm.RESET_CODE, 1), vddd, "drift")
+        fig = gr.read_figures(out, up + dn + ["v27"])
+        half = fig["v27"] - v_shorted
+        if not HALF_V[0] < half < HALF_V[1]:
+            raise gr.RunError(f"drift: HALF in moves VOUT by {half * 1e3:.3f} mV at code {code}")
+    except gr.RunError:
+        trimmed = gr.power_up("drift_trimmed", code, hs=0, temp=27)
+        out = sweep(code, trimmed, gr.nodesets(trimmed, same_state=True), vddd, "drift_again")
+        fig = gr.read_figures(out, up + dn + ["v27"])
+        gr.check_agrees("drift", fig["v27"], trimmed)
+
     for part in (up, dn):
         if abs(fig[part[0]] - fig["v27"]) > AGREE_V:
             raise gr.RunError(f"drift: the sweep starts at {fig[part[0]]:.6f} V, the operating "

@@ -40,6 +40,15 @@ cload vout 0 10p
 """
 SUPPLIES = "vvdd vdd 0 {vdd}\nvvddd vddd 0 {vddd}\n"
 
+
+def pins_at(hs=0, en=0):
+    """SUPPLIES and PINS with HALF and the comparator enable set in the deck itself: an
+    alterparam in the control section needs a reset, which reloads the circuit (0.6 s of
+    a 1.6 s operating-point deck)."""
+    if ".param hs=0 en=0\n" not in PINS:
+        raise RunError("pins_at: the parameter line of PINS is not the one expected")
+    return SUPPLIES + PINS.replace(".param hs=0 en=0\n", f".param hs={hs} en={en}\n")
+
 # power-up: VDD and VDDD ramp in 10 us and every logic line follows VDDD; 35 us after the
 # ramp VOUT lies within 10 uV of its value 50 us after it (20 samples at slow_cold), and
 # the last 2 us must move it under 20 uV
@@ -371,9 +380,10 @@ def op_at_code(name, nodes, code, hs, up, vddd, temp=27):
     """VOUT at an operating point at CODE and HALF setting HS, solved by Newton in a deck of
     its own (NAME) from the power-up NODES taken at UP = (code, hs); None where it does
     not converge."""
-    control = (["alterparam hs=1", "reset"] if hs else []) + [f"option temp={temp}", NEWTON_ONLY]
+    control = [f"option temp={temp}", NEWTON_ONLY]
     out = run_deck(name, "", "\n".join(control + code_alters(code, vddd) + op_lines("vop")),
-                   nodesets=code_nodesets(nodes, code, hs, *up), op_misses=True, dc_only=True)
+                   nodesets=code_nodesets(nodes, code, hs, *up), pins=pins_at(hs),
+                   op_misses=True, dc_only=True)
     if "op_missed = 1" in out:
         return None
     return read_figures(out, ["vop"])["vop"]

@@ -20,7 +20,7 @@ import gembar_run as gr
 
 SPAN_V = 8e-3
 BITS = 8
-CLOCK_US = 2
+CLOCK_US = 1
 SAMPLE_US = 0.7
 # the comparator is powered as the search powers it; its kick on VOUT reaches VREFT too,
 # since the tester's VREFT is VOUT less the search's offset code
