@@ -1,28 +1,3 @@
-// gembar_model: real-number model of the GEMBAR bandgap reference (behavioural, not
-// synthesisable). VOUT at DC against temperature, supply and trim code, and the
-// amplitude at VOUT of a sine on VDD.
-//
-//   V_T     = k T / q
-//   V_BE    = VG0 - (VG0 - VBE0) T/T0 - (ETA - 1) V_T ln(T/T0)       Q12 at a PTAT current
-//   n       = code + half_in / 2                                     HALF is half an LSB
-//   R(n)    = A0 + A1 n + A2 n^2                                     R4/R3 at T0, effective
-//   F(T)    = 1 + TCG (T - T0) + LKG (exp((T - T0)/TLK) - 1)        its temperature factor
-//   VBG     = V_BE + 2 R(n) F(T) V_T ln 6                            emitter ratio 6
-//   VOUT    = K VBG + VOS + TCOS (T - T0) + LR dV + LR2 dV^2,  dV = vdd - 3.3 V
-//   ripple  = ripple_v 10^(-PSRR(f)/20), PSRR in dB interpolated in log10 f between the
-//             decades 10 Hz .. 100 MHz, held flat outside them
-//
-// T0 = 300.15 K (27 C). "Effective": R(n) holds the small excess of the core's Delta V_BE
-// over V_T ln 6 at T0, F(T) how that excess and the ratio move with temperature; LKG and
-// TLK are the leakage that lifts the PTAT part near 125 C. VG0, VBE0 and ETA are fitted to
-// V_BE of Q12 as the core biases it (its current is not exactly PTAT: R3 has its own
-// temperature coefficient), so VG0 is not the silicon band gap.
-//
-// Parameters: the defaults below are the typical corner's, fitted by benches/model.py
-// (model/fit_params.py) from the block runs named beside each. +params=FILE replaces all
-// of them with a corner's fitted values: "name value" lines, "#" lines and blank lines
-// skipped. A missing, repeated, unknown or unparsable parameter stops the simulation
-// ($fatal); nothing falls back to a default once a file is given.
 `timescale 1ns / 1ps
 
 module gembar_model (
@@ -43,32 +18,36 @@ module gembar_model (
   localparam int  NPSRR    = 8;
   localparam int  NPARAMS  = 14 + NPSRR;
 
-  // ---- parameters: typical corner (tt, 3.3 V) -----------------------------------------
-  // core block (gembar_core, VPS 2.3 V through 1 kOhm), DC temperature sweeps -40..125 C
-  // at codes 0, 16 (HALF in) and 31: V_BE(Q12) = VBG - V(e12)
-  real vg0  = 0.980092;      // V
-  real vbe0 = 0.618772;      // V, at T0
-  real eta  = 4.24010;
-  // core block, V(e12) against code at 27 C (codes 0..31 HALF shorted, 16 HALF in)
-  real a0   = 4.135582;
-  real a1   = 0.02458842;    // per LSB
-  real a2   = -9.197e-7;     // per LSB^2
-  // core block, V(e12) against temperature at codes 0, 16 (HALF in) and 31
-  real tcg  = 1.826798e-4;   // 1/K
-  real lkg  = 4.52378e-6;
-  real tlk  = 15.7371;       // K
-  // buffer block (core, gembar_buf in gain with R5/R6, gembar_filt), VOUT against VBG
-  // at codes 0, 8, 16, 24, 31, 27 C
-  real k    = 1.1537695;
-  real vos  = 2.240e-5;      // V
-  // buffer block, -40..125 C at code 16, HALF in
-  real tcos = -9.105e-8;     // V/K
-  // whole macro at 27 C, DC sweep of VDD 3.0..3.6 V at code 16, HALF in
-  real lr   = -3.19e-10;     // V/V
-  real lr2  = 1.081e-8;      // V/V^2
-  // whole macro, AC from VDD at code 16, HALF in, 10 pF at VOUT, comparator off:
-  // PSRR in dB at the decades 10 Hz .. 100 MHz
-  real psrr_db[NPSRR] = '{176.452, 157.021, 135.802, 101.599, 59.080, 44.534, 76.930, 80.361};
+  // typical corner, as in model/params/tt.txt
+  // V_BE of Q12 as the core biases it. R3 has its own temperature coefficient, so the
+  // current is not exactly PTAT and VG0 is not the silicon band gap.
+  real vg0  = 9.801082015782e-01;   // V
+  real vbe0 = 6.188097494189e-01;   // V, at T0
+  real eta  = 4.238891462528e+00;
+
+  // R4/R3 against the code at T0, holding also the excess of Delta V_BE over V_T ln 6
+  real a0   = 4.111345421805e+00;
+  real a1   = 2.549202363184e-02;   // per LSB
+  real a2   = -9.275312360515e-07;  // per LSB^2
+
+  // temperature factor of the ratio; LKG and TLK are the leakage that lifts it near 125 C
+  real tcg  = 1.882597136003e-04;   // 1/K
+  real lkg  = 5.213996932717e-06;
+  real tlk  = 1.608104739530e+01;   // K
+
+  // buffer gain and offset
+  real k    = 1.153839721973e+00;
+  real vos  = -3.210798305618e-06;  // V
+  real tcos = -4.297304841633e-08;  // V/K
+
+  // line regulation
+  real lr   = 1.978023335653e-10;   // V/V
+  real lr2  = 3.260739190664e-08;   // V/V^2
+
+  // PSRR at the decades 10 Hz to 100 MHz, dB
+  real psrr_db[NPSRR] = '{1.742529424733e+02, 1.565306102478e+02, 1.361381929089e+02,
+                          1.059862734457e+02, 6.799003862387e+01, 6.702117432732e+01,
+                          8.750652986919e+01, 7.909443253442e+01};
   real psrr_hz[NPSRR] = '{1.0e1, 1.0e2, 1.0e3, 1.0e4, 1.0e5, 1.0e6, 1.0e7, 1.0e8};
 
   string names[NPARAMS] = '{"vg0", "vbe0", "eta", "a0", "a1", "a2", "tcg", "lkg", "tlk", "k",
@@ -76,29 +55,34 @@ module gembar_model (
                             "psrr_10k", "psrr_100k", "psrr_1m", "psrr_10m", "psrr_100m"};
   bit loaded = 1'b0;  // toggles when a parameter file has been read
 
-  // ---- equations ----------------------------------------------------------------------
+  // V_T = k T / q
   function automatic real v_t(input real t_k);
     return K_OVER_Q * t_k;
   endfunction
 
+  // V_BE = VG0 - (VG0 - VBE0) T/T0 - (ETA - 1) V_T ln(T/T0)
   function automatic real v_be(input real t_k);
     return vg0 - (vg0 - vbe0) * t_k / T0 - (eta - 1.0) * v_t(t_k) * $ln(t_k / T0);
   endfunction
 
+  // R(n) = A0 + A1 n + A2 n^2, n = code + half_in / 2
   function automatic real ratio(input logic [4:0] c, input logic h);
     real n;
     n = real'(c) + (h ? 0.5 : 0.0);
     return a0 + a1 * n + a2 * n * n;
   endfunction
 
+  // F(T) = 1 + TCG (T - T0) + LKG (exp((T - T0) / TLK) - 1)
   function automatic real factor(input real t_k);
     return 1.0 + tcg * (t_k - T0) + lkg * ($exp((t_k - T0) / tlk) - 1.0);
   endfunction
 
+  // VBG = V_BE + 2 R(n) F(T) V_T ln 6, emitter ratio 6
   function automatic real v_bg(input real t_k, input logic [4:0] c, input logic h);
     return v_be(t_k) + 2.0 * ratio(c, h) * factor(t_k) * v_t(t_k) * $ln(6.0);
   endfunction
 
+  // PSRR(f) in dB, linear in log10 f between the decades and flat outside them
   function automatic real psrr(input real f);
     real lf, x;
     if (f <= psrr_hz[0]) return psrr_db[0];
@@ -113,6 +97,8 @@ module gembar_model (
     return psrr_db[NPSRR-1];
   endfunction
 
+  // VOUT = K VBG + VOS + TCOS (T - T0) + LR dV + LR2 dV^2, dV = VDD - 3.3 V
+  // ripple at VOUT = ripple_v 10^(-PSRR(f) / 20)
   always @(temp_c, vdd, code, half_in, ripple_v, ripple_hz, loaded) begin
     real t_k, dv;
     t_k  = temp_c + KELVIN;
@@ -121,8 +107,9 @@ module gembar_model (
     vout_ripple = ripple_v * 10.0 ** (-psrr(ripple_hz) / 20.0);
   end
 
-  // ---- parameter file ----------------------------------------------------------------
-  // Sets the parameter NAME to X; returns its index (for the bookkeeping), -1 if unknown.
+  // parameter file
+  // +params=FILE must give every parameter once ("name value" lines, "#" comments): a
+  // missing, repeated, unknown or unparsable one stops the run rather than leave a default.
   function automatic int set_param(input string name, input real x);
     if (name == "vg0")  begin vg0  = x; return 0;  end
     if (name == "vbe0") begin vbe0 = x; return 1;  end

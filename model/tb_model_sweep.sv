@@ -1,8 +1,3 @@
-// tb_model_sweep: drives gembar_model over -40 to 125 C in 5 C steps at one code and
-// supply, and prints VOUT at each temperature as "vm_<i> = <volts>" (i = 0 at -40 C),
-// then "vm_count = 34". Plusargs: +params=FILE (the corner's fitted parameters, read by
-// the model), +code=N (0..31), +half=0|1 (1: HALF segment in), +vdd=VOLTS; with
-// +ripple_hz=F also "ripple_db = <-20 log10 of VOUT's ripple over 10 mV on VDD at F>".
 `timescale 1ns / 1ps
 
 module tb_model_sweep;
