@@ -1,25 +1,48 @@
-# GEMBAR trim logic: make fragment, included from the top Makefile.
-#   make logic-test   compiles and runs both Icarus benches, printing
-#                     "failures = N" (self-checking bench) and "unknown_outputs = N" (reset test)
-#   make cosim        builds build/cosim/gembar_sar.vvp, the Icarus image that ngspice's
-#                     d_cosim loads (simulation="ivlng", sim_args=["$ROOT/build/cosim/gembar_sar.vvp"])
-
-IVERILOG   ?= iverilog
-VVP        ?= vvp
-RTL_SRC    := rtl/gembar_sar.sv
-RTL_TB_DIR := rtl/tb
-RTL_BUILD  := build/cosim
+IVERILOG      ?= iverilog
+VVP           ?= vvp
+RTL_SRC       := rtl/gembar_sar.sv
+RTL_TB_DIR    := rtl/tb
+RTL_BUILD     := build/cosim
+LOGIC_MODEL   := model/gembar_model.sv
+LOGIC_CORNERS := tt slow_cold fast_hot
 
 .PHONY: logic-test cosim
 
+# The self-checking bench runs once on each corner's model parameters and its failures
+# add up. A run that stops or prints no figure of its own fails the target before either
+# figure is printed.
 logic-test: $(RTL_BUILD)/tb_gembar_sar.vvp $(RTL_BUILD)/tb_reset.vvp
-	@$(VVP) -n $(RTL_BUILD)/tb_gembar_sar.vvp | grep -v '\$$finish' | tail -n 1
-	@$(VVP) -n $(RTL_BUILD)/tb_reset.vvp | grep -v '\$$finish' | tail -n 1
+	@total=0; \
+	for corner in $(LOGIC_CORNERS); do \
+	  params=model/params/$$corner.txt; \
+	  log=$(RTL_BUILD)/tb_gembar_sar_$$corner.log; \
+	  [ -f $$params ] || { echo "logic-test: $$params missing" >&2; exit 1; }; \
+	  $(VVP) -n $(RTL_BUILD)/tb_gembar_sar.vvp +params=$$params > $$log 2>&1 || \
+	    { cat $$log >&2; echo "logic-test: the bench stopped at $$corner" >&2; exit 1; }; \
+	  n=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $$log); \
+	  [ "$$(grep -c '^failures = ' $$log)" = 1 ] && [ -n "$$n" ] || \
+	    { cat $$log >&2; echo "logic-test: no failures line at $$corner" >&2; exit 1; }; \
+	  grep '^FAIL' $$log | sed "s/^/$$corner: /" >&2; \
+	  total=$$((total + n)); \
+	done; \
+	log=$(RTL_BUILD)/tb_reset.log; \
+	$(VVP) -n $(RTL_BUILD)/tb_reset.vvp > $$log 2>&1 || \
+	  { cat $$log >&2; echo "logic-test: the reset test stopped" >&2; exit 1; }; \
+	unknown=$$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$$/\1/p' $$log); \
+	[ "$$(grep -c '^unknown_outputs = ' $$log)" = 1 ] && [ -n "$$unknown" ] || \
+	  { cat $$log >&2; echo "logic-test: no unknown_outputs line" >&2; exit 1; }; \
+	echo "failures = $$total"; \
+	echo "unknown_outputs = $$unknown"
 
-$(RTL_BUILD)/%.vvp: $(RTL_TB_DIR)/%.sv $(RTL_SRC)
+$(RTL_BUILD)/tb_gembar_sar.vvp: $(RTL_TB_DIR)/tb_gembar_sar.sv $(RTL_SRC) $(LOGIC_MODEL)
 	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s $* -o $@ $(RTL_SRC) $<
+	$(IVERILOG) -g2012 -Wall -s tb_gembar_sar -o $@ $(RTL_SRC) $(LOGIC_MODEL) $<
 
+$(RTL_BUILD)/tb_reset.vvp: $(RTL_TB_DIR)/tb_reset.sv $(RTL_SRC)
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s tb_reset -o $@ $(RTL_SRC) $<
+
+# the image that ngspice's d_cosim loads
 cosim: build/cosim/gembar_sar.vvp
 
 build/cosim/gembar_sar.vvp: rtl/gembar_sar_cosim.v $(RTL_SRC)

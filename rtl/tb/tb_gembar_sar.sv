@@ -1,27 +1,22 @@
-// tb_gembar_sar: self-checking bench of gembar_sar around a behavioural model of the analog.
-//
-// VOUT(code) = V0 + LSB * (code + 0.5 * !half_short), LSB = 2.7 mV, VREFT = 1.2 V.
-// The comparator decides on the rising edge of cmp_clk (Q = VOUT > VREFT) and shows its
-// decision COMP_DELAY later; Q is X until its first decision and after any decision taken
-// with cmp_en = 0, so a read taken too early or while the comparator is off shows up.
-// Checks: the nearest-rounded code for a set of V0 (both ends of the range included), the
-// timing of the search (power-up and settling before each decision, pulse width and count),
-// the levels of cmp_en, half_short and done, the load edge, load tied to 1 through a search,
-// a load edge during a search, a second search without reset, trim_en held through reset,
-// load held through reset (with and without trim_en), and the reset values.
-// Last line: "failures = N"; the bench exits 0 whatever N is.
 `timescale 1ns / 1ps
 
 module tb_gembar_sar;
 
   localparam real TCLK       = 1000.0;  // 1 MHz
-  localparam real LSB        = 2.7e-3;
-  localparam real VREFT      = 1.2;
   localparam real COMP_DELAY = 900.0;   // decision shown 0.9 clock after the cmp_clk rise
   localparam int  POWER_CYC  = 32;
   localparam int  SETTLE_CYC = 16;
-  // trim cases, d = (VREFT - V0) / LSB: below, across and above the 5-bit range
-  real DS[14] = '{-3.0, 0.3, 0.8, 1.45, 7.6, 15.2, 15.9, 16.1, 23.9, 30.4, 31.3, 31.8, 35.0, 60.0};
+
+  // comparator offsets: none, and 3 sigma either way (sigma 0.46 mV in bench cmp_offset)
+  real OFFSETS[3] = '{0.0, 1.38e-3, -1.38e-3};
+
+  // threshold positions in codes with HALF shorted (7.25 is a quarter of a step above
+  // code 7): below the range, code 0, between codes, code 31 and above the range
+  real BETWEEN[17] = '{-3.0, -0.25, 0.5, 1.25, 2.75, 7.25, 7.75, 15.25, 15.75, 16.25, 16.75,
+                       23.25, 24.75, 30.25, 30.75, 31.5, 35.0};
+
+  // thresholds exactly on a step, where the comparator's tie rule decides
+  int ON_STEP[9] = '{0, 1, 7, 8, 15, 16, 17, 24, 31};
 
   logic       clk = 1'b0;
   logic       rst_n;  // X until the bench asserts reset: its falling edge resets the flops
@@ -32,6 +27,18 @@ module tb_gembar_sar;
   wire        cmp_en, cmp_clk, done, half_short;
   wire  [4:0] code;
 
+  real        temp_c = 27.0;
+  real        vdd = 3.3;
+  real        vout;
+  real        vreft = 1.2;
+  real        offset = 0.0;
+
+  logic [4:0] probe_code = 5'bxxxxx;
+  logic       probe_half = 1'bx;
+  real        probe_vout;
+  real        vout_short[32];  // HALF shorted
+  real        vout_in[32];     // HALF in
+
   int failures = 0;
   int checks = 0;
 
@@ -40,21 +47,27 @@ module tb_gembar_sar;
       .cmp_en(cmp_en), .cmp_clk(cmp_clk), .done(done), .half_short(half_short), .code(code)
   );
 
+  gembar_model vout_model (
+      .temp_c(temp_c), .vdd(vdd), .ripple_v(0.0), .ripple_hz(1.0e3), .code(code),
+      .half_in(!half_short), .vout(vout), .vout_ripple()
+  );
+
+  // A second copy of the model gives the expected answers, so that the one on the logic's
+  // outputs only ever sees the codes that the logic sets.
+  gembar_model probe (
+      .temp_c(temp_c), .vdd(vdd), .ripple_v(0.0), .ripple_hz(1.0e3), .code(probe_code),
+      .half_in(probe_half), .vout(probe_vout), .vout_ripple()
+  );
+
   always #(TCLK / 2) clk = ~clk;
 
-  // ---- behavioural analog: VOUT and the clocked comparator --------------------------
-  real v0 = 1.19;
-  function automatic real vout_of(input logic [4:0] c, input logic hs);
-    return v0 + LSB * (real'(c) + (hs ? 0.0 : 0.5));
-  endfunction
-
+  // comparator: Q = 1 only where VOUT plus the offset is above VREFT, so a tie reads 0
   always @(posedge cmp_clk) begin : comparator
     logic decision;
-    decision = (cmp_en === 1'b1) ? (vout_of(code, half_short) > VREFT) : 1'bx;
+    decision = (cmp_en === 1'b1) ? (vout + offset > vreft) : 1'bx;
     #(COMP_DELAY) cmp = decision;
   end
 
-  // ---- checks -----------------------------------------------------------------------
   task automatic check(input bit ok, input string what);
     checks++;
     if (!ok) begin
@@ -63,23 +76,54 @@ module tb_gembar_sar;
     end
   endtask
 
-  // the code a trim should leave: the one whose final VOUT (HALF segment in) is nearest VREFT
-  function automatic logic [4:0] nearest_code();
-    real best;
-    logic [4:0] c;
-    best = 1.0e9;
-    c = '0;
-    for (int k = 0; k < 32; k++) begin
-      real e;
-      e = vout_of(5'(k), 1'b0) - VREFT;
-      if (e < 0) e = -e;
-      if (e < best) begin
-        best = e;
-        c = 5'(k);
-      end
+  task automatic read_model();
+    for (int c = 0; c < 32; c++) begin
+      probe_code = 5'(c);
+      probe_half = 1'b0;
+      #1 vout_short[c] = probe_vout;
+      probe_half = 1'b1;
+      #1 vout_in[c] = probe_vout;
     end
-    return c;
+  endtask
+
+  // the code the search must find: the largest whose VOUT with HALF shorted, plus the
+  // offset, is not above VREFT (0 where none is)
+  function automatic int best_code();
+    int best;
+    best = 0;
+    for (int c = 0; c < 32; c++) if (vout_short[c] + offset <= vreft) best = c;
+    return best;
   endfunction
+
+  // VREFT for a threshold at a code position; the end steps carry on beyond the range
+  function automatic real vreft_at(input real position);
+    int c;
+    c = int'($floor(position));
+    if (c < 0) c = 0;
+    if (c > 30) c = 30;
+    return vout_short[c] + (position - c) * (vout_short[c+1] - vout_short[c]) + offset;
+  endfunction
+
+  function automatic real vreft_on_step(input int c);
+    return vout_short[c] + offset;
+  endfunction
+
+  // The final VOUT (HALF in) lies within half a step, plus the model's curvature, of
+  // VREFT - offset wherever that lies between two steps. 1 pV covers the rounding of a
+  // threshold exactly on a step, which is that far away.
+  task automatic check_final_vout(input int c, input string name);
+    real target, half_step, curvature, error;
+    if (c == 31 || vout_short[c] + offset > vreft) return;
+    target = vreft - offset;
+    half_step = 0.5 * (vout_short[c+1] - vout_short[c]);
+    curvature = vout_in[c] - 0.5 * (vout_short[c] + vout_short[c+1]);
+    if (curvature < 0.0) curvature = -curvature;
+    error = vout - target;
+    if (error < 0.0) error = -error;
+    check(error <= half_step + curvature + 1.0e-12,
+          $sformatf("%s: final VOUT %0.6f V is %0.4f mV from VREFT - offset = %0.6f V (half a step %0.4f mV, curvature %0.2e V)",
+                    name, vout, 1.0e3 * error, target, 1.0e3 * half_step, curvature));
+  endtask
 
   // search timing monitor: code stable and comparator on long enough before each decision
   realtime t_code_change = 0, t_en_rise = 0, t_fire = 0;
@@ -123,11 +167,11 @@ module tb_gembar_sar;
   endtask
 
   // one search from trim_en rising; a load edge at load_edge_at clocks when >= 0
-  task automatic search(input real v0_new, input string name, input int load_edge_at = -1);
+  task automatic search(input real vreft_new, input string name, input int load_edge_at = -1);
     bit seen;
     logic [4:0] want;
-    v0 = v0_new;
-    want = nearest_code();
+    vreft = vreft_new;
+    want = 5'(best_code());
     pulses = 0;
     trim_en = 1'b0;
     clocks(4);
@@ -149,26 +193,48 @@ module tb_gembar_sar;
     check(pulses == 5, $sformatf("%s: five decisions (%0d)", name, pulses));
     check(cmp_en === 1'b0 && half_short === 1'b0,
           {name, ": comparator off and HALF segment in after the search"});
-    check(code === want, $sformatf("%s: code %b, nearest %b (V0 = %0.4f V, VOUT = %0.4f V)",
-                                   name, code, want, v0, vout_of(code, half_short)));
+    check(code === want, $sformatf("%s: code %b, model's best %b (VREFT %0.6f V, offset %0.2f mV)",
+                                   name, code, want, vreft, 1.0e3 * offset));
+    check_final_vout(want, name);
     clocks(10);
     check(code === want && done === 1'b1, {name, ": code and done hold after the search"});
   endtask
 
   initial begin
-    // ---- reset values -----------------------------------------------------------------
-    #1 rst_n = 1'b0;
+    string params;
+    bit rising;
+    if (!$value$plusargs("params=%s", params))
+      $fatal(1, "tb_gembar_sar: no +params=FILE with the model's parameters");
+
+    // model at every code
+    #1 read_model();
+    rising = 1;
+    for (int c = 1; c < 32; c++) if (!(vout_short[c] > vout_short[c-1])) rising = 0;
+    check(rising, $sformatf("the model's VOUT rises with the code (%s)", params));
+
+    // reset values
+    rst_n = 1'b0;
     #1;
     check_reset_values("while reset is held");
+    check(vout == vout_in[16], "the model on the logic's outputs reads code 10000, HALF in");
     clocks(3);
     rst_n = 1'b1;
     clocks(5);
     check_reset_values("after reset with trim_en = 0");
 
-    // ---- nearest-rounded code over the range: d = (VREFT - V0) / LSB ------------------
-    foreach (DS[i]) search(VREFT - DS[i] * LSB, $sformatf("d = %0.2f LSB", DS[i]));
+    // threshold over the range, at each offset
+    foreach (OFFSETS[i]) begin
+      offset = OFFSETS[i];
+      foreach (BETWEEN[j])
+        search(vreft_at(BETWEEN[j]),
+               $sformatf("offset %0.2f mV, threshold at code %0.2f", 1.0e3 * offset, BETWEEN[j]));
+      foreach (ON_STEP[j])
+        search(vreft_on_step(ON_STEP[j]),
+               $sformatf("offset %0.2f mV, threshold on code %0d", 1.0e3 * offset, ON_STEP[j]));
+    end
+    offset = 0.0;
 
-    // ---- load edge --------------------------------------------------------------------
+    // load edge
     code_in = 5'b01010;
     load = 1'b1;
     clocks(4);
@@ -185,20 +251,20 @@ module tb_gembar_sar;
     load = 1'b0;
     clocks(4);
 
-    // ---- load edge during a search is ignored -----------------------------------------
-    search(VREFT - 9.3 * LSB, "load edge at power-up", 5);
-    search(VREFT - 20.6 * LSB, "load edge while settling", 60);
+    // load edge during a search is ignored
+    search(vreft_at(9.3), "load edge at power-up", 5);
+    search(vreft_at(20.6), "load edge while settling", 60);
 
-    // ---- load tied to 1 with blank fuses through a search -----------------------------
+    // load tied to 1 with blank fuses through a search
     code_in = 5'b00000;
     load = 1'b1;
     clocks(4);
     check(code === 5'b00000, "blank fuses loaded");
-    search(VREFT - 12.4 * LSB, "load tied to 1");
+    search(vreft_at(12.4), "load tied to 1");
     clocks(50);
-    check(code === nearest_code(), "load tied to 1: the found code stays");
+    check(code === 5'(best_code()), "load tied to 1: the found code stays");
 
-    // ---- asynchronous reset during a search -------------------------------------------
+    // asynchronous reset during a search
     load = 1'b0;
     trim_en = 1'b0;
     clocks(4);
@@ -213,22 +279,22 @@ module tb_gembar_sar;
     clocks(5);
     check_reset_values("after a reset that ended a search");
 
-    // ---- trim_en held at 1 through reset starts a search ------------------------------
+    // trim_en held at 1 through reset starts a search
     begin
       bit seen;
-      v0 = VREFT - 26.7 * LSB;
+      vreft = vreft_at(26.7);
       rst_n = 1'b0;
       trim_en = 1'b1;
       clocks(3);
       rst_n = 1'b1;
       wait_done(seen);
-      check(seen && code === nearest_code(), "trim_en held at 1 through reset: search runs");
+      check(seen && code === 5'(best_code()), "trim_en held at 1 through reset: search runs");
     end
 
-    // ---- a second search without reset after that ------------------------------------
-    search(VREFT - 4.2 * LSB, "second search without reset");
+    // a second search without reset
+    search(vreft_at(4.2), "second search without reset");
 
-    // ---- load held at 1 through reset: the fuses apply at power-up --------------------
+    // load held at 1 through reset: the fuses apply at power-up
     rst_n = 1'b0;
     trim_en = 1'b0;
     code_in = 5'b01101;
@@ -240,10 +306,10 @@ module tb_gembar_sar;
     check(code === 5'b01101 && done === 1'b0 && cmp_en === 1'b0,
           "load held at 1 through reset: code_in applies once reset ends");
 
-    // ---- load and trim_en both held at 1 through reset: the search wins ---------------
+    // load and trim_en both held at 1 through reset: the search wins
     begin
       bit seen;
-      v0 = VREFT - 2.2 * LSB;
+      vreft = vreft_at(2.2);
       code_in = 5'b00000;
       rst_n = 1'b0;
       trim_en = 1'b1;
@@ -251,7 +317,8 @@ module tb_gembar_sar;
       rst_n = 1'b1;
       wait_done(seen);
       clocks(20);
-      check(seen && code === nearest_code(), "load and trim_en held at 1 through reset: the found code stays");
+      check(seen && code === 5'(best_code()),
+            "load and trim_en held at 1 through reset: the found code stays");
     end
 
     $display("checks = %0d", checks);

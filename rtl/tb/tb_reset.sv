@@ -1,11 +1,3 @@
-// tb_reset: no output of gembar_sar is X or Z once reset is asserted.
-//
-// Phase 1: every input (clock included) at X, reset asserted, the clock then toggling
-// while the other inputs stay X. Phase 2: inputs at random values (fixed seed) every
-// clock, reset held for 20 clocks, then released for 300 clocks of random stimulus.
-// Each of the nine output bits is checked at every clock edge after reset is asserted;
-// the figure is the number of output bits seen X or Z at least once.
-// Last line: "unknown_outputs = N"; the bench exits 0 whatever N is.
 `timescale 1ns / 1ps
 
 module tb_reset;
