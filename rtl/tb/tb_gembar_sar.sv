@@ -72,7 +72,7 @@ module tb_gembar_sar;
     checks++;
     if (!ok) begin
       failures++;
-      $display("FAIL at %0t ns: %s", $time, what);
+      $display("FAIL at %0.3f us: %s", $realtime / 1000.0, what);
     end
   endtask
 
