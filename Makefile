@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists layout extract clean test trim blocks crossings
+.PHONY: all netlists layout extract clean test trim blocks crossings plots
 all: netlists layout extract cosim build/model/tb_model_sweep.vvp
 
 include rtl/rtl.mk
@@ -54,6 +54,16 @@ test: schematics-check build/gds/gembar_core.gds
 # The blocks' own benches at the three corners (design work, not sign-off).
 blocks: all
 	signoff sim benches/blocks.toml prereg core vps_margin buf trimdrv cosim latch_start steps --samples 0
+
+# The datasheet's curves: drift and psrr at the three corners, curves and trim_wave at tt,
+# with the core extracted, drawn into doc/*.png by doc/plots.py from build/plots alone.
+plots: all
+	rm -rf build/plots
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim benches/plots.toml drift psrr --corner tt,slow_cold,fast_hot --samples 0 -j 3 \
+	  --out build/plots/corners
+	signoff sim benches/plots.toml curves trim_wave --corner tt --samples 0 -j 2 --out build/plots/tt
+	python3 doc/plots.py build/plots
 
 # range crossings
 # One run a bench and corner, CROSSING_JOBS at a time. A failed run keeps its output and
