@@ -53,7 +53,6 @@ module gembar_model (
   string names[NPARAMS] = '{"vg0", "vbe0", "eta", "a0", "a1", "a2", "tcg", "lkg", "tlk", "k",
                             "vos", "tcos", "lr", "lr2", "psrr_10", "psrr_100", "psrr_1k",
                             "psrr_10k", "psrr_100k", "psrr_1m", "psrr_10m", "psrr_100m"};
-  bit loaded = 1'b0;  // toggles when a parameter file has been read
 
   // V_T = k T / q
   function automatic real v_t(input real t_k);
@@ -99,13 +98,15 @@ module gembar_model (
 
   // VOUT = K VBG + VOS + TCOS (T - T0) + LR dV + LR2 dV^2, dV = VDD - 3.3 V
   // ripple at VOUT = ripple_v 10^(-PSRR(f) / 20)
-  always @(temp_c, vdd, code, half_in, ripple_v, ripple_hz, loaded) begin
+  function automatic void update();
     real t_k, dv;
     t_k  = temp_c + KELVIN;
     dv   = vdd - VDD0;
     vout = k * v_bg(t_k, code, half_in) + vos + tcos * (t_k - T0) + lr * dv + lr2 * dv * dv;
     vout_ripple = ripple_v * 10.0 ** (-psrr(ripple_hz) / 20.0);
-  end
+  endfunction
+
+  always @(temp_c, vdd, code, half_in, ripple_v, ripple_hz) update();
 
   // parameter file
   // +params=FILE must give every parameter once ("name value" lines, "#" comments): a
@@ -173,10 +174,10 @@ module gembar_model (
 
   initial begin
     string file;
-    if ($value$plusargs("params=%s", file)) begin
-      load_params(file);
-      loaded = ~loaded;
-    end
+    // the outputs are computed here once the parameters are in, since the always block
+    // may not yet wait on its inputs at time 0
+    if ($value$plusargs("params=%s", file)) load_params(file);
+    update();
   end
 
 endmodule
