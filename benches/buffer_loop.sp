@@ -32,8 +32,16 @@ rg0 vps g0 1k
 * probe
 vp vbuf fbt dc 0 ac 1
 ip 0 vbuf dc 0 ac 0
-.nodeset v(vps)=2.3 v(pxa)=1.25 v(xpre.k)=0
-.nodeset v(vbg)=1.04 v(vout)=1.2 v(fb)=1.04
+* nodesets at the typical point: with fewer, each of the five DC solutions took gmin stepping
+.nodeset v(vps)=2.39 v(pxa)=1.33 v(ibuf)=0.71 v(lx)=1.82 v(vbg)=1.04 v(fb)=1.04 v(fbt)=1.2
+.nodeset v(vbuf)=1.2 v(vout)=1.2
+.nodeset v(xpre.ca)=0.6 v(xpre.eb)=0.018 v(xpre.k)=0 v(xpre.ng)=0.72 v(xpre.pa)=2.03
+.nodeset v(xpre.pb)=2.03 v(xpre.pd)=1.98 v(xpre.pg)=2.33 v(xpre.pi)=2.03 v(xpre.qdc)=0.65
+.nodeset v(xpre.sc)=0.47 v(xpre.vb)=0.6 v(xpre.vcp)=1.06 v(xpre.vgp)=1.47
+.nodeset v(xcore.c11)=1.036 v(xcore.c12)=1.042 v(xcore.d11)=1.47 v(xcore.e11)=0.468
+.nodeset v(xcore.e12)=0.42 v(xcore.su)=0 v(xcore.sub)=2.39
+.nodeset v(xbuf.bf)=0.71 v(xbuf.n1)=1.3 v(xbuf.nc)=0.65 v(xbuf.nd)=1.36 v(xbuf.pd)=1.36
+.nodeset v(xbuf.tail)=0.29 v(xbuf.vcn)=1.45 v(xbuf.x1)=0.65 v(xbuf.x2)=0.65
 
 .control
 * no transient operating point: a point that does not converge voids the run

@@ -32,7 +32,7 @@ def sweep_lines(tag, temps):
     return [f"dc temp {temps[0]} {temps[-1]} {step}",
             "let i = 0",
             f"while i < {len(temps)}",
-            "let x = v(vout)[i]",
+            "let x = 1e6*(v(vout)[i] - 1.2)",
             f'echo "{tag}_$&i = $&x"',
             "let i = i + 1",
             "end"]
@@ -98,14 +98,16 @@ def search_transient(nodes, vddd):
 
 
 def sweep_control():
-    lines = ["option temp=27", "op", 'echo "v27 = $&v(vout)"']
+    lines = ["option temp=27", "op", "let x = 1e6*(v(vout) - 1.2)", 'echo "v27 = $&x"']
     return "\n".join(lines + sweep_lines("up", T_UP) + sweep_lines("dn", T_DOWN))
 
 
 def sweep(code, nodes, nodesets, vddd, tag):
     pins = gr.SUPPLIES + gr.replace_lines(gr.PINS, {
         gr.code_line(k): f"vl{k} lc{k} 0 {{{(code >> k) & 1}*vddd}}" for k in range(gm.NBITS)})
-    return gr.run_deck(tag, "", sweep_control(), nodesets=nodesets, dc_only=True, pins=pins)
+    out = gr.run_deck(tag, "", sweep_control(), nodesets=nodesets, dc_only=True, pins=pins)
+    names = [f"up_{i}" for i in range(len(T_UP))] + [f"dn_{i}" for i in range(len(T_DOWN))]
+    return {n: 1.2 + 1e-6 * v for n, v in gr.read_figures(out, names + ["v27"]).items()}
 
 
 def main():
@@ -118,15 +120,13 @@ def main():
     # the trimmed state seeded from the search's power-up, each changed bit from a bit
     # already in that state; where Newton misses, a power-up at the code found
     try:
-        out = sweep(code, nodes, gr.code_nodesets(nodes, code, 0, gm.RESET_CODE, 1), vddd, "drift")
-        fig = gr.read_figures(out, up + dn + ["v27"])
+        fig = sweep(code, nodes, gr.code_nodesets(nodes, code, 0, gm.RESET_CODE, 1), vddd, "drift")
         half = fig["v27"] - v_shorted
         if not HALF_V[0] < half < HALF_V[1]:
             raise gr.RunError(f"drift: HALF in moves VOUT by {half * 1e3:.3f} mV at code {code}")
     except gr.RunError:
         trimmed = gr.power_up("drift_trimmed", code, hs=0, temp=27)
-        out = sweep(code, trimmed, gr.nodesets(trimmed, same_state=True), vddd, "drift_again")
-        fig = gr.read_figures(out, up + dn + ["v27"])
+        fig = sweep(code, trimmed, gr.nodesets(trimmed, same_state=True), vddd, "drift_again")
         gr.check_agrees("drift", fig["v27"], trimmed)
 
     for part in (up, dn):

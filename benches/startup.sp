@@ -20,7 +20,7 @@ save v(vout) v(vdd) i(vvdd) i(vvddd) v(xg.xcore.c11) v(xg.xcore.e11) v(xg.xcore.
 * gear stopped with its time step too small at the preregulator's QD when VDDD arrived
 * (ff, wcs passives, 3.6 V, 125 C); a tighter truncation tolerance carries it
 option trtol=1
-tran 20n 200u 0 50n uic
+tran 20n 200u 0 100n uic
 meas tran v60 find v(vout) at=60u
 meas tran v115 find v(vout) at=115u
 meas tran v200 find v(vout) at=200u

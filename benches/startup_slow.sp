@@ -20,7 +20,7 @@ save v(vout) v(xg.xcore.c11) v(xg.xcore.e11) v(xg.xcore.c12) v(xg.xcore.e12)
 * gear stopped with its time step too small at the preregulator's QA at slow_cold (480 us);
 * a tighter truncation tolerance carries it
 option trtol=1
-tran 100n 1.1m uic
+tran 100n 1.1m 0 1u uic
 meas tran v1ms find v(vout) at=1.1m
 let vce1 = v(xg.xcore.c11) - v(xg.xcore.e11)
 let vce2 = v(xg.xcore.c12) - v(xg.xcore.e12)

@@ -18,9 +18,9 @@ import sys
 import gembar_meas as gm
 import gembar_run as gr
 
-SPAN_V = 8e-3
-BITS = 8
-CLOCK_US = 1
+SPAN_V = 4e-3
+BITS = 7
+CLOCK_US = 2
 SAMPLE_US = 0.7
 # the comparator is powered as the search powers it; its kick on VOUT reaches VREFT too,
 # since the tester's VREFT is VOUT less the search's offset code
@@ -28,7 +28,7 @@ SETTLE_US = 20
 
 
 def tester(vddd, start_us, image):
-    """VREFT = VOUT - SPAN_V / 2 + code * SPAN_V / 256 from the tester's 8-bit search,
+    """VREFT = VOUT - SPAN_V / 2 + code * SPAN_V / 2**BITS from the tester's search,
     which samples the comparator's output 0.7 us after each clock edge."""
     bits = " ".join(f"b{k}" for k in reversed(range(BITS)))
     levels = " ".join(f"a{k}" for k in reversed(range(BITS)))

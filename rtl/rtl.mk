@@ -48,3 +48,10 @@ cosim: build/cosim/gembar_sar.vvp
 build/cosim/gembar_sar.vvp: rtl/gembar_sar_cosim.v $(RTL_SRC)
 	@mkdir -p build/cosim
 	$(IVERILOG) -g2012 -Wall -s gembar_sar_cosim -o $@ $(RTL_SRC) rtl/gembar_sar_cosim.v
+
+# the offset tester of benches/cmp_offset.sp: an 8-bit search of VREFT
+cosim: build/cosim/offset_sar8.vvp
+
+build/cosim/offset_sar8.vvp: benches/offset_sar.v
+	@mkdir -p build/cosim
+	$(IVERILOG) -g2012 -Wall -Poffset_sar.BITS=8 -s offset_sar -o $@ $<
