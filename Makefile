@@ -44,8 +44,9 @@ trim: netlists cosim
 	signoff sim signoff/gembar.toml trim --corner tt --samples 0
 
 # The tests: the measurement code's unit tests, the logic's Icarus benches, the typed-out
-# schematics against their scripts, and two of the kit's rules measured on the core's GDS.
-test: schematics-check build/gds/gembar_core.gds
+# schematics and symbols against their scripts, the xschem views netlisted and the macro's
+# operating point from its symbol, and two of the kit's rules measured on the core's GDS.
+test: schematics-check views-check build/gds/gembar_core.gds
 	python3 -m pytest -q tests
 	python3 layout/rules.py build/gds/gembar_core.gds
 	$(MAKE) -s logic-test
@@ -87,3 +88,22 @@ schematics-check:
 	cmp build/gen/gembar_preamp.sch cells/gembar_preamp.sch
 	cmp build/gen/gembar_latch.sch cells/gembar_latch.sch
 	cmp build/gen/gembar_prereg.sch cells/gembar_prereg.sch
+
+# xschem views: the symbols typed out again and compared, every symbol netlisted once in one
+# schematic, and tests/cases/gembar_op.sch netlisted and run in ngspice. The kit's xschemrc
+# takes its model paths from PDK when it is set, so PDK is set here.
+XSCHEM_VIEWS := PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells \
+  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
+
+.PHONY: views-check
+views-check: netlists
+	@rm -rf build/views
+	@mkdir -p build/views/sym build/views/op $(HOME)/.xschem
+	python3 cells/gen/symbols.py build/cells build/views/sym
+	diff <(cd cells && ls *.sym) <(cd build/views/sym && ls)
+	for s in build/views/sym/*.sym; do cmp $$s cells/$${s##*/} || exit 1; done
+	python3 tests/views_check.py leaves build/views/gembar_leaves.sch
+	$(XSCHEM_VIEWS) -o build/views -N gembar_leaves.spice build/views/gembar_leaves.sch
+	python3 tests/views_check.py netlist build/views/gembar_leaves.spice
+	$(XSCHEM_VIEWS) -o build/views/op -N gembar_op.spice tests/cases/gembar_op.sch
+	python3 tests/views_check.py op build/views/op/gembar_op.spice
