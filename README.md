@@ -150,7 +150,8 @@ were run on the schematic before the core was drawn.
   fault): `signoff run signoff/gembar_core.toml`.
 
 - The tests (measurement code, the model's fit, the logic's Icarus benches, the typed-out
-  schematics, LU.b and the wide-metal spacing on the core's GDS):
+  schematics and symbols, the xschem views, LU.b and the wide-metal spacing on the core's
+  GDS):
 
       make test
 
@@ -167,6 +168,40 @@ were run on the schematic before the core was drawn.
   bench once, nominal), outside CI, written to `doc/crossings.md`:
 
       make crossings CROSSING_JOBS=4
+
+## xschem views
+
+Every cell in `cells/` has an xschem symbol beside it, typed out by `cells/gen/symbols.py`
+from the cell's netlist, so that its pins follow the `.subckt` port order that signoff and
+the benches instantiate (for a schematic cell, the netlist that `make netlists` writes).
+To place GEMBAR in a schematic, put `cells/` on xschem's search path through
+`XSCHEM_USER_LIBRARY_PATH`, which the kit's xschemrc reads, and place `gembar.sym`.
+
+The symbols of the seven schematic cells are subcircuits, and xschem netlists their
+schematics with the parent. The macro and gembar_logic_io are hand-written SPICE, so their
+symbols are primitives: xschem writes only the instance line, and the deck includes the
+netlists. `tests/cases/gembar_op.sch` shows the includes: the kit's corner models,
+`build/cells/*.spice`, `cells/gembar_logic_io.spice`, `cells/gembar.spice` and the kit's
+standard-cell netlist. A schematic that places leaf symbols must not include those
+leaves' netlists as well.
+
+| gembar.sym pin | Dir | Function |
+|---|---|---|
+| VDD, VDDD, VSS | inout | analog rail, logic rail, ground |
+| VOUT | out | the reference |
+| VREFT | in | the tester's reference |
+| CMP_OUT | out | the comparator's decision, to gembar_sar |
+| DONE, CODE4 to CODE0 | out | gembar_sar's outputs after their drivers, to the die |
+| L_CODE4 to L_CODE0, L_HALFS, L_DONE, L_CMPCLK, L_CMPEN | in | gembar_sar's outputs at VDDD levels |
+
+The test schematic holds the L_ pins at the reset state (L_CODE4 at VDDD, the others at
+ground) with VDD at 3.3 V, VDDD at 1.2 V, VREFT at 1.2 V through 1 kOhm and 10 pF on
+VOUT. Newton from zero misses the whole macro's operating point, so the schematic sets
+nodesets on 13 nets at their power-up values. `make views-check` (part of `make test`,
+about 2 CPU-seconds) types the symbols out again and compares them, netlists every symbol
+once against its cell's ports, netlists the test schematic and solves it in ngspice with
+the transient fall-back disabled. It fails on an error, a fall-back, a nodeset on a
+missing net or a VOUT more than 30 mV from 1.2 V.
 
 ## Tools
 
