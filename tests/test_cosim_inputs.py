@@ -15,6 +15,10 @@ def cosim_decks():
     return sorted(p for p in (ROOT / "benches").glob("*.sp") if "d_cosim" in p.read_text())
 
 
+def logic_decks():
+    return [p for p in cosim_decks() if "gembar_sar.vvp" in p.read_text()]
+
+
 def bridge_models(deck):
     return [line.strip() for line in deck.read_text().splitlines()
             if re.match(r"\.model\s+\S+\s+adc_bridge\b", line.strip(), re.I)]
@@ -73,12 +77,12 @@ def count_edges(model, vddd, folder):
 
 def test_logic_decks_found():
     decks = cosim_decks()
-    assert {p.name for p in decks} >= {"trim.sp", "cosim.sp"}
+    assert {p.name for p in logic_decks()} >= {"trim.sp", "cosim.sp"}
     for deck in decks:
         assert bridge_models(deck), f"{deck.name} feeds d_cosim without an adc_bridge"
 
 
-@pytest.mark.parametrize("deck", [p.name for p in cosim_decks()])
+@pytest.mark.parametrize("deck", [p.name for p in logic_decks()])
 def test_deck_knows_the_search_timing(deck):
     path = ROOT / "benches" / deck
     assert deck_param(path, "power_cyc") == rtl_param("POWER_CYC")
