@@ -4,7 +4,7 @@ vvdd vdds 0 dc {vdd} ac 0
 rvdd vdds vdd 10
 xpre vdd 0 vps ib icmp xa xa gembar_prereg
 xic icmp icmp vdd vdd sg13_hv_pmos w=4u l=4u ng=1 m=1
-* the core's and drivers' share of the VPS load
+* VPS load of the core and drivers
 xrl vps 0 0 rppd w=0.5e-6 l=221e-6 m=1 b=0
 .nodeset v(vps)=2.3 v(xa)=1.25 v(xpre.k)=0 v(out)=1.2 v(vout)=1.2
 Vc vc 0 dc 1.2 ac 0
@@ -30,7 +30,8 @@ let vtail = v(xdut.tail)
 echo "offset_mv = $&offset"
 echo "idd_vdd_ua = $&idd"
 echo "vtail_v = $&vtail"
-* supply rejection: VPS ripple to VOUT
+
+* VPS rejection to VOUT
 alter vvdd acmag = 1
 ac dec 20 10 100meg
 let hps = db(v(vout)/v(vps))
@@ -43,7 +44,8 @@ echo "psrr_vps_10m_db = $&psrr10m"
 let hband = hps - 1000*(frequency gt 10e6)
 let psrrmin = -vecmax(real(hband))
 echo "psrr_vps_min_db = $&psrrmin"
-* filter with its loads, driven by the buffer from VCORE
+
+* filter response with its loads
 alter vvdd acmag = 0
 alter Vc acmag = 1
 ac dec 40 1e3 100meg
@@ -55,7 +57,8 @@ let filt = -hf10m
 let tau = 1e6/(2*pi*f3db)
 echo "filt_db_10m = $&filt"
 echo "tau_us = $&tau"
-* tracking range: VCORE 1.1 to 1.3 V
+
+* tracking range
 dc Vc 1.1 1.3 0.01
 let err = abs(v(out) - v(inp))*1000
 meas dc trk max err

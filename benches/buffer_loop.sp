@@ -1,13 +1,4 @@
 GEMBAR buffer loop: return ratio of the output buffer's loop with its real load
-* The analog chain from VDD at transistor level: preregulator, core, buffer (gain k),
-* filter, 10 pF and the powered-down preamplifier at VOUT. The buffer's loop (OUT, the
-* divider R5/R6 in the core, FB, the inverting input) is broken between the buffer's
-* output vbuf and the divider's top fbt with Tian's probe: a zero-volt source vp from vbuf
-* to fbt and a current ip into vbuf; run 1 drives vp, run 2 drives ip, and
-* T = -1 / (1 - 1/(2 (i1 v2 - v1 i2) + v1 + i2)) with v = v(vbuf), i = i(vp). The DC point
-* is untouched; the filter stays on vbuf. Code 10000, HALF in. The same is run again with
-* the 10 pF load taken off (the filter and the preamplifier's input only).
-* Figures: pm_deg, ugf_hz, gain_db (|T| at 10 Hz); pm_nocl_deg, ugf_nocl_hz.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vvdd vdds 0 {vdd}
@@ -18,21 +9,21 @@ xcore vps 0 vbg fbt fb g4 g3 g2 g1 g0 gh lx lx gembar_core
 xbuf vps 0 vbg fb vbuf ibuf gembar_buf
 xfilt vbuf vout 0 gembar_filt
 cload vout 0 10p
-* the comparator's preamplifier, powered down, as VOUT's last load
+* powered-down preamplifier as VOUT's last load
 vreft vreft 0 1.2
 vlo lo 0 0
 xpa vdd vddd 0 vout vreft pap pan lo icmp gembar_preamp
-* switch gates: code 10000, HALF in
+* code 10000, HALF in
 vg4 g4 0 0
 vgh gh 0 0
 rg3 vps g3 1k
 rg2 vps g2 1k
 rg1 vps g1 1k
 rg0 vps g0 1k
-* probe
+* Tian probe between the buffer's output and the divider's top
 vp vbuf fbt dc 0 ac 1
 ip 0 vbuf dc 0 ac 0
-* nodesets at the typical point: with fewer, each of the five DC solutions took gmin stepping
+* nodesets at the typical point: with fewer, each DC solution took gmin stepping
 .nodeset v(vps)=2.39 v(pxa)=1.33 v(ibuf)=0.71 v(lx)=1.82 v(vbg)=1.04 v(fb)=1.04 v(fbt)=1.2
 .nodeset v(vbuf)=1.2 v(vout)=1.2
 .nodeset v(xpre.ca)=0.6 v(xpre.eb)=0.018 v(xpre.k)=0 v(xpre.ng)=0.72 v(xpre.pa)=2.03
@@ -49,6 +40,7 @@ optran 1 1 1 0 10u 0
 option gminfactor=3
 
 op
+* with the 10 pF load
 alter cload c=10p
 alter vp acmag=1
 alter ip acmag=0
@@ -66,6 +58,8 @@ let pm = 180 + phu
 echo "pm_deg = $&pm"
 echo "ugf_hz = $&ugf"
 echo "gain_db = $&gdc"
+
+* 10 pF load taken off
 alter cload c=1f
 alter vp acmag=1
 alter ip acmag=0

@@ -1,7 +1,7 @@
 GEMBAR trim comparator: input-referred offset by a successive approximation of VREFT
 .param vrefv=1.2 span=8m
 
-* supplies through 10 Ohm with the die's decoupling: VDD ramps up in 10 us, VDDD arrives at 12 us
+* supplies with the die's decoupling
 Vsup  vsup 0 PWL(0 0 10u {vdd})
 Rsup  vsup vdd 10
 Csup  vdd 0 100p
@@ -9,25 +9,25 @@ Vdds  vdds 0 PWL(0 0 12u 0 14u {vddd})
 Rdds  vdds vddd 10
 Cdds  vddd 0 100p
 
-* preregulator with its macro loads, loop closed as in the top level
+* preregulator and its macro loads
 xpr   vdd 0 vps ibuf icmp pxa pxa gembar_prereg
 XRL   vps 0 0 rppd w=0.5e-6 l=221e-6 m=1 b=0
 XCL   vps 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 XMBF  ibuf ibuf 0 0 sg13_hv_nmos w=8u l=4u ng=1 m=1
 
-* VOUT behind the filter (52 kOhm, 30 pF); VREFT from the tester's 8-bit search through 1 kOhm
+* VOUT behind the filter, VREFT from the tester
 Vout  vsrc 0 {vrefv}
 Rflt  vsrc inp 52k
 Cflt  inp 0 30p
 Bvrt  vrt 0 V={vrefv} - {span}/2 + {span}/256*(128*v(a7) + 64*v(a6) + 32*v(a5) + 16*v(a4) + 8*v(a3) + 4*v(a2) + 2*v(a1) + v(a0))
 Rrft  vrt inn 1k
 
-* EN at 16 us, 16 us ahead of the first decision: its kick on VOUT is 110 uV after 10 us
-* and 5 uV after 15 us
+* EN 16 us ahead of the first decision: its kick on VOUT is 110 uV after 10 us and
+* 5 uV after 15 us
 Ven   ens 0 PWL(0 0 16u 0 16.001u {vddd})
 Ren   ens en 200
-* eight 1 MHz clocks from 32 us, written out: with a PULSE source the transient stopped now
-* and then at a clock edge with its time step too small
+* eight 1 MHz clocks written out: with a PULSE source the transient stopped now and
+* then at a clock edge with its time step too small
 Vclk  clks 0 PWL(
 + 0 0 32u 0 32.0005u {vddd} 32.5u {vddd} 32.5005u 0 33u 0
 + 33.0005u {vddd} 33.5u {vddd} 33.5005u 0 34u 0 34.0005u {vddd} 34.5u {vddd}
@@ -38,7 +38,7 @@ Vclk  clks 0 PWL(
 Rclk  clks clk 200
 Cclk  clk 0 20f
 
-* the tester reads Q 0.7 us after each rising clock edge and sets its next trial code
+* tester search under d_cosim
 .model adc_tester adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 .model dac_tester dac_bridge out_low=0 out_high=1 t_rise=10n t_fall=10n
 .model sar_tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/offset_sar8.vvp"]
@@ -59,8 +59,8 @@ tran 100n 40u 0 100n uic
 let vhalf = 0.5*v(vddd)[length(v(vddd)) - 1]
 let vd = v(inp) - v(inn)
 
-* each decision: the input difference 20 ns ahead of its clock edge (the latch's kickback
-* moves INP at the edge) and Q just before the tester reads it
+* read the input 20 ns ahead of each clock edge: the latch's kickback moves INP at
+* the edge
 let below = -1
 let above = 1
 let k = 0
@@ -81,7 +81,7 @@ while k < 8
   let k = k + 1
 end
 
-* the trip lies between the largest difference read as low and the smallest read as high
+* trip between the brackets
 if (below > -1) & (above < 1) & (above > below)
   let offset_mv = 500*(below + above)
   let bracket_uv = 1e6*(above - below)

@@ -1,7 +1,7 @@
 GEMBAR trim comparator: latch input swing, off-state current, EN kick, latch power-up state, offset on ramps
 .param vrefv=1.2
 
-* supplies through 10 Ohm with the die's decoupling: VDD ramps up in 10 us, VDDD arrives at 40 us
+* supplies with the die's decoupling
 Vsup  vsup 0 PWL(0 0 10u {vdd})
 Rsup  vsup vdd 10
 Csup  vdd 0 100p
@@ -9,25 +9,25 @@ Vdds  vdds 0 PWL(0 0 40u 0 44u {vddd})
 Rdds  vdds vddd 10
 Cdds  vddd 0 100p
 
-* preregulator with its macro loads, loop closed as in the top level
+* preregulator and its macro loads
 xpr   vdd 0 vps ibuf icmp pxa pxa gembar_prereg
 XRL   vps 0 0 rppd w=0.5e-6 l=221e-6 m=1 b=0
 XCL   vps 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 XMBF  ibuf ibuf 0 0 sg13_hv_nmos w=8u l=4u ng=1 m=1
 
-* VOUT behind the filter (52 kOhm, 30 pF), VREFT from the tester through 1 kOhm
-* The fine ramp is appended to Vout at the pause after the coarse ramp.
+* VOUT behind the filter, VREFT from the tester
+* the control section appends the fine ramp to this PWL after the coarse ramp
 Vout  vsrc 0 PWL(0 {vrefv} 81u {vrefv} 81.1u {vrefv-5m} 92u {vrefv-5m} 112u {vrefv+5m})
 Rflt  vsrc inp 52k
 Cflt  inp 0 30p
 Vrft  vrt 0 PWL(0 {vrefv} 75u {vrefv} 75.1u 0 81u 0 81.1u {vrefv})
 Rrft  vrt inn 1k
 
-* EN and CLK from the logic on VDDD
+* EN and CLK on VDDD
 Ven   ens 0 PWL(0 0 60u 0 60.001u {vddd} 150u {vddd} 150.001u 0)
 Ren   ens en 200
-* 1 MHz bursts at 76-80 us and 90-145 us, written out: with a PULSE source the transient
-* stopped now and then at a clock edge with its time step too small
+* 1 MHz bursts written out: with a PULSE source the transient stopped now and then at
+* a clock edge with its time step too small
 Vclk  clks 0 PWL(
 + 0 0 76u 0 76.0005u {vddd} 76.5u {vddd} 76.5005u 0 77u 0 77.0005u {vddd} 77.5u {vddd}
 + 77.5005u 0 78u 0 78.0005u {vddd} 78.5u {vddd} 78.5005u 0 79u 0 79.0005u {vddd} 79.5u {vddd}
@@ -63,18 +63,18 @@ Vclk  clks 0 PWL(
 Rclk  clks clk 200
 Cclk  clk 0 20f
 
-* comparator, supply currents through ammeters
+* comparator with supply ammeters
 Vpa   vdd vddpa 0
 Vla   vddd vdddc 0
 xpre  vddpa vdddc 0 inp inn outp outn en icmp gembar_preamp
-* the latch's EN held high, so that q_powerup_v is its own power-up state
+* latch EN held high, so that q_powerup_v is the latch's own power-up state
 xlat  vdddc 0 outp outn clk vdddc q gembar_latch
 Cq    q 0 10f
 
 .save v(inp) v(inn) v(vsrc) v(vrt) v(vdds) v(outp) v(outn) v(q) i(Vpa) i(Vla)
 
 .control
-* coarse crossing: 0.5 mV a clock cycle
+* coarse crossing at 0.5 mV a clock
 stop when time > 112.5u
 tran 100n 165u 0 100n uic
 let vddd_v = v(vdds)[length(v(vdds))-1]
@@ -83,7 +83,7 @@ meas tran vref0 find v(vrt) at=1u
 meas tran qlow1 find v(q) at=91.9u
 let tq1 = -1
 meas tran tq1 when v(q)=vhalf rise=1 from=92u to=112.5u
-* INP is read 20 ns ahead of the deciding edge: the latch's kickback moves it at the edge
+* read INP 20 ns ahead of the deciding edge: the latch's kickback moves it at the edge
 let te1 = floor(tq1 * 1e6) * 1e-6 - 20e-9
 meas tran xp1 find v(inp) at=te1
 meas tran xn1 find v(inn) at=te1
@@ -92,8 +92,7 @@ if qlow1 > vhalf
   echo "latch not low ahead of the coarse ramp"
 end
 
-* fine ramp: 0.05 mV a clock cycle, from 0.8 mV below to 0.4 mV above the coarse crossing,
-* after 8 us at its start for the step down to settle
+* fine ramp around the coarse crossing at 0.05 mV a clock
 let lo = vref0 + xp1 - xn1 - 0.8m
 let hi = lo + 1.2m
 set s_lo = "$&lo"
@@ -107,7 +106,7 @@ alter @vout[pwl] = [ 0 $s_v0 81u $s_v0 81.1u $s_vlow 92u $s_vlow 112u $s_vhigh 1
 delete all
 resume
 
-* supply current without VDDD, off, on
+* supply currents
 let ion = (i(Vpa) + i(Vla)) * 1e6
 meas tran inovddd avg ion from=35u to=40u
 meas tran ioff avg ion from=55u to=60u
@@ -118,7 +117,7 @@ echo "idd_off_ua = $&ioff"
 echo "idd_on_ua = $&ionavg"
 echo "q_powerup_v = $&qup"
 
-* EN kick on VOUT and what is left of it 5, 10 and 15 us later
+* EN kick on VOUT
 let kick = v(inp) - v(vsrc)
 meas tran kon_hi max kick from=60u to=75u
 meas tran kon_lo min kick from=60u to=75u
@@ -147,7 +146,7 @@ echo "kick_off_5us_uv = $&kick_off_5us_uv"
 echo "kick_off_10us_uv = $&kick_off_10us_uv"
 echo "kick_off_15us_uv = $&kick_off_15us_uv"
 
-* latch inputs: VREFT stepped to 0 V with the comparator on, and over the whole run
+* latch input swing
 meas tran vst_p max v(outp) from=75u to=81u
 meas tran vst_n max v(outn) from=75u to=81u
 meas tran vall_p max v(outp)
@@ -157,7 +156,7 @@ let vlatch_max_v = max(vall_p, vall_n)
 echo "vlatch_steered_v = $&vlatch_steered_v"
 echo "vlatch_max_v = $&vlatch_max_v"
 
-* offset at the first rise of Q in the fine ramp, and the latch's kick on VOUT at that edge
+* offset and clock kick
 echo "coarse_mv = $&coarse_mv"
 meas tran qlow2 find v(q) at=120.9u
 meas tran qend2 find v(q) at=145.4u

@@ -5,7 +5,7 @@ rvdd vdds vdd 10
 xpre vdd 0 vps ibuf icmp xa xa gembar_prereg
 xib ibuf ibuf 0 0 sg13_hv_nmos w=8u l=4u ng=1 m=1
 xic icmp icmp vdd vdd sg13_hv_pmos w=4u l=4u ng=1 m=1
-* the buffer's and drivers' share of the VPS load
+* VPS load of the buffer and drivers
 xrl vps 0 0 rppd w=0.5e-6 l=221e-6 m=1 b=0
 
 * switch gates at VPS levels
@@ -27,6 +27,8 @@ cbg vbg 0 0.2p
 .control
 optran 0 1 1 0 10u 0
 option gminfactor=3
+
+* temperature slope at codes 12 to 20
 let kd = 15/13
 let n = 9
 let slopes = vector(9)
@@ -41,6 +43,8 @@ while j < n
   let vbs[j] = v(vbg)[1]
   let j = j + 1
 end
+
+* code of zero slope
 let code0 = -1
 let vb0 = 0
 let j = 0

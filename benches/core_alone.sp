@@ -1,12 +1,12 @@
 GEMBAR core alone: 10 us ramp of VPS, reset code 10000 with HALF in
-* VPS across its regulated range: 2.15 V at a 3.0 V supply, 2.4 V at 3.6 V
+* VPS as regulated at this supply
 .param vsupply = {vdd}
 .param vps = {2.15 + 0.25*(vsupply - 3.0)/0.6}
 vvps vpss 0 pwl(0 0 10u {vps})
 rvps vpss vps 100
 cvps vps 0 5p
 
-* switch gates from VPS: bit 4 and HALF in, bits 3 to 0 shorted
+* code 10000, HALF in
 rg4 g4 0 1k
 rg3 vps g3 1k
 rg2 vps g2 1k
@@ -14,7 +14,7 @@ rg1 vps g1 1k
 rg0 vps g0 1k
 rgh gh 0 1k
 xc vps 0 vbg fbt fb g4 g3 g2 g1 g0 gh lx lx gembar_core
-* the buffer's output on the divider, its input on FB
+* buffer stand-in at FBT and FB
 vfbt fbts 0 pwl(0 0 10u 1.2)
 rfbt fbts fbt 1k
 cfb fb 0 0.3p

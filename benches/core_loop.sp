@@ -1,11 +1,4 @@
 GEMBAR core loop: return ratio of the bandgap core's feedback loop, in the analog chain
-* The analog chain from VDD at transistor level: preregulator, core, buffer (gain k),
-* filter, 10 pF and the powered-down preamplifier at VOUT. The core's loop is broken
-* between LX (the loop node) and LG (the follower's gate) with Tian's probe: a zero-volt
-* source vp from LX to LG and a current ip into LX; run 1 drives vp, run 2 drives ip, and
-* T = -1 / (1 - 1/(2 (i1 v2 - v1 i2) + v1 + i2)) with v = v(LX), i = i(vp). The DC point is
-* untouched. Code 10000, HALF in.
-* Figures: pm_deg (phase margin), ugf_hz, gain_db (|T| at 10 Hz).
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vvdd vdds 0 {vdd}
@@ -16,18 +9,18 @@ xcore vps 0 vbg vbuf fb g4 g3 g2 g1 g0 gh lx lg gembar_core
 xbuf vps 0 vbg fb vbuf ibuf gembar_buf
 xfilt vbuf vout 0 gembar_filt
 cload vout 0 10p
-* the comparator's preamplifier, powered down, as VOUT's last load
+* powered-down preamplifier as VOUT's last load
 vreft vreft 0 1.2
 vlo lo 0 0
 xpa vdd vddd 0 vout vreft pap pan lo icmp gembar_preamp
-* switch gates: code 10000, HALF in
+* code 10000, HALF in
 vg4 g4 0 0
 vgh gh 0 0
 rg3 vps g3 1k
 rg2 vps g2 1k
 rg1 vps g1 1k
 rg0 vps g0 1k
-* probe
+* Tian probe between LX and LG
 vp lx lg dc 0 ac 1
 ip 0 lx dc 0 ac 0
 .nodeset v(vps)=2.3 v(pxa)=1.25 v(xpre.k)=0

@@ -3,16 +3,15 @@ GEMBAR trim logic through d_cosim: gembar_sar in Icarus, XSPICE bridges, stdcell
 .param lsb=2.7m vreft=1.2 v0={1.2 - 19.4*2.7m}
 .options method=gear reltol=1e-4
 
-* clock and the logic's search timing (gembar_sar parameters)
+* clock and search timing
 .param tclk=1u tclk0=0.5u power_cyc=32 settle_cyc=16
 
-* a plain search from TRIM_EN at t_trim, then a second one from t_trim2 that RST_N
-* interrupts from t_rst to t_rst + 2 us with TRIM_EN held high
+* a plain search, then one that RST_N interrupts
 .param t_trim=6.2u t_trim_off=130u t_trim2=135u t_rst=175u
 .param t_read=134u t_read2=304u
 
-* DONE of the RTL: the first clock edge after the start, two clocks of synchroniser and
-* edge detector, the power-up wait and five decisions of SETTLE_CYC + 1 clocks each
+* DONE expected from the RTL: two clocks of synchroniser and edge detector, the
+* power-up wait and five decisions of SETTLE_CYC + 1 clocks
 .param search_cyc={2 + power_cyc + 5*(settle_cyc + 1)}
 .param t_done_rtl={tclk0 + 2.5n + (ceil((t_trim - tclk0)/tclk) + search_cyc)*tclk}
 .param t_restart_rtl={tclk0 + 2.5n + (ceil((t_rst + 2u - tclk0)/tclk) + search_cyc)*tclk}
@@ -26,7 +25,7 @@ Vddd  vddd 0 {vddd}
 Vps   vpss 0 {vps_dc}
 Rps   vpss vps 1k
 
-* pins at VDDD levels through 1 kOhm, load and code_in at 0 (blank fuses)
+* pins through 1 kOhm, blank fuses
 Vclk  clks 0 PULSE(0 {vddd} {tclk0} 5n 5n {tclk/2 - 5n} {tclk})
 Rclk  clks clk 1k
 Vrst  rsts 0 PWL(0 0 3.2u 0 3.205u {vddd} {t_rst} {vddd} {t_rst + 5n} 0 {t_rst + 2u} 0 {t_rst + 2.005u} {vddd})
@@ -41,16 +40,15 @@ Rci2  fuse ci2 1k
 Rci1  fuse ci1 1k
 Rci0  fuse ci0 1k
 
-* stand-in comparator: VOUT from the driven code lines, nearest code 19
+* stand-in comparator, nearest code 19
 Bvout vout 0 V={v0 + lsb*((v(code4)*16 + v(code3)*8 + v(code2)*4 + v(code1)*2 + v(code0))/v(vddd) + 0.5*(1 - v(halfs)/v(vddd)))}
 Bq    qs 0 V={vddd*0.5*(1 + tanh((v(vout) - vreft)/0.1m))}
 Rq    qs cmp 1k
 Cq    cmp 0 20f
 
-* logic under d_cosim, one input and one output vector, MSB first
-* The input bridge has one threshold, as a CMOS input has. With in_low below in_high it
-* hands x to the logic at any time step inside the band, and Verilog counts 0 to x and
-* x to 1 as two posedges, so CLK would be counted twice now and then.
+* logic under d_cosim, MSB first
+* one input threshold, as on a CMOS input: a band hands x to the logic inside it, and
+* Verilog counts 0 to x and x to 1 as two posedges of CLK
 .model adc_vddd adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 .model dac_vddd dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=1n t_fall=1n
 .model sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/gembar_sar.vvp"]
@@ -61,7 +59,7 @@ adac [dc4 dc3 dc2 dc1 dc0 dhs ddone dcclk dcen] [l_c4 l_c3 l_c2 l_c1 l_c0 l_hs l
 xio vddd 0 code4 code3 code2 code1 code0 halfs done cmpclk cmpen
 + l_c4 l_c3 l_c2 l_c1 l_c0 l_hs l_done l_cclk l_cen gembar_logic_io
 
-* loads: level shifters, their switch gates, the comparator's clock and enable
+* level shifters and pin loads
 xtd vddd vps 0 code4 code3 code2 code1 code0 halfs g4 g3 g2 g1 g0 gh gembar_trimdrv
 xs4 0 g4 0 0 sg13_hv_nmos w=20u l=0.5u ng=1 m=1
 xs3 0 g3 0 0 sg13_hv_nmos w=20u l=0.5u ng=1 m=1
@@ -112,7 +110,7 @@ foreach k 4 3 2 1 0
   let w = w / 2
 end
 
-* HALF shorted during the search and back in after it
+* HALF during and after the search
 meas tran ghmax max v(gh) from=40u to=100u
 meas tran ghend find v(gh) at=$&t_read
 meas tran vpsend find v(vps) at=$&t_read

@@ -16,7 +16,7 @@ LOG_TROUBLE = re.compile(
     r"|singular matrix|aborted|failed",
     re.IGNORECASE)
 
-# measured values whose names end in a unit are figures, the others intermediate values
+# figures end in a unit, intermediate values do not
 UNIT_SUFFIX = re.compile(r"_(v|mv|uv|ua|na|db|hz|deg|pct|us|ns|c|ohm|kohm)$")
 
 BENCH_NOTES = {

@@ -10,7 +10,7 @@ SWEPT = [0, 8, 16, 24, 31]
 T_UP = list(range(26, 126, 3))
 T_DOWN = list(range(26, -41, -3))
 
-# as in drift: a sweep starts at the point solved at 27 C, and neighbours do not jump
+# sweep checks, as in drift
 AGREE_V = 0.5e-3
 JUMP_V = 2e-3
 
@@ -20,7 +20,7 @@ def code_pins(code):
         gr.code_line(k): f"vl{k} lc{k} 0 {{{(code >> k) & 1}*vddd}}" for k in range(gm.NBITS)})
 
 
-# The sweeps print VOUT - 1.2 V in uV: echo gives six digits, which is 10 uV at 1.2 V.
+# print VOUT - 1.2 V in uV: echo gives six digits, only 10 uV at 1.2 V
 def sweep_lines(tag, temps):
     step = temps[1] - temps[0]
     return [f"dc temp {temps[0]} {temps[-1]} {step}",

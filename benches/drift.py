@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""drift: the trimmed reference's drift by the box method.
-
-At 27 C the macro is powered up at the reset code with HALF shorted; the search then runs
-on DC operating points with an ideal comparator against 1.2 V, and at the code found, HALF
-in, VOUT is solved at 27 C and from 26 C up to 125 C and down to -40 C in 3 C steps.
-Prints: ppm_c, code, v27_v, vmin_v, vmax_v.
-"""
 
 import sys
 
@@ -17,8 +10,8 @@ import gembar_run as gr
 T_UP = list(range(26, 126, 3))
 T_DOWN = list(range(26, -41, -3))
 
-# A sweep's first point must agree with the operating point at 27 C, and neighbouring
-# points must not jump: either would mean that a point left the working state.
+# a sweep that starts away from the point at 27 C, or jumps between neighbours, has left
+# the working state
 AGREE_V = 0.5e-3
 JUMP_V = 2e-3
 
@@ -39,9 +32,8 @@ def sweep_lines(tag, temps):
 
 
 def search(nodes, vddd):
-    """The code found with HALF shorted and VOUT there: bit 4 down to 0 set, solved and
-    cleared if VOUT > 1.2 V, one operating point a deck from the power-up's nets set to its
-    code; where one does not converge, the search in a transient."""
+    """The code found with HALF shorted and VOUT there, one operating point a deck for each
+    trial; where one does not converge, the search runs in a transient."""
     code, solved = 0, {}
     for bit in reversed(range(gm.NBITS)):
         trial = code + (1 << bit)

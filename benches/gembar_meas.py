@@ -1,15 +1,3 @@
-"""GEMBAR measurements used by the command benches (drift, trim_mc).
-
-Product code: each function takes simulated values and returns one figure, and raises
-MeasureError on a missing, short or garbled input rather than return a number.
-
-- sar_code: the code that the trim search (gembar_sar) picks from VOUT against code,
-  HALF shorted, for a comparator whose input-referred offset is vos.
-- box_drift_ppm: the box method, (max - min) / (vnom * (Tmax - Tmin)).
-- steps_lsb: the smallest and largest step of a 32-code sweep in units of the mean LSB.
-- read_figures: "name = number" lines from ngspice's output.
-"""
-
 import math
 import re
 
@@ -36,12 +24,8 @@ def _finite(values, what):
 
 
 def sar_code(vout_by_code, vref, vos=0.0):
-    """Code chosen by the successive-approximation search.
-
-    vout_by_code: VOUT for codes 0..31 with HALF shorted. Bit 4 down to 0: the bit is set,
-    and cleared again when the comparator says VOUT > VREFT, i.e. when
-    VOUT - vos > vref (vos: the comparator's input-referred offset, VOUT side positive).
-    """
+    """Code that the search picks from VOUT at codes 0..31 with HALF shorted: each bit is
+    cleared where VOUT - vos > vref, vos being the comparator's offset, VOUT side positive."""
     v = _finite(vout_by_code, "vout_by_code")
     if len(v) != NCODES:
         raise MeasureError(f"vout_by_code: {len(v)} values, want {NCODES}")

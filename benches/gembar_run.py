@@ -1,13 +1,3 @@
-"""ngspice runs of the whole GEMBAR macro for the command benches.
-
-signoff hands a command bench the corner's model lines ($SIGNOFF_HEADER), the listed
-cells' netlists ($SIGNOFF_NETLIST) and a run folder ($SIGNOFF_DIR). Every operating point
-starts from the macro's own power-up: a ramp of VDD and VDDD that settles in a transient,
-whose node voltages become the nodesets of the decks that follow. Those decks solve by
-Newton, gmin and source stepping, never by ngspice's transient fall-back, and the power-up
-point is solved again as a check. Any error, or a check that fails, raises RunError.
-"""
-
 import math
 import os
 import re
@@ -19,9 +9,7 @@ KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
 STDCELL = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 RESET_CODE = 16
 
-# pins as the benches use them: the code lines (vl4..vl0, set by code_alters), HALF
-# shorted while hs = 1, the comparator on while en = 1, its clock still until a bench
-# alters the pulse, VREFT at 1.2 V through 1 kOhm until a bench alters the PWL
+# pins at the reset code; benches alter the clock and VREFT
 PINS = """
 .param hs=0 en=0
 vreft vrefts 0 pwl(0 1.2 1 1.2)
@@ -43,25 +31,21 @@ SUPPLIES = "vvdd vdd 0 {vdd}\nvvddd vddd 0 {vddd}\n"
 
 def pins_at(hs=0, en=0):
     """SUPPLIES and PINS with HALF and the comparator enable set in the deck itself: an
-    alterparam in the control section needs a reset, which reloads the circuit (0.6 s of
-    a 1.6 s operating-point deck)."""
+    alterparam would need a reset, which reloads the circuit (0.6 s of a 1.6 s deck)."""
     if ".param hs=0 en=0\n" not in PINS:
         raise RunError("pins_at: the parameter line of PINS is not the one expected")
     return SUPPLIES + PINS.replace(".param hs=0 en=0\n", f".param hs={hs} en={en}\n")
 
-# power-up: VDD and VDDD ramp in 10 us and every logic line follows VDDD; 35 us after the
-# ramp VOUT lies within 10 uV of its value 50 us after it (20 samples at slow_cold), and
-# the last 2 us must move it under 20 uV
+# power-up: 35 us after the 10 us ramp VOUT lay within 10 uV of its value at 50 us (20
+# samples at slow_cold); the last 2 us must move it under 20 uV
 RAMP = "vvdd vdd 0 pwl(0 0 10u {vdd})\nvvddd vddd 0 pwl(0 0 10u {vddd})\n"
 POWER_UP_US = 50
 SETTLED_V = 20e-6
 AGREE_V = 0.2e-3
 
-# "Timestep too small" stopped a power-up now and then in the preregulator's npn13G2 (QD,
-# QA) while VPS rose at about 1 V/us, a smooth rise shown with 5 ns steps; which samples
-# stop depends on the integration (gear: 2 of 20 at tt, trap: 3 of 20 at slow_cold), and
-# none stopped twice. A stopped power-up is run again with the next method; each attempt
-# has its own deck and log.
+# run a stopped power-up again with the next method: "timestep too small" stopped one now
+# and then in the preregulator's npn13G2 (QD, QA) as VPS rose at about 1 V/us (gear: 2 of
+# 20 at tt, trap: 3 of 20 at slow_cold), and none stopped twice
 POWER_UP_STEP = "100n"
 INTEGRATIONS = [["option method=trap", "option trtol=1"], ["option method=gear"],
                 ["option method=gear", "option trtol=1"]]
@@ -146,14 +130,11 @@ def without_capacitors(netlist, folder):
 
 def run_deck(name, body, control, macro=True, nodesets=None, pins=None, op_misses=False,
              dc_only=False):
-    """Write NAME.sp in $SIGNOFF_DIR (corner models, the cells' netlists, with macro the top
-    level and its pins, at DC unless PINS says otherwise, the nodesets, BODY and a .control
-    section), run ngspice and return its output. Any error line or a transient fall-back
-    raises RunError; with op_misses an operating point that does not converge does not,
-    and the bench reads which points are missing. A dc_only deck leaves the cells'
-    capacitors out, which change no DC point, and solves with KLU: the extraction's 950
-    capacitors made the macro's operating points twice as slow, and KLU is four times as
-    fast as ngspice's default solver there, with the same figures."""
+    """Write NAME.sp in $SIGNOFF_DIR, run ngspice and return its output; any error line or
+    transient fall-back raises RunError, except with op_misses a point that does not
+    converge. A dc_only deck leaves out the cells' capacitors and solves with KLU: the
+    extraction's 950 capacitors made the operating points twice as slow, and KLU is four
+    times as fast there, with the same figures."""
     folder = env("SIGNOFF_DIR")
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
@@ -191,9 +172,9 @@ def run_deck(name, body, control, macro=True, nodesets=None, pins=None, op_misse
 
 
 def run_retried(tag, body, control_of, **kw):
-    """run_deck with each of INTEGRATIONS in turn while a run stops with its time step too
-    small; control_of(name, integration) gives the control lines. The first attempt is TAG,
-    the next TAG_1, TAG_2. Returns the name of the run that passed and its output."""
+    """run_deck as TAG, TAG_1, TAG_2 with each of INTEGRATIONS while a run stops with its
+    time step too small; control_of(name, integration) gives the control lines. Returns the
+    name of the run that passed and its output."""
     for attempt, integration in enumerate(INTEGRATIONS):
         name = tag if attempt == 0 else f"{tag}_{attempt}"
         try:
@@ -279,10 +260,9 @@ def replace_lines(pins, changes):
 
 
 def step_through(tag, nodes, start, steps, temp=None, step_limit="3u"):
-    """A transient from the operating point at START (code, hs), solved from the power-up
-    NODES taken in that same state, through STEPS, each (code, hs, microseconds); VOUT at the
-    end of every step. The code lines switch in 1 ns, as the logic's drivers do, and the
-    trim drivers flip as they do in the search."""
+    """VOUT at the end of each of STEPS (code, hs, microseconds) in a transient from the
+    point at START (code, hs), seeded by the power-up NODES taken in that state. The code
+    lines switch in 1 ns, as the logic's drivers do."""
     edge = EDGE_NS * 1e-9
     states = [start] + [st[:2] for st in steps]
     times = [0.0]
@@ -349,11 +329,10 @@ def gate_level(bit, level):
 
 
 def code_nodesets(nodes, code, hs, up_code, up_hs):
-    """Nodesets for an operating point at CODE and HALF setting HS, from a power-up taken at
-    UP_CODE and UP_HS: the power-up's nets, where each bit whose state differs takes the
-    nets of bits that are in the wanted state at the power-up (the six drivers and buffers
-    are alike). With the drivers left to Newton, a point at another code than the
-    power-up's missed in 8 of 20 samples at tt."""
+    """Nodesets for a point at CODE and HS from a power-up at UP_CODE and UP_HS, each
+    changed bit taking the nets of a bit already in the wanted state (the six drivers are
+    alike). With the drivers left to Newton, a point at another code than the power-up's
+    missed in 8 of 20 samples at tt."""
     have = {k: (up_code >> k) & 1 for k in range(5)}
     have["h"] = up_hs
     want = {k: (code >> k) & 1 for k in range(5)}

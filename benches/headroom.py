@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""headroom: the macro at the reset code, HALF in, from 27 C down to -40 C and up to 125 C.
-
-Prints dvout_cold_mv (VOUT at -40 C less VOUT at 27 C), mirror_vsd_cold_v (VPS - LX at
--40 C, the source-drain voltage of the core's mirror output MP12), vps_cold_v, and at
-125 C vps_hot_v and pass_vsd_hot_v (VDD - VPS, the pass device's source-drain voltage).
-"""
 
 import sys
 
@@ -39,9 +33,11 @@ def main():
     fig = gr.read_figures(out, names + ["v27"])
     gr.check_agrees("headroom", fig["v27"], nodes)
     print(f"dvout_cold_mv = {(fig['cold_vout'] - fig['v27']) * 1e3:.4f}")
+    # across the core's mirror output MP12
     print(f"mirror_vsd_cold_v = {fig['cold_vps'] - fig['cold_lx']:.4f}")
     print(f"vps_cold_v = {fig['cold_vps']:.4f}")
     print(f"vps_hot_v = {fig['hot_vps']:.4f}")
+    # across the preregulator's pass device
     print(f"pass_vsd_hot_v = {fig['hot_vdd'] - fig['hot_vps']:.4f}")
 
 

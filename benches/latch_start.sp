@@ -1,7 +1,7 @@
 gembar_latch: power-up state with VDDD arriving late
 .param tramp=0.1u
 
-* VDD up first, VDDD ramping after it, both through 10 Ohm with the die's decoupling
+* VDD first, then VDDD
 Vsup  vsup 0 PWL(0 0 0.5u {vdd})
 Rsup  vsup vdd 10
 Csup  vdd 0 100p
@@ -9,8 +9,7 @@ Vdds  vdds 0 PWL(0 0 1u 0 {1u+tramp} {vddd})
 Rdds  vdds vddd 10
 Cdds  vddd 0 100p
 
-* the powered-down preamplifier ahead of the latch: EN and CLK held low by the logic,
-* IBIAS left to the preregulator's idle sink, VOUT and VREFT at 1.2 V
+* powered-down preamplifier ahead of the latch
 Ven   en 0 0
 Vclk  clk 0 0
 Ribs  ibias 0 10meg
@@ -18,14 +17,14 @@ Vin   vin 0 1.2
 Rinp  vin inp 52k
 Rinn  vin inn 1k
 xpre  vdd vddd 0 inp inn outp outn en ibias gembar_preamp
-* the latch's EN held high: its power-up state without the reset that EN = 0 gives
+* latch EN held high, so that no reset masks its power-up state
 xlat  vddd 0 outp outn clk vddd q gembar_latch
 Cq    q 0 10f
 
 .save v(q) v(vdds)
 
 .control
-* ramps of 0.1 us, 4 us and 1 ms, each from all nodes at 0 V
+* VDDD ramps of 0.1 us, 4 us and 1 ms
 tran 0.5n 3.2u uic
 meas tran q_fast_v find v(q) at=3.1u
 set s_fast = "$&q_fast_v"

@@ -1,33 +1,4 @@
 #!/usr/bin/env python3
-"""model: the real-number model (model/gembar_model.sv) against the transistors
-(command bench, once per corner).
-
-Block runs at the corner give the model's parameters (model/fit_params.py):
-  model_core   gembar_core alone: VPS from 2.3 V through 1 kOhm, trim gates from sources
-               at VPS levels, LX tied to LG, 0.2 pF on VBG, FBT held at 1.2 V (its divider
-               draws from that source, not from the core). DC temperature sweeps -40..125 C
-               in 1 C steps at codes 0, 16 (HALF in) and 31 give V_BE(Q12) = VBG - V(e12)
-               (VG0, VBE0, ETA) and the PTAT voltage V(e12) (TCG, LKG, TLK); operating
-               points at 27 C for codes 0..31 with HALF shorted and code 16 with HALF in
-               give R(n) (A0, A1, A2).
-  model_buf    the core as above driving gembar_buf, which runs in gain with the core's
-               divider R5/R6, and gembar_filt with 10 pF at VOUT; 2 uA into IBIAS. VOUT
-               against VBG over codes 0, 8, 16, 24, 31 at 27 C (K, VOS), and against
-               temperature at code 16 with HALF in (TCOS).
-  model_line   the whole macro at 27 C at the compared code: DC sweep of VDD 3.0..3.6 V
-               (LR, LR2).
-  model_psrr   the whole macro, AC from VDD at its operating point at the corner:
-               |v(VOUT)/v(VDD)| at the decades 10 Hz..100 MHz (PSRR(f)).
-The parameters go to $SIGNOFF_DIR/params.txt. The model then runs in Icarus
-(model/tb_model_sweep.sv reads that file) from -40 to 125 C in 5 C steps at code 16 with
-HALF in and the corner's VDD, and the whole macro runs at transistor level at the same
-code and VDD over the same temperatures (model_macro: two DC temperature sweeps from
-25 C, up and down, as benches/drift.py does).
-
-Prints err_mv = max |VOUT(model) - VOUT(transistors)| and, as extra figures, the worst
-temperature, the fit residuals and the fitted parameters. Any failed simulation, fit or
-parse exits non-zero.
-"""
 
 import math
 import os
@@ -53,12 +24,9 @@ IVERILOG = os.environ.get("IVERILOG", "iverilog")
 VVP = os.environ.get("VVP", "vvp")
 
 
-# Newton iterations for each DC point (itl2). With the default (50), the whole macro's
-# temperature sweep at slow_cold fell back on ngspice's transient operating point, which
-# ends before the core and preregulator loops settle, and alternated by up to 200 mV from
-# point to point with no error; its operating point at -40 C failed, and at fast_hot the
-# sweep stopped at -35 C. With 1000 all of them converge by Newton at every point, and
-# gembar_run.run_deck refuses any run that still falls back.
+# raise itl2 to 1000: with the default 50, the macro's temperature sweep at slow_cold fell
+# back on the transient operating point, which ends before the loops settle, and jumped by
+# up to 200 mV from point to point with no error
 NEWTON = "option itl2=1000"
 
 
@@ -120,8 +88,8 @@ def gate_alters(code, half_in, level):
     return lines + [f"alter vgh dc={0 if half_in else level}"]
 
 
-# ---- block decks ----------------------------------------------------------------------
-
+# block decks
+# FBT held at 1.2 V, so that the divider draws from that source, not from the core
 CORE = f"""
 vps vpss 0 {VPS_BLOCK}
 rps vpss vps 1k
@@ -215,8 +183,7 @@ def macro_control(vddd):
         f"dc temp {T_MID} {TEMPS[0]} {TEMPS[0] - TEMPS[1]}", "wrdata macro_dn.txt v(vout)"])
 
 
-# ---- fit --------------------------------------------------------------------------------
-
+# fit
 def fit_core():
     fresh(*[f"core_t_{c}_{h}.txt" for c, h in FIT_CODES])
     out = run_block("model_core", CORE, core_control())
@@ -286,8 +253,7 @@ def fit_psrr(vddd):
     return fp.psrr_points(list(fp.PSRR_HZ), [fig[n] for n in names])
 
 
-# ---- model and transistors ----------------------------------------------------------
-
+# model and transistors
 def run_model(params_file, vdd):
     folder = gr.env("SIGNOFF_DIR")
     root = os.path.join(HERE, "..")

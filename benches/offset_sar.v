@@ -1,12 +1,9 @@
-// A successive approximation of BITS bits, one bit a sample edge, for the benches' searches
-// (the tester's VREFT code in trim_mc, the code under an ideal comparator in drift).
-// din = {keep, sample}; keep = 1 keeps the trial bit.
 `timescale 1ns / 1ps
 
 module offset_sar #(
     parameter BITS = 8
 ) (
-    input  wire [1:0]      din,
+    input  wire [1:0]      din,  // {keep, sample}: keep = 1 keeps the trial bit
     output reg  [BITS-1:0] dout
 );
 

@@ -1,6 +1,6 @@
 gembar_prereg: operating point, supply rejection and start-up
 
-* supply through 10 Ohm; flat until the control block alters it into each ramp
+* supply, ramped later by the control section
 Vsup vsup 0 dc {vdd} ac 0 pwl(0 {vdd} 1 {vdd})
 Rsrc vsup vdd 10
 xdut vdd 0 vps ibuf icmp xa xa gembar_prereg
@@ -13,11 +13,11 @@ VIC icp icsw 0
 Rsw icsw icmp 1
 Roff icmp 0 1e9
 XMP icp icp vdd vdd sg13_hv_pmos w=4u l=4u ng=1 m=1
-* replica of R2 (rppd 1u x 35.3u, as in the cell) measures R2 at this corner and temperature
+* replica of R2, sized as in the cell
 Iref 0 rr 1u
 XRref rr 0 0 rppd w=1e-6 l=35.3e-6 m=1 b=0
 .option method=gear reltol=1e-4
-* a starting guess for Newton, not a choice of state: the cell has one DC solution with VDD up
+* a starting guess only: the cell has one DC solution with VDD up
 .nodeset v(vps)=2.3 v(xa)=1.25 v(xdut.k)=0
 .save v(rr) v(vps) v(vdd) v(vsup) i(vsup) i(vl) i(vib) i(vic) v(ibuf) v(icmp) v(xdut.eb) v(xdut.vb) v(xdut.ca) v(xdut.qdc) v(xa) v(xdut.k)
 .control
@@ -25,13 +25,14 @@ XRref rr 0 0 rppd w=1e-6 l=35.3e-6 m=1 b=0
 optran 1 1 1 0 10u 0
 option gminfactor=3
 
-* ---- DC operating point
+
+* operating point
 op
 let vps_v = v(vps)
 let vdd_v = v(vsup)
 set s_vdd = "$&vdd_v"
 let r2_ohm = v(rr)/1e-6
-* I0 = V_T ln2 / R2 flows in QB and R2; QA, IBUF and ICMP get the same
+* I0 = V_T ln2 / R2, mirrored to QA, IBUF and ICMP
 let i0_ua = 1e6*v(xdut.eb)/r2_ohm
 let ibuf_ua = 1e6*i(vib)
 let icmp_ua = 1e6*i(vic)
@@ -47,15 +48,15 @@ echo "icmp_ua = $&icmp_ua"
 echo "ibuf_pin_v = $&ibuf_pin_v"
 echo "icmp_pin_v = $&icmp_pin_v"
 echo "vdd_minus_vps_v = $&headroom_v"
-* ---- start-up devices after release (steady state): channel currents of the pull-up chain
-* (MPK, into K), the discharge MKD (K to VSS) and the follower MS (VDD to XA)
+
+* start-up devices after release
 let i_pullup = abs(@n.xdut.xmpk.nsg13_hv_pmos[ids])
 let i_mkd = abs(@n.xdut.xmkd.nsg13_hv_nmos[ids])
 let i_ms = abs(@n.xdut.xms.nsg13_hv_nmos[ids])
 let i_pullup_na = 1e9*i_pullup
 let i_mkd_na = 1e9*i_mkd
 let i_ms_na = 1e9*i_ms
-* what the start-up still draws from VDD: the pull-up chain plus the follower
+* start-up leakage from VDD
 let startup_leak_na = i_pullup_na + i_ms_na
 let k_v = v(xdut.k)
 echo "i_pullup_na = $&i_pullup_na"
@@ -63,7 +64,8 @@ echo "i_mkd_na = $&i_mkd_na"
 echo "i_ms_na = $&i_ms_na"
 echo "startup_leak_na = $&startup_leak_na"
 echo "k_v = $&k_v"
-* ---- ICMP path opened (preamplifier off): the pin falls to VSS, VPS must not move
+
+* ICMP path opened
 alter Rsw resistance=1e12
 op
 let dvps_icmp_off_mv = 1000*(v(vps) - op1.vps_v)
@@ -71,7 +73,8 @@ let icmp_off_pin_v = v(icmp)
 echo "dvps_icmp_off_mv = $&dvps_icmp_off_mv"
 echo "icmp_off_pin_v = $&icmp_off_pin_v"
 alter Rsw resistance=1
-* ---- supply rejection, VDD to VPS (AC into the 10 Ohm source)
+
+* VDD to VPS rejection
 op
 let vps_v = v(vps)
 alter Vsup acmag=1
@@ -81,13 +84,14 @@ meas ac h1k find h at=1e3
 meas ac h10m find h at=10e6
 let psrr_vps_1k_db = -h1k
 let psrr_vps_10m_db = -h10m
-* rejection figures only at the working point (a zero-current operating point gives none)
+* rejection only at the working point: the zero-current point gives none
 if op3.vps_v > 1.5
   echo "psrr_vps_1k_db = $&psrr_vps_1k_db"
   echo "psrr_vps_10m_db = $&psrr_vps_10m_db"
 end
 alter Vsup acmag=0
-* ---- start-up: VDD 0 to vdd in 10 us, then 90 us
+
+* start-up, 10 us ramp
 alter @vsup[pwl] = [ 0 0 10e-6 $s_vdd ]
 tran 20n 100u 0 50n
 let vce_qa = v(xdut.ca)
@@ -102,7 +106,7 @@ meas tran vps_end avg v(vps) from=95u to=100u
 meas tran eb_end avg v(xdut.eb) from=95u to=100u
 let evps = abs(v(vps) - vps_end)/vps_end
 let ei0 = abs(v(xdut.eb) - eb_end)/eb_end
-* within 1 % of final from 30 us after the ramp's end (40 us) on
+* settled within 1 % from 30 us after the ramp
 meas tran evps_max max evps from=40u to=100u
 meas tran ei0_max max ei0 from=40u to=100u
 let ok10 = 0
@@ -129,7 +133,8 @@ set s_ok10 = "$&ok10"
 set s_vps10 = "$&vps_end"
 set s_idd = "$&idd_ua"
 set s_iload = "$&iload_ua"
-* ---- start-up: VDD 0 to vdd in 1 ms, then 100 us
+
+* start-up, 1 ms ramp
 alter @vsup[pwl] = [ 0 0 1e-3 $s_vdd ]
 tran 200n 1.1m 0 1u
 let vce_qa = v(xdut.ca)
@@ -152,7 +157,8 @@ if evps_max2 < 0.01
     let ok1m = 1
   end
 end
-* ---- figures
+
+* figures
 let vce_max_v = $s_vce10
 if vce_a2 > vce_max_v
   let vce_max_v = vce_a2

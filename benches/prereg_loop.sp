@@ -1,28 +1,19 @@
 gembar_prereg: VPS regulator loop gain, return-ratio probe (Middlebrook, both injections)
-* The loop: VPS -> reference stack MPR + RS + QD (sets the mirror line VGP) -> PTAT pair QA/QB,
-* error node XA -> MNC gate (pin XAG) -> pass mirror MPPD:MPPASS -> VPS. The cell brings the
-* error node (XA) and the gate of MNC (XAG) out as two pins, which the macro ties together; here
-* the probe sits between them: Vi in series from XA to XAG (0 V at DC, so the working point is
-* the closed loop's), Ii into XAG. Two AC runs, one per injection, combined by Middlebrook's
-* formula T = (Tv Ti - 1) / (Tv + Ti + 2).
-* Loads as in the macro: rppd drawing ~20 uA plus 2 pF cap_cmim on VPS; IBUF into the buffer's
-* diode-connected hv NMOS; ICMP from the preamplifier's diode-connected hv PMOS to VDD.
-* The PTAT pair has no loop of its own: its mirror line VGP is set by the diode-connected MPR
-* into the resistor stack (one local pole, no gain around it), and its comparison closes only
-* through VPS, inside the loop measured here; so there is no second crossing (no pm2_deg).
+
 Vsup vsup 0 dc {vdd}
 Rsrc vsup vdd 10
 xdut vdd 0 vps ibuf icmp xa xag gembar_prereg
+* Middlebrook probe between XA and XAG, which the macro ties together
 Vi xa xag dc 0 ac 0
 Ii 0 xag dc 0 ac 0
+* loads as in the macro
 XRL vps 0 0 rppd w=0.5e-6 l=221e-6 m=1 b=0
 XCL vps 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 XMB ibuf ibuf 0 0 sg13_hv_nmos w=8u l=4u ng=1 m=1
 XMP icmp icmp vdd vdd sg13_hv_pmos w=4u l=4u ng=1 m=1
+* noopiter starts with gmin stepping: a Newton step from all nodes at 0 V can give NaN in
+* the npn13G2 thermal node; no nodeset, as the cell has one DC solution with VDD up
 .option method=gear reltol=1e-4 noopiter
-* No nodeset: the cell has one DC solution with VDD up (see benches/prereg.sp). noopiter starts
-* the operating point with gmin stepping: a direct Newton step from all nodes at 0 V can run into
-* NaN (reported by the npn13G2 thermal node).
 .control
 * no transient operating point: a point that does not converge voids the run
 optran 1 1 1 0 10u 0
@@ -31,17 +22,20 @@ option gminfactor=3
 op
 let vps_v = v(vps)
 set s_vps_probe = "$&vps_v"
-* voltage injection: Tv = -v(xa)/v(xag)
+
+* voltage injection
 alter Vi acmag=1
 ac dec 20 0.01 1g
 let tv = -v(xa)/v(xag)
 set s_tvplot = $curplot
-* current injection into XAG: Ti = -i(Vi)/(current into XAG's side)
+
+* current injection into XAG
 alter Vi acmag=0
 alter Ii acmag=1
 ac dec 20 0.01 1g
 let tvv = {$s_tvplot}.tv
 let ti = -i(vi)/(1 + i(vi))
+* one crossing only: the PTAT pair closes no loop of its own, only through VPS
 let t = (tvv*ti - 1)/(tvv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)

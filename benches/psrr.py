@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""psrr: VDD to VOUT rejection at the operating point of the sample's own power-up."""
 
 import sys
 

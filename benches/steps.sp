@@ -2,7 +2,7 @@ GEMBAR steps: VOUT after a trim code step and after a 100 mV VDD step, comparato
 .include $ROOT/cells/gembar.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supplies through 10 Ohm: a 10 us ramp, then a 100 mV VDD step at 150 us (10 ns edge)
+* supplies, then a 100 mV VDD step
 vvdd vdds 0 pwl(0 0 10u {vdd} 150u {vdd} 150.01u {vdd+0.1})
 rvdd vdds vdd 10
 vvddd vddds 0 pwl(0 0 10u {vddd})
@@ -10,7 +10,7 @@ rvddd vddds vddd 10
 vreft vrefts 0 1.2
 rreft vrefts vreft 1k
 
-* the logic holding code 10000, then 11000 from 100 us (bit 3, 8 LSB up)
+* code 10000, then 11000 at 100 us
 rl4 vddd lc4 100
 vl3 lc3s 0 pwl(0 0 100u 0 100.001u {vddd})
 rl3 lc3s lc3 100
@@ -21,10 +21,10 @@ cload vout 0 10p
 .save v(vout) v(vdd)
 
 .control
-* from power-up (uic), as the trim run starts: no operating point to converge
+* start from power-up (uic) as the trim run does: no operating point to converge
 tran 10n 190u uic
 
-* code step: settled within 50 uV of VOUT 48 us later
+* code step
 meas tran vc0 avg v(vout) from=95u to=100u
 meas tran vc1 avg v(vout) from=146u to=148u
 let err = abs(v(vout) - vc1)
@@ -40,7 +40,7 @@ echo "code_settle_us = $&code_settle_us"
 echo "code_residue_16us_uv = $&code_residue_16us_uv"
 echo "predrift_uv = $&drift_uv"
 
-* VDD step: VOUT's excursion either way and its shift 40 us later
+* VDD step
 let dv = 1e6*(v(vout) - vc1)
 meas tran vdd_step_max_uv max dv from=150u to=190u
 meas tran vdd_step_min_uv min dv from=150u to=190u

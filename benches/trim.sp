@@ -3,16 +3,16 @@ GEMBAR trim: the whole macro with its logic, start-up, search at 27 C, power-dow
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vtrim=1.2
 
-* clock, search start and the logic's search timing (gembar_sar parameters)
+* clock and search timing
 .param tclk=1u tclk0=0.5u t_trim=60u power_cyc=32 settle_cyc=16
 
-* DONE of the RTL: the first clock edge after TRIM_EN, two clocks of synchroniser and edge
-* detector, the power-up wait and five decisions of SETTLE_CYC + 1 clocks each
+* DONE expected from the RTL: two clocks of synchroniser and edge detector, the
+* power-up wait and five decisions of SETTLE_CYC + 1 clocks
 .param t_done_rtl={tclk0 + 2.5n + (ceil((t_trim - tclk0)/tclk) + 2 + power_cyc + 5*(settle_cyc + 1))*tclk}
 .csparam t_done_rtl={t_done_rtl}
 .csparam tclk={tclk}
 
-* supplies and pins, each through a real source impedance
+* supplies and pins with source impedance
 vvdd vdds 0 pwl(0 0 10u {vdd})
 rvdd vdds vdd 10
 vvddd vddds 0 pwl(0 0 10u {vddd})
@@ -38,10 +38,9 @@ xg vdd vddd 0 vout vreft cmp_out done co4 co3 co2 co1 co0
 + l_c4 l_c3 l_c2 l_c1 l_c0 l_hs l_done l_cclk l_cen gembar
 cload vout 0 10p
 
-* logic under d_cosim, one input and one output vector, MSB first
-* The input bridge has one threshold, as a CMOS input has. With in_low below in_high it
-* hands x to the logic at any time step inside the band, and Verilog counts 0 to x and
-* x to 1 as two posedges, so CLK would be counted twice now and then.
+* logic under d_cosim, MSB first
+* one input threshold, as on a CMOS input: a band hands x to the logic inside it, and
+* Verilog counts 0 to x and x to 1 as two posedges of CLK
 .model adc_vddd adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 .model dac_vddd dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=1n t_fall=1n
 .model sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/gembar_sar.vvp"]
@@ -56,7 +55,7 @@ adac [dc4 dc3 dc2 dc1 dc0 dhs ddone dcclk dcen] [l_c4 l_c3 l_c2 l_c1 l_c0 l_hs l
 tran 10n 240u 0 50n uic
 let vhalf = 0.5 * v(vddd)[length(v(vddd))-1]
 
-* search result, read 30 us after DONE
+* search result 30 us after DONE
 meas tran tdone when v(done)=$&vhalf rise=1
 let done_us = tdone * 1e6
 let done_err_cyc = (tdone - t_done_rtl) / tclk
@@ -73,7 +72,7 @@ foreach k 4 3 2 1 0
   let w = w / 2
 end
 
-* latch clock pulses: count, narrowest and widest
+* latch clock pulses
 let cclk_high = v(xg.cmpclk) gt vhalf
 let last = length(cclk_high) - 1
 let prior = last - 1
@@ -95,6 +94,7 @@ while k le cclk_pulses
   let k = k + 1
 end
 
+* latch input swing
 meas tran lp max v(xg.pap)
 meas tran ln max v(xg.pan)
 let vlm = max(lp, ln)

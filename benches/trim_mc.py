@@ -1,17 +1,4 @@
 #!/usr/bin/env python3
-"""trim_mc: the trim under mismatch, one sample a run.
-
-At 27 C the macro is powered up at the reset code with HALF shorted, as the search starts;
-from that state VOUT is solved at DC for every code with HALF shorted, and at the reset
-code with HALF in (the HALF step does not depend on the code, since the core's current is
-V_T ln 6 / R3 whatever R4 is). The comparator, powered and clocked at 1 MHz, then sees
-VREFT fall past VOUT twice: 0.5 mV a clock over +-4 mV, then 0.05 mV a clock over
-+-0.6 mV about the first crossing. Its offset vos = VOUT - VREFT where the latch first
-says VOUT > VREFT sets the code that the search picks (gembar_meas.sar_code), and
-err_mv = |VOUT(code, HALF shorted) + HALF step - 1.2 V|.
-Prints: err_mv, code, vos_mv, untrimmed_mv (reset code, HALF in), at_end (1 at code 0 or
-31), step_min_lsb and step_max_lsb (in mean LSBs), half_lsb.
-"""
 
 import sys
 
@@ -108,6 +95,8 @@ def main():
         raise gr.RunError(f"trim_mc: the comparator's trip lies outside VOUT +- {SPAN_V / 2 * 1e3} mV")
     vos = SPAN_V / 2 - (round(found) + 0.5) * lsb
 
+    # HALF's step is the same at every code: the core's current is V_T ln 6 / R3 whatever
+    # R4 is
     half = half_in - vs[reset]
     code = gm.sar_code(vs, 1.2, vos)
     lo, hi = gm.steps_lsb(vs)

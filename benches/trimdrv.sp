@@ -1,7 +1,7 @@
 GEMBAR trim drivers on the preregulator's VPS: VDDD absent, lost and back, static current, delay
 
-* Gear with the default trtol can stop with 'timestep too small' where latches flip on a
-* slow supply edge; the tighter step control avoids it.
+* tighter step control: with the default trtol, gear can stop with 'timestep too small'
+* where latches flip on a slow supply edge
 .options trtol=0.1
 
 * supplies
@@ -10,13 +10,12 @@ Rvdd vdds vdd 10
 Vddd vddds 0 pwl(0 0 60u 0 62u {vddd} 150u {vddd} 152u 0 170u 0 172u {vddd})
 Rddd vddds vddd 10
 
-* The standard cells of the logic and the preamplifier's enable inverter get a supply of
-* their own with the same waveform, so that i(Vddd) is the drivers' current alone.
+* the logic's cells and the preamplifier's enable inverter on a supply of their own, so
+* that i(Vddd) is the drivers' current alone
 Vdrv vdrvs 0 pwl(0 0 60u 0 62u {vddd} 150u {vddd} 152u 0 170u 0 172u {vddd})
 Rdrv vdrvs vdrv 10
 
-* VPS as in the macro: the preregulator with its loop closed, the core, the buffer, the
-* filter with 10 pF and the powered-down preamplifier on its bias outputs
+* VPS as in the macro
 xpre vdd 0 vps ibuf icmp pxa pxa gembar_prereg
 xcore vps 0 vbg vbuf fb g4 g3 g2 g1 g0 gh lx lx gembar_core
 xbuf vps 0 vbg fb vbuf ibuf gembar_buf
@@ -40,8 +39,7 @@ xw11 g1 0 cparasitic c=20f
 xw12 g0 0 cparasitic c=20f
 xw13 gh 0 cparasitic c=20f
 
-* logic pattern (1 = high): reset 10000 with HALF in, 11111 with HALF shorted at 80 us,
-* 00000 at 100 us, 11111 at 120 us, 01111 at 140 us, reset again while VDDD is absent
+* code every 20 us from 80 us: 11111, 00000, 11111, 01111, HALF with bit 0
 Vp4 p4 0 pwl(0 1 100u 1 100.001u 0 120u 0 120.001u 1 140u 1 140.001u 0 160u 0 160.001u 1)
 Vp0 p0 0 pwl(0 0 80u 0 80.001u 1 100u 1 100.001u 0 120u 0 120.001u 1 160u 1 160.001u 0)
 Bi4 i4s 0 V=v(p4)*v(vdrv)
@@ -59,7 +57,7 @@ xb1 d1 i1 vdrv 0 sg13g2_buf_1
 xb0 d0 i0 vdrv 0 sg13g2_buf_1
 xbh dh ih vdrv 0 sg13g2_buf_1
 
-* the drivers, their VPS current read by Vmps
+* drivers, VPS current through Vmps
 Vmps vps vpsd 0
 xdut vddd vpsd 0 d4 d3 d2 d1 d0 dh g4 g3 g2 g1 g0 gh gembar_trimdrv
 
@@ -70,8 +68,7 @@ tran 2n 190u 0 20n uic
 
 meas tran vps_v avg v(vps) from=50u to=59.9u
 
-* reset levels (G4 and GH under 10 % of VPS, G3..G0 over 90 %) in each window:
-* VDDD absent as VPS starts, VDDD arrived, VDDD lost after 01111, VDDD back
+* reset levels in each window
 compose starts values 30e-6 62.5e-6 155e-6 175e-6
 compose stops values 59.9e-6 79.9e-6 169.9e-6 189.9e-6
 compose okw values 0 0 0 0
@@ -103,14 +100,14 @@ echo "vddd_late_ok = $&vddd_late_ok"
 echo "vddd_lost_ok = $&vddd_lost_ok"
 echo "vddd_back_ok = $&vddd_back_ok"
 
-* the code applied before VDDD is lost
+* code held before VDDD is lost
 meas tran g4opp find v(g4) at=149.9u
 meas tran g0opp find v(g0) at=149.9u
 meas tran ghopp find v(gh) at=149.9u
 let opposite_ok = (g4opp gt 0.9 * vps_v) * (g0opp lt 0.1 * vps_v) * (ghopp gt 0.9 * vps_v)
 echo "opposite_ok = $&opposite_ok"
 
-* static current in each held state, VPS and VDDD
+* static current, VPS and VDDD
 let istatic = i(Vmps) - i(Vddd)
 compose starts values 75e-6 95e-6 115e-6 145e-6
 let imax = 0
@@ -133,8 +130,8 @@ let ivddd_reset_na = -ivddd_r * 1e9
 echo "ivps_reset_na = $&ivps_reset_na"
 echo "ivddd_reset_na = $&ivddd_reset_na"
 
-* VDDD absent with VPS up; the largest VPS current through loss and return, against that
-* of the logic writing 00000 (the same gates charged)
+* VPS current with VDDD absent; peak through loss and return against that of writing
+* 00000, which charges the same gates
 meas tran ivps_a avg i(Vmps) from=160u to=169.9u
 let ivps_absent_na = ivps_a * 1e9
 echo "ivps_absent_na = $&ivps_absent_na"
@@ -145,7 +142,7 @@ let ivps_peak_code_ua = ipc * 1e6
 echo "ivps_peak_loss_ua = $&ivps_peak_loss_ua"
 echo "ivps_peak_code_ua = $&ivps_peak_code_ua"
 
-* delay: every switching edge, D crossing VDDD/2 to G crossing VPS/2
+* delay, D at VDDD/2 to G at VPS/2
 let vdh = 0.5 * v(vddd)[length(v(vddd)) - 1]
 let vph = 0.5 * vps_v
 let dmax = 0

@@ -2,7 +2,7 @@ GEMBAR VDDD lost and restored with VDD up: trim drivers, latch, VOUT, supply cur
 .include $ROOT/cells/gembar.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supplies: VDD from 0 V, VDDD with it, lost at 110 us, back at 170 us
+* supplies, VDDD lost and restored
 vvdd vdds 0 pwl(0 0 10u {vdd})
 rvdd vdds vdd 10
 vvddd vddds 0 pwl(0 0 10u {vddd} 110u {vddd} 112u 0 170u 0 171u {vddd})
@@ -11,13 +11,12 @@ vreft vrefts 0 1.1
 rreft vrefts vreft 1k
 creft vreft 0 10p
 cload vout 0 10p
-* Gear with the default trtol stops with 'timestep too small' where latches flip on a slow
-* supply edge; the tighter step control avoids it.
+* tighter step control: with the default trtol, gear stops with 'timestep too small'
+* where latches flip on a slow supply edge
 .options trtol=0.1
 
-* logic outputs (1 = high), each following VDDD through 1 kOhm: reset code 10000 to 60 us,
-* then 01011 with HALF in; the comparator on from 70 us with one decision at 85 us, still on
-* when VDDD is lost; reset again (10000, comparator off) when VDDD returns
+* logic outputs following VDDD: 01011 from 60 us, one decision at 85 us, reset from
+* 140 us
 vc4 pc4 0 pwl(0 1 60u 1 60.005u 0 140u 0 140.005u 1)
 vc3 pc3 0 pwl(0 0 60u 0 60.005u 1 140u 1 140.005u 0)
 vc1 pc1 0 pwl(0 0 60u 0 60.005u 1 140u 1 140.005u 0)
@@ -49,12 +48,12 @@ xg vdd vddd 0 vout vreft cmp_out done co4 co3 co2 co1 co0
 .control
 tran 20n 230u 0 100n uic
 
-* the code that the trim drivers show: bit k set where Gk is low, HALF in where GH is low
+* code shown by the trim drivers
 let half = 0.5 * v(xg.vps)
 let code = 16 * (v(xg.g4) lt half) + 8 * (v(xg.g3) lt half) + 4 * (v(xg.g2) lt half) + 2 * (v(xg.g1) lt half) + (v(xg.g0) lt half)
 let halfin = v(xg.gh) lt half
 
-* outputs off their reset level by more than 10 % of VPS
+* outputs off their reset level
 let vp = v(xg.vps)
 let errs = (v(xg.g4) gt 0.1 * vp) + (v(xg.g3) lt 0.9 * vp) + (v(xg.g2) lt 0.9 * vp) + (v(xg.g1) lt 0.9 * vp) + (v(xg.g0) lt 0.9 * vp) + (v(xg.gh) gt 0.1 * vp)
 
@@ -66,15 +65,14 @@ meas tran errs_absent max errs from=130u to=170u
 meas tran errs_return max errs from=175u to=230u
 let drv_reset_errors = errs_absent + errs_return
 
-* latch: Q = 1 from the decision at 85 us, reset state after VDDD returns
+* latch before the loss and after the return
 meas tran qa find v(cmp_out) at=105u
 meas tran qb max v(cmp_out) from=180u to=230u
 meas tran qi_r avg v(xg.xla.qi) from=220u to=230u
 meas tran qbi_r avg v(xg.xla.qbi) from=220u to=230u
 let latch_split_v = qbi_r - qi_r
 
-* VOUT at the reset code, then its change at the trimmed code, with VDDD absent and after
-* its return (taken against the reset value, so that the 7 digits of meas resolve it)
+* VOUT changes against the reset value, so that the 7 digits of meas resolve them
 meas tran vout_reset_v avg v(vout) from=50u to=59.9u
 let dvo = 1000 * (v(vout) - vout_reset_v)
 meas tran dtrim avg dvo from=100u to=109.9u
@@ -109,8 +107,8 @@ let ivddd_peak_ua = jpk * 1e6
 let ivddd_back_ua = -jmin * 1e6
 let ivdd_spike_ua = ivdd_peak_ua - ivdd_after_ua
 
-* VDD current over 1 us windows, 0.25 us apart: the trim drivers' gate charge when the code
-* flips shows as a spike of a few ns, a crowbar or a loop that runs away as a lasting surge
+* VDD current in 1 us windows: the gate charge when the code flips is a spike of a few
+* ns, a crowbar or a runaway loop a lasting surge
 let iwin = vector(476)
 let k = 0
 while k < 476
@@ -120,8 +118,8 @@ while k < 476
   let iwin[k] = iw
   let k = k + 1
 end
-* windows that start while VDDD falls against the current before the loss (comparator on),
-* later ones against the settled current after the return
+* the first 8 windows against the current before the loss, the rest against that after
+* the return
 let surge_fall = vecmax(iwin[0,7]) * 1e6 - ivdd_before_ua
 let surge_rest = vecmax(iwin[8,475]) * 1e6 - ivdd_after_ua
 let ivdd_surge_ua = (surge_fall + surge_rest + abs(surge_fall - surge_rest)) / 2

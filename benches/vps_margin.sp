@@ -1,7 +1,7 @@
 GEMBAR core, buffer and filter on a swept VPS: where VOUT starts to fall
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* VPS from a source through 10 Ohm, the buffer's bias as the preregulator gives it at slow_cold
+* the buffer's bias as the preregulator gives it at slow_cold
 vvdd vdd 0 {vdd}
 vvddd vddd 0 {vddd}
 vps vpss 0 2.45
