@@ -28,9 +28,9 @@ def main(source, target):
     held = {n for l in devices for n in terminals(l.split())}
     resistors = [l for l in devices if " rppd " in l]
 
-    # Magic gives each rppd body a node of its own, held only by capacitors (signoff adds
-    # Rfloat lines to ground for them). Each body joins the net it couples to most, one of
-    # its own pads, and its capacitance to VSS goes, since the kit's rppd model carries it.
+    # join each rppd body to the net it couples to most, one of its pads, and drop its
+    # capacitance to VSS, which the kit's rppd model carries: Magic leaves the body a node
+    # held only by capacitors and by signoff's Rfloat lines to ground
     floating = {n for l in body if l[:1] in "Cc" for n in terminals(l.split())} - held - ports
     if len(floating) != len(resistors):
         sys.exit(f"extraction: {len(floating)} nodes held only by capacitors, "

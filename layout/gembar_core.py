@@ -300,6 +300,7 @@ x = nmos_row(12.0, BELOW - 24.2)
 x = pmos_row(x + 6.0, BELOW - 14.5)
 x = mim(x + 8.0, BELOW - 62.6)
 
+# channel tracks and stubs
 nets = {}
 for net, x_stub, _, _ in stubs:
     nets.setdefault(net, []).append(x_stub)
@@ -334,6 +335,7 @@ for layer, shapes in drawn.items():
             if a[0] != b[0] and not (b[3] > a[4] + 0.4 or a[3] > b[4] + 0.4):
                 raise SystemExit(f"{layer} stubs of {a[0]} and {b[0]} meet near x = {a[1]:.2f} um")
 
+# port labels
 PORTS = ["VPS", "VSS", "VBG", "FBT", "FB", "G4", "G3", "G2", "G1", "G0", "GH", "LX", "LG"]
 for net in PORTS:
     lo, hi, y = assigned[net]

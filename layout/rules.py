@@ -67,11 +67,11 @@ def latchup(layout, cell):
     pwell = db.Region(cell.bbox()) - flat(layout, cell, 46, 21) - flat(layout, cell, 31)
     nplus = (activ - (psd + flat(layout, cell, 7, 21))) & pwell
 
-    # Stricter than the kit's ptap: p+ without a contact (the ring of an npn13G2) is no tie.
+    # stricter than the kit's ptap: p+ without a contact, such as an npn13G2's ring, is no tie
     ties = (activ & psd & pwell).overlapping(flat(layout, cell, 6))
 
-    # A polygon inscribed in the 20 um circle, coordinates cut toward its centre, so the
-    # growth accepts no point beyond 20 um (it falls short by about 25 nm between vertices).
+    # a polygon inscribed in the 20 um circle, coordinates cut toward its centre, so that the
+    # growth accepts no point beyond 20 um (it falls short by about 25 nm between vertices)
     reach = round(TIE_REACH / dbu)
     angles = [2 * math.pi * side / PEN_SIDES for side in range(PEN_SIDES)]
     pen = db.Polygon([db.Point(int(reach * math.cos(a)), int(reach * math.sin(a))) for a in angles])
@@ -100,9 +100,8 @@ def spacing(layout, cell, rule, name, layer, width, run, space):
     half = round(width / 2 / dbu)
     wide = base.sized(-half).sized(half)
 
-    # Unshielded: shielded, as in the kit's decks, two wide lines facing each other pass at
-    # any gap (each one's wide edge shields its own metal edge). Unshielded, such a gap
-    # comes twice, so markers that touch are merged and counted once.
+    # check unshielded: shielded, as in the kit's decks, two wide lines facing each other
+    # pass at any gap; unshielded such a gap comes twice, so touching markers are merged
     projection = round((run + 0.001) / dbu)
     pairs = metal.separation_check(wide, round(space / dbu), shielded=False, min_projection=projection)
     findings = []
@@ -115,7 +114,7 @@ def spacing(layout, cell, rule, name, layer, width, run, space):
 
 
 def main(argv):
-    # Any failure, not only a bad file, must exit 2: Python's own exit 1 reads as a violation.
+    # exit 2 on any failure: Python's own exit 1 would read as a violation
     try:
         layout, cell = load(argv)
         findings = latchup(layout, cell)
