@@ -1,37 +1,3 @@
-"""Parameters of the GEMBAR real-number model (model/gembar_model.sv) from block runs.
-
-Product code: each function takes simulated values and returns parameters, and raises
-FitError on a missing, short, mismatched or garbled input, or on a fit that has no
-unique answer, rather than return a number. Plain Python (no numerical library).
-
-The model's equations, with T in kelvin, dT = T - T0 and T0 = 300.15 K (27 C):
-    V_T      = k T / q
-    V_BE(T)  = VG0 - (VG0 - VBE0) T/T0 - (ETA - 1) V_T ln(T/T0)
-    n        = code + half_in / 2
-    R(n)     = A0 + A1 n + A2 n^2                  R4/R3 at T0, effective
-    F(T)     = 1 + TCG dT + LKG (exp(dT/TLK) - 1)  temperature factor of 2 R4/R3
-    VBG      = V_BE + 2 R(n) F(T) V_T ln 6
-    VOUT     = K VBG + VOS + TCOS dT + LR dV + LR2 dV^2,   dV = vdd - 3.3 V
-    ripple   = ripple_v 10^(-PSRR(f)/20), PSRR in dB at the decades 10 Hz .. 100 MHz
-
-R(n) is "effective": it holds the small excess of the core's Delta V_BE over V_T ln 6 at
-T0 (base currents, emitter resistance), and F(T) holds how that excess and the ratio's
-own temperature coefficient move; the exponential term is the leakage that lifts the
-PTAT part near 125 C.
-
-Functions:
-- fit_vbe: VG0, VBE0, ETA by linear least squares of V_BE(T).
-- fit_ratio: A0, A1, A2 from the PTAT voltage (the top of R4) against the code at T0.
-- fit_ratio_temp: TCG, LKG, TLK from the PTAT voltage against temperature at a few codes.
-- fit_gain_offset: K and VOS from VOUT against VBG (the core driving the buffer at a
-  few codes).
-- fit_offset_temp: TCOS from VOUT and VBG against temperature.
-- fit_line: LR, LR2 from VOUT against VDD.
-- psrr_points: PSRR in dB at the model's decades from |v(VOUT)/v(VDD)|.
-- vout_model: VOUT from the parameters by the same equations (for the tests).
-- format_params / parse_params: the "name value" parameter file the model reads.
-"""
-
 import math
 
 BOLTZMANN_Q = 1.380649e-23 / 1.602176634e-19  # k/q in V/K
@@ -157,6 +123,8 @@ def fit_vbe(temps_c, vbe):
     return p, res
 
 
+# R4/R3 in effect: it also holds the excess of Delta V_BE over V_T ln 6 (base currents,
+# emitter resistance)
 def ratio_model(n, a0, a1, a2):
     return a0 + a1 * n + a2 * n * n
 
@@ -176,6 +144,7 @@ def fit_ratio(n_eff, vptat):
     return {"a0": a0, "a1": a1, "a2": a2}, res
 
 
+# the exponential term is the leakage that lifts the PTAT part near 125 C
 def factor_model(temp_c, tcg, lkg, tlk):
     dt = temp_c - T0_C
     return 1.0 + tcg * dt + lkg * (math.exp(dt / tlk) - 1.0)
@@ -189,13 +158,9 @@ def _factor_ls(temps, f, tlk):
 
 
 def fit_ratio_temp(sweeps, tlk_range=(3.0, 60.0)):
-    """TCG, LKG, TLK of F(T) from temperature sweeps at a few codes.
-
-    sweeps: list of (temps_c, vptat), each one code's PTAT voltage (top of R4); each must
-    hold T0 (27 C). F(T) = vptat(T) V_T(T0) / (vptat(T0) V_T(T)), the same for every code.
-    TLK is found by a golden-section search over tlk_range (K), TCG and LKG by linear
-    least squares inside. Returns the parameters and the largest residual in V of the
-    PTAT voltage over all sweeps."""
+    """TCG, LKG, TLK of F(T) = vptat(T) V_T(T0) / (vptat(T0) V_T(T)) from SWEEPS of
+    (temps_c, vptat) at a few codes, each holding T0, and the largest residual in V. TLK
+    comes from a golden-section search over tlk_range (K), TCG and LKG from least squares."""
     if not sweeps:
         raise FitError("vptat(T): no sweeps")
     temps, f, scale = [], [], []

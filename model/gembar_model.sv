@@ -19,8 +19,8 @@ module gembar_model (
   localparam int  NPARAMS  = 14 + NPSRR;
 
   // typical corner, as in model/params/tt.txt
-  // V_BE of Q12 as the core biases it. R3 has its own temperature coefficient, so the
-  // current is not exactly PTAT and VG0 is not the silicon band gap.
+  // V_BE of Q12 as the core biases it; R3's own temperature coefficient leaves the current
+  // not quite PTAT, so VG0 is not the silicon band gap
   real vg0  = 9.801082015782e-01;   // V
   real vbe0 = 6.188097494189e-01;   // V, at T0
   real eta  = 4.238891462528e+00;
@@ -109,8 +109,7 @@ module gembar_model (
   always @(temp_c, vdd, code, half_in, ripple_v, ripple_hz) update();
 
   // parameter file
-  // +params=FILE must give every parameter once ("name value" lines, "#" comments): a
-  // missing, repeated, unknown or unparsable one stops the run rather than leave a default.
+  // stop on a missing, repeated, unknown or unparsable parameter rather than keep a default
   function automatic int set_param(input string name, input real x);
     if (name == "vg0")  begin vg0  = x; return 0;  end
     if (name == "vbe0") begin vbe0 = x; return 1;  end

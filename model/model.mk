@@ -1,11 +1,3 @@
-# GEMBAR real-number model: make fragment, included from the top Makefile.
-#   make model-test   runs the fit's tests (tests/test_fit.py, pytest; they also run the
-#                     model in Icarus against the fit's equations and with bad parameter
-#                     files) and compiles the model with its sweep driver into
-#                     build/model/tb_model_sweep.vvp
-# The model against the transistors is the command bench benches/model.py (signoff, once
-# per corner), which fits the parameters from block runs and writes them to its run folder.
-
 IVERILOG    ?= iverilog
 PYTEST      ?= python3 -m pytest
 MODEL_SRC   := model/gembar_model.sv
@@ -20,8 +12,7 @@ $(MODEL_BUILD)/tb_model_sweep.vvp: model/tb_model_sweep.sv $(MODEL_SRC)
 	@mkdir -p $(MODEL_BUILD)
 	$(IVERILOG) -g2012 -Wall -s tb_model_sweep -o $@ $(MODEL_SRC) model/tb_model_sweep.sv
 
-# each corner's fitted parameters, committed in model/params/ for the logic's bench:
-# benches/model.py fits them in its run folder, and this copies them
+# copy each corner's fitted parameters into model/params/ for the logic bench
 .PHONY: model-params
 
 model-params:

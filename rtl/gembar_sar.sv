@@ -1,25 +1,3 @@
-// gembar_sar: 5-bit successive-approximation trim of the GEMBAR bandgap (R4 segments).
-//
-// Clock 1 MHz, asynchronous active-low reset. One clock domain, no latches.
-//
-// Search (started by a rising edge of trim_en, or trim_en held at 1 through reset):
-//   cmp_en = 1, half_short = 1 (HALF segment shorted, so the search rounds to nearest),
-//   code = 10000; wait POWER_CYC clocks (comparator power-up, VOUT settling);
-//   for bit 4 down to 0: the bit is set, SETTLE_CYC clocks of settling (>= 9 time
-//   constants of the output filter), one cmp_clk pulse one clock high, and at the clock
-//   edge that ends it (one clock after the latch decided) the bit is cleared if cmp = 1
-//   (VOUT > VREFT) and kept otherwise; the next bit is set on the same edge.
-//   After bit 0: done = 1, half_short = 0 (HALF segment in), cmp_en = 0.
-//   A new rising edge of trim_en restarts the search from 10000 and clears done;
-//   trim_en falling during a search does not stop it.
-//
-// Load: code_in is taken on a rising edge of load only, and never while a search runs
-// (an edge during a search is ignored). A level-sensitive load would overwrite the code
-// that a search has just found on a die that ties load to 1 with blank fuses.
-//
-// trim_en and load come from pins: each passes a two-flop synchroniser before its edge
-// detector. code_in is static (fuses or tester) when load rises. cmp comes from the
-// comparator's set-reset latch, which holds it from the cmp_clk rise to the next one.
 `timescale 1ns / 1ps
 
 module gembar_sar #(
@@ -52,6 +30,7 @@ module gembar_sar #(
   logic [2:0]  trim_s;   // trim_en synchroniser (2 flops) and its previous value
   logic [2:0]  load_s;   // load synchroniser (2 flops) and its previous value
 
+  // trim_en held high through reset also reads as a rise
   wire trim_rise = trim_s[1] & ~trim_s[2];
   wire load_rise = load_s[1] & ~load_s[2];
 
@@ -84,10 +63,12 @@ module gembar_sar #(
       cmp_en     <= 1'b1;
       cmp_clk    <= 1'b0;
       done       <= 1'b0;
-      half_short <= 1'b1;
+      half_short <= 1'b1;  // HALF shorted, so that the search rounds to nearest
     end else begin
       case (state)
         S_IDLE: begin
+          // on the edge only, and never during a search: a level would overwrite the code
+          // found on a die that ties load high with blank fuses
           if (load_rise) code <= code_in;
         end
         S_POWER: begin
@@ -109,6 +90,7 @@ module gembar_sar #(
         end
         S_FIRE: begin
           cmp_clk <= 1'b0;
+          // the comparator's latch holds cmp from the cmp_clk rise to the next
           if (cmp) code[idx] <= 1'b0;  // VOUT > VREFT: this segment is too much
           if (idx == 3'd0) begin
             state      <= S_IDLE;

@@ -1,19 +1,10 @@
-// gembar_sar_cosim: top module for ngspice's d_cosim (Icarus Verilog through ivlng).
-//
-// One input vector and one output vector. d_cosim maps the k-th node of its input list to
-// bit (width - 1 - k) of the first input port, so the deck lists the nodes MSB first, in
-// the order of the concatenations below:
-//   din  = {cmp, code_in[4], code_in[3], code_in[2], code_in[1], code_in[0], load, trim_en,
-//           rst_n, clk}                                            (din[9] .. din[0])
-//   dout = {code[4], code[3], code[2], code[1], code[0], half_short, done, cmp_clk, cmp_en}
-//                                                                  (dout[8] .. dout[0])
-// ivlng sets every input to 0 at the start, so rst_n begins asserted.
-// The time unit (1 ns) is the Icarus tick that d_cosim steps in.
-`timescale 1ns / 1ps
+`timescale 1ns / 1ps  // d_cosim steps in ticks of this unit
 
 module gembar_sar_cosim (
-    input  wire [9:0] din,
-    output wire [8:0] dout
+    // d_cosim maps node k of a list to bit (width - 1 - k), so decks list the nodes MSB
+    // first, in the order of the concatenations below
+    input  wire [9:0] din,   // {cmp, code_in, load, trim_en, rst_n, clk}
+    output wire [8:0] dout   // {code, half_short, done, cmp_clk, cmp_en}
 );
 
   wire [4:0] code;
@@ -21,7 +12,7 @@ module gembar_sar_cosim (
 
   gembar_sar u_sar (
       .clk       (din[0]),
-      .rst_n     (din[1]),
+      .rst_n     (din[1]),  // ivlng starts every input at 0, so reset begins asserted
       .trim_en   (din[2]),
       .load      (din[3]),
       .code_in   (din[8:4]),

@@ -8,9 +8,7 @@ LOGIC_CORNERS := tt slow_cold fast_hot
 
 .PHONY: logic-test cosim
 
-# The self-checking bench runs once on each corner's model parameters and its failures
-# add up. A run that stops or prints no figure of its own fails the target before either
-# figure is printed.
+# self-checking bench at each corner, failures summed
 logic-test: $(RTL_BUILD)/tb_gembar_sar.vvp $(RTL_BUILD)/tb_reset.vvp
 	@total=0; \
 	for corner in $(LOGIC_CORNERS); do \

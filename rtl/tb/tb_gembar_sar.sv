@@ -52,8 +52,8 @@ module tb_gembar_sar;
       .half_in(!half_short), .vout(vout), .vout_ripple()
   );
 
-  // A second copy of the model gives the expected answers, so that the one on the logic's
-  // outputs only ever sees the codes that the logic sets.
+  // a second model gives the expected answers, so that the one on the logic's outputs
+  // only ever sees the codes that the logic sets
   gembar_model probe (
       .temp_c(temp_c), .vdd(vdd), .ripple_v(0.0), .ripple_hz(1.0e3), .code(probe_code),
       .half_in(probe_half), .vout(probe_vout), .vout_ripple()
@@ -108,9 +108,8 @@ module tb_gembar_sar;
     return vout_short[c] + offset;
   endfunction
 
-  // The final VOUT (HALF in) lies within half a step, plus the model's curvature, of
-  // VREFT - offset wherever that lies between two steps. 1 pV covers the rounding of a
-  // threshold exactly on a step, which is that far away.
+  // final VOUT, HALF in, within half a step plus the model's curvature of VREFT - offset;
+  // the 1 pV covers the rounding of a threshold exactly on a step
   task automatic check_final_vout(input int c, input string name);
     real target, half_step, curvature, error;
     if (c == 31 || vout_short[c] + offset > vreft) return;

@@ -28,7 +28,7 @@ module tb_reset;
   endtask
 
   initial begin
-    // phase 1: all inputs unknown
+    // all inputs unknown
     {clk, rst_n, trim_en, code_in, load, cmp} = 'x;
     #10 rst_n = 1'b0;
     #10 sample();
@@ -41,7 +41,7 @@ module tb_reset;
     clk = 1'bx;
     #500 sample();
 
-    // phase 2: random inputs, reset held, then released
+    // random inputs, reset held then released
     clk = 1'b0;
     repeat (320) begin
       #500 clk = 1'b1;
