@@ -1,10 +1,4 @@
 #!/usr/bin/env bash
-# Runs the kit's stock OpenROAD flow on the GEMBAR trim logic (ihp-sg13g2) in build/flow/,
-# then prints from the flow's final reports:
-#   violations = N      DRC markers plus antenna-violating nets on the final routed layout
-#   slack_slow_ns = X   worst setup or hold slack at the slow Liberty corner, 5 % derate
-#   slack_fast_ns = Y   the same at the fast Liberty corner
-# Exits non-zero, printing no figure, if the flow fails or a report is missing or unreadable.
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -19,7 +13,7 @@ fail() { echo "run_flow: $*" >&2; exit 1; }
 rm -rf "$work"
 mkdir -p "$work"
 
-# The whole flow, synthesis to the final report, in the work folder.
+# whole flow in the work folder
 log=$work/flow.log
 if ! (cd "$work" && make -f "$flow_home/Makefile" \
         DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" finish) >"$log" 2>&1; then
@@ -34,12 +28,12 @@ for f in "$results/6_final.odb" "$results/6_final.sdc" "$reports/6_drc.rpt" \
   [[ -f $f ]] || fail "missing ${f#$root/}"
 done
 
-# The derate must be in the constraints that the final timing was read with.
+# the derate must be in the constraints that the final timing read
 grep -Eq '^set_timing_derate .*-early.* 0\.95' "$results/6_final.sdc" &&
   grep -Eq '^set_timing_derate .*-late.* 1\.05' "$results/6_final.sdc" ||
   fail "no 5 % early and late derate in ${results#$root/}/6_final.sdc"
 
-# Numbers: one figure from a "KEY = NUMBER" line, or a failure.
+# one figure from a single "KEY = NUMBER" line, or a failure
 figure() {  # file key
   local v
   v=$(awk -v k="$2" '$0 ~ "^" k " = " { print $NF; n++ } END { if (n != 1) exit 1 }' "$1") ||
@@ -49,6 +43,7 @@ figure() {  # file key
   echo "$v"
 }
 
+# figures
 drc=$(grep -c '^violation type:' "$reports/6_drc.rpt" || true)
 [[ $drc -gt 0 || ! -s $reports/6_drc.rpt ]] || fail "unreadable ${reports#$root/}/6_drc.rpt"
 antenna=$(figure "$reports/6_antenna.log" antenna_violating_nets)
