@@ -155,6 +155,7 @@ def finish(fig, path):
 
 
 def draw(data, out):
+    # drift after trim
     fig, ax = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         points, fig_values = data["drift"][corner]
@@ -167,6 +168,7 @@ def draw(data, out):
     ax.legend(fontsize=8)
     finish(fig, os.path.join(out, "vout_temperature.png"))
 
+    # temperature at five codes
     fig, ax = plt.subplots(figsize=SIZE)
     rows = data["temperature"]
     for k, code in enumerate(data["codes"]):
@@ -179,6 +181,7 @@ def draw(data, out):
     ax.legend(fontsize=8, loc="center left", bbox_to_anchor=(1.0, 0.5))
     finish(fig, os.path.join(out, "vout_temperature_codes.png"))
 
+    # VOUT against code
     fig, ax = plt.subplots(figsize=SIZE)
     ax.plot([r[0] for r in data["code"]], [r[1] for r in data["code"]], "o-", ms=3)
     ax.axhline(1.2, color="k", lw=0.5)
@@ -188,6 +191,7 @@ def draw(data, out):
     ax.grid(True, alpha=0.3)
     finish(fig, os.path.join(out, "vout_code.png"))
 
+    # supply rejection
     fig, ax = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         rows = data["psrr"][corner]
@@ -200,6 +204,7 @@ def draw(data, out):
     ax.legend(fontsize=8)
     finish(fig, os.path.join(out, "psrr.png"))
 
+    # trim search
     wave = data["wave"]
     time_us = [1e6 * r[0] for r in wave]
     fig, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True,

@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
-"""Types out the README's tables of results from one `signoff run` of
-signoff/gembar.toml: the rows of signoff/gembar.limits.toml, then the project's own rows of
-signoff/gembar.toml, each with the worst figure, where it was met or missed and its
-status, as that run's spec/table.md gives them.
+"""Usage: python3 doc/results_table.py RUN_FOLDER "RUN NAME"
 
-Usage: python3 doc/results_table.py RUN_FOLDER "RUN NAME"  (RUN_FOLDER holds spec/table.md)
-A row that the table lacks stops the script.
+Types out the README's tables of results from RUN_FOLDER/spec/table.md, the table of one
+`signoff run` of signoff/gembar.toml; a row that the table lacks stops the script.
 """
 
 import os

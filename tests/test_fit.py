@@ -1,9 +1,3 @@
-"""Short tests of the model's parameter fit in model/fit_params.py: synthetic data made
-from known parameters, recovered tight enough to catch a factor of two or a swapped sign;
-missing or garbled inputs, which must raise; and the parameter file as the model reads
-it (gembar_model.sv in Icarus: the same VOUT as the fit's equations, and $fatal on a
-missing, garbled, unknown or repeated parameter)."""
-
 import math
 import os
 import subprocess
@@ -35,7 +29,7 @@ def vptat(temp_c, n, p=KNOWN):
         fp.factor_model(temp_c, p["tcg"], p["lkg"], p["tlk"]) * fp.vt(temp_c) * fp.LN6
 
 
-# ---- known answers ----------------------------------------------------------------------
+# known answers
 
 def test_fit_vbe_known_answer():
     for vg0, vbe0, eta in ((1.12, 0.62, 3.4), (0.98, 0.60, 4.2), (1.2, 0.70, 0.5)):
@@ -120,7 +114,7 @@ def test_lstsq_known_answer():
     assert c == pytest.approx([1.0, -2.0])
 
 
-# ---- missing or garbled input -----------------------------------------------------------
+# missing or garbled input
 
 def test_fit_bad_input():
     vbe = [fp.vbe_model(t, 1.12, 0.62, 3.4) for t in TEMPS]
@@ -178,7 +172,7 @@ def test_params_file_round_trip_and_bad_files():
         fp.format_params({n: v for n, v in KNOWN.items() if n != "k"})
 
 
-# ---- the model reads the file -------------------------------------------------------------
+# the model reads the file
 
 def _model(tmp_path, text, code=16, half=1, vdd=3.3, extra=()):
     image = tmp_path / "sweep.vvp"

@@ -1,7 +1,3 @@
-"""Short tests of the measurements in benches/gembar_meas.py: known answers tight enough
-to catch a factor of two or a swapped sign, both orders where a worst is picked, and
-missing or garbled inputs, which must raise."""
-
 import math
 import os
 import sys
