@@ -7,29 +7,12 @@ import gembar_meas as gm
 import gembar_run as gr
 
 SWEPT = [0, 8, 16, 24, 31]
-T_UP = list(range(26, 126, 3))
-T_DOWN = list(range(26, -41, -3))
-
-# sweep checks, as in drift
-AGREE_V = 0.5e-3
-JUMP_V = 2e-3
+AGREE_V = gr.SWEEP_AGREE_V
 
 
 def code_pins(code):
     return gr.SUPPLIES + gr.replace_lines(gr.PINS, {
         gr.code_line(k): f"vl{k} lc{k} 0 {{{(code >> k) & 1}*vddd}}" for k in range(gm.NBITS)})
-
-
-# print VOUT - 1.2 V in uV: echo gives six digits, only 10 uV at 1.2 V
-def sweep_lines(tag, temps):
-    step = temps[1] - temps[0]
-    return [f"dc temp {temps[0]} {temps[-1]} {step}",
-            "let i = 0",
-            f"while i < {len(temps)}",
-            "let x = 1e6 * (v(vout)[i] - 1.2)",
-            f'echo "{tag}_$&i = $&x"',
-            "let i = i + 1",
-            "end"]
 
 
 def vout_at_code(nodes, code, vddd):
@@ -46,25 +29,13 @@ def sweep(name, code, seeds):
     """VOUT at 27 C and {temperature: VOUT}, or None where Newton misses the point at
     27 C. The sweeps may step gmin, as drift's do; the point at 27 C may not."""
     control = (["option temp=27", gr.NEWTON_ONLY] + gr.op_lines("v27") + [gr.NO_FALLBACK] +
-               sweep_lines("up", T_UP) + sweep_lines("dn", T_DOWN))
+               gr.sweep_lines("up", gr.T_UP) + gr.sweep_lines("dn", gr.T_DOWN))
     out = gr.run_deck(name, "", "\n".join(control), nodesets=seeds, pins=code_pins(code),
                       op_misses=True, dc_only=True)
     if "op_missed = 1" in out:
         return None
-    up = [f"up_{i}" for i in range(len(T_UP))]
-    dn = [f"dn_{i}" for i in range(len(T_DOWN))]
-    fig = gr.read_figures(out, up + dn + ["v27"])
-    fig.update({n: 1.2 + 1e-6 * fig[n] for n in up + dn})
-    for part in (up, dn):
-        if abs(fig[part[0]] - fig["v27"]) > AGREE_V:
-            raise gr.RunError(f"{name}: the sweep starts at {fig[part[0]]:.6f} V, the point "
-                              f"at 27 C is {fig['v27']:.6f} V")
-        values = [fig[n] for n in part]
-        jump = max(abs(b - a) for a, b in zip(values, values[1:]))
-        if jump > JUMP_V:
-            raise gr.RunError(f"{name}: VOUT jumps {jump * 1e3:.2f} mV between neighbouring points")
-    curve = {t: fig[n] for t, n in zip(T_UP + T_DOWN, up + dn)}
-    return fig["v27"], curve
+    v27 = gr.read_figures(out, ["v27"])["v27"]
+    return v27, gr.temperature_sweeps(out, v27, name)
 
 
 def curve_at_code(nodes, code):
@@ -96,7 +67,7 @@ def main():
     with open(os.path.join(folder, "vout_code.txt"), "w") as f:
         f.write("code vout_v\n")
         f.writelines(f"{code} {v:.7f}\n" for code, v in enumerate(by_code))
-    temps = sorted(set(T_UP + T_DOWN))
+    temps = sorted(set(gr.T_UP + gr.T_DOWN))
     with open(os.path.join(folder, "vout_temperature.txt"), "w") as f:
         f.write("temp_c " + " ".join(f"code_{code}_v" for code in SWEPT) + "\n")
         for t in temps:

@@ -5,30 +5,9 @@ import sys
 import gembar_meas as gm
 import gembar_run as gr
 
-# 3 C steps from 26 C reach both ends in a third of the points of 1 C steps (tt: 5.30
-# ppm/C against 5.25)
-T_UP = list(range(26, 126, 3))
-T_DOWN = list(range(26, -41, -3))
-
-# a sweep that starts away from the point at 27 C, or jumps between neighbours, has left
-# the working state
-AGREE_V = 0.5e-3
-JUMP_V = 2e-3
-
 # HALF in raises VOUT by half an LSB (1.4 mV at tt); outside these bounds the trimmed point
 # is not the search's state
 HALF_V = (0.5e-3, 2.5e-3)
-
-
-def sweep_lines(tag, temps):
-    step = temps[1] - temps[0]
-    return [f"dc temp {temps[0]} {temps[-1]} {step}",
-            "let i = 0",
-            f"while i < {len(temps)}",
-            "let x = 1e6*(v(vout)[i] - 1.2)",
-            f'echo "{tag}_$&i = $&x"',
-            "let i = i + 1",
-            "end"]
 
 
 def search(nodes, vddd):
@@ -89,51 +68,41 @@ def search_transient(nodes, vddd):
     return int(round(gr.read_figures(out, ["code"])["code"]))
 
 
-def sweep_control():
-    lines = ["option temp=27", "op", "let x = 1e6*(v(vout) - 1.2)", 'echo "v27 = $&x"']
-    return "\n".join(lines + sweep_lines("up", T_UP) + sweep_lines("dn", T_DOWN))
-
-
 def sweep(code, nodes, nodesets, vddd, tag):
+    """VOUT at 27 C and {temperature: VOUT} at CODE with HALF in."""
+    control = (["option temp=27", "op", "let x = 1e6*(v(vout) - 1.2)", 'echo "v27 = $&x"'] +
+               gr.sweep_lines("up", gr.T_UP) + gr.sweep_lines("dn", gr.T_DOWN))
     pins = gr.SUPPLIES + gr.replace_lines(gr.PINS, {
         gr.code_line(k): f"vl{k} lc{k} 0 {{{(code >> k) & 1}*vddd}}" for k in range(gm.NBITS)})
-    out = gr.run_deck(tag, "", sweep_control(), nodesets=nodesets, dc_only=True, pins=pins)
-    names = [f"up_{i}" for i in range(len(T_UP))] + [f"dn_{i}" for i in range(len(T_DOWN))]
-    return {n: 1.2 + 1e-6 * v for n, v in gr.read_figures(out, names + ["v27"]).items()}
+    out = gr.run_deck(tag, "", "\n".join(control), nodesets=nodesets, dc_only=True, pins=pins)
+    v27 = 1.2 + 1e-6 * gr.read_figures(out, ["v27"])["v27"]
+    return v27, gr.temperature_sweeps(out, v27, tag)
 
 
 def main():
     vddd = float(gr.env("SIGNOFF_VDDD"))
     nodes = gr.power_up("drift_up", gm.RESET_CODE, hs=1, temp=27)
     code, v_shorted = search(nodes, vddd)
-    up = [f"up_{i}" for i in range(len(T_UP))]
-    dn = [f"dn_{i}" for i in range(len(T_DOWN))]
 
     # the trimmed state seeded from the search's power-up, each changed bit from a bit
     # already in that state; where Newton misses, a power-up at the code found
     try:
-        fig = sweep(code, nodes, gr.code_nodesets(nodes, code, 0, gm.RESET_CODE, 1), vddd, "drift")
-        half = fig["v27"] - v_shorted
+        v27, curve = sweep(code, nodes, gr.code_nodesets(nodes, code, 0, gm.RESET_CODE, 1),
+                           vddd, "drift")
+        half = v27 - v_shorted
         if not HALF_V[0] < half < HALF_V[1]:
             raise gr.RunError(f"drift: HALF in moves VOUT by {half * 1e3:.3f} mV at code {code}")
     except gr.RunError:
         trimmed = gr.power_up("drift_trimmed", code, hs=0, temp=27)
-        fig = sweep(code, trimmed, gr.nodesets(trimmed, same_state=True), vddd, "drift_again")
-        gr.check_agrees("drift", fig["v27"], trimmed)
+        v27, curve = sweep(code, trimmed, gr.nodesets(trimmed, same_state=True), vddd,
+                           "drift_again")
+        gr.check_agrees("drift", v27, trimmed)
 
-    for part in (up, dn):
-        if abs(fig[part[0]] - fig["v27"]) > AGREE_V:
-            raise gr.RunError(f"drift: the sweep starts at {fig[part[0]]:.6f} V, the operating "
-                              f"point at the code found is {fig['v27']:.6f} V")
-        values = [fig[n] for n in part]
-        jump = max(abs(b - a) for a, b in zip(values, values[1:]))
-        if jump > JUMP_V:
-            raise gr.RunError(f"drift: VOUT jumps {jump * 1e3:.2f} mV between neighbouring points")
-    vout = [fig[n] for n in up + dn]
-    temps = T_UP + T_DOWN
+    temps = gr.T_UP + gr.T_DOWN
+    vout = [curve[t] for t in temps]
     print(f"ppm_c = {gm.box_drift_ppm(temps, vout):.4f}")
     print(f"code = {code}")
-    print(f"v27_v = {fig['v27']:.6f}")
+    print(f"v27_v = {v27:.6f}")
     print(f"vmin_v = {min(vout):.6f}")
     print(f"vmax_v = {max(vout):.6f}")
 

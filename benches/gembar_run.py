@@ -407,3 +407,42 @@ def check_agrees(tag, value, nodes):
     if abs(value - nodes["vout"]) > AGREE_V:
         raise RunError(f"{tag}: the operating point gives VOUT = {value:.6f} V, the power-up "
                        f"{nodes['vout']:.6f} V")
+
+
+# temperature sweeps from 26 C in 3 C steps reach both ends in a third of the points of
+# 1 C steps (drift at tt: 5.30 ppm/C against 5.25)
+T_UP = list(range(26, 126, 3))
+T_DOWN = list(range(26, -41, -3))
+SWEEP_NAMES = [f"up_{i}" for i in range(len(T_UP))] + [f"dn_{i}" for i in range(len(T_DOWN))]
+SWEEP_AGREE_V = 0.5e-3
+SWEEP_JUMP_V = 2e-3
+
+
+def sweep_lines(tag, temps):
+    """A DC sweep of temperature that prints VOUT - 1.2 V in uV as TAG_i: echo prints six
+    digits, 10 uV at 1.2 V."""
+    step = temps[1] - temps[0]
+    return [f"dc temp {temps[0]} {temps[-1]} {step}",
+            "let i = 0",
+            f"while i < {len(temps)}",
+            "let x = 1e6*(v(vout)[i] - 1.2)",
+            f'echo "{tag}_$&i = $&x"',
+            "let i = i + 1",
+            "end"]
+
+
+def temperature_sweeps(out, v27, tag):
+    """{temperature: VOUT} from the up and down sweeps printed in OUT; RunError where a
+    sweep starts away from V27, the point at 27 C, or jumps between neighbours, either of
+    which would mean that a point left the working state."""
+    fig = {n: 1.2 + 1e-6 * v for n, v in read_figures(out, SWEEP_NAMES).items()}
+    up, down = SWEEP_NAMES[:len(T_UP)], SWEEP_NAMES[len(T_UP):]
+    for part in (up, down):
+        if abs(fig[part[0]] - v27) > SWEEP_AGREE_V:
+            raise RunError(f"{tag}: the sweep starts at {fig[part[0]]:.6f} V, the point at "
+                           f"27 C is {v27:.6f} V")
+        values = [fig[n] for n in part]
+        jump = max(abs(b - a) for a, b in zip(values, values[1:]))
+        if jump > SWEEP_JUMP_V:
+            raise RunError(f"{tag}: VOUT jumps {jump * 1e3:.2f} mV between neighbouring points")
+    return {t: fig[n] for t, n in zip(T_UP + T_DOWN, up + down)}
