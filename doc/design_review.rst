@@ -2,9 +2,10 @@ GEMBAR review table
 ===================
 
 Every finding of the three reviews, with the fix, the run or test that covers it and its
-status. Figures are the schematic's (transistors, estimated wire loads). A "block run" is
-``signoff sim`` of the bench named, as given beside the figure; the run of record is the
-last ``bash .ci/run`` on a clean clone (commit 6d96e6d), whose tables the README gives.
+status. Figures are the schematic's (transistors, estimated wire loads) from the runs
+named beside them, taken before the core was drawn; "run of record" there means the
+``bash .ci/run`` of commit 6d96e6d. Every row that covers a finding is met again in the
+release run of commit 8092cf3 with the core extracted, whose tables the README gives.
 
 Review of the plan (DR1 to DR8)
 -------------------------------
@@ -46,7 +47,9 @@ From "GEMBAR design review of the plan".
      - the core's own start-up (inverter on VBG, PMOS injector into LX, V_GS = 0 once
        released)
      - rows startup_state (10 us ramp, VDDD absent, every corner), startup_state_mc (20
-       samples at tt), startup_slow_state (1 ms ramp)
+       samples at tt), startup_slow_state (1 ms ramp); row core_startup of the drawn core,
+       and the planted fault tests/faults/core_startup_off.patch (the injector's gate on
+       VPS), which core_startup catches
      - closed: VOUT 1.1716 to 1.2234 V untrimmed in all 20 samples at tt
        (``signoff sim signoff/gembar.toml startup --corner tt --samples 20``)
    * - DR5
@@ -97,7 +100,7 @@ design as built.
 2. The preamplifier's common mode and its 1.0 V swing limit. With resistive loads to VSS
    the plan's balanced output of 0.55 to 0.75 V becomes twice that when the pair is fully
    steered, up to 1.5 V on the thin-oxide latch's gates with VDDD as low as 1.08 V. As
-   built, the steered output is clamped (see R4), and the cmp_offset bench holds VREFT at
+   built, the steered output is clamped (see R4), and the cmp_swing bench holds VREFT at
    0 V with the comparator on and prints the highest latch input voltage (row
    cmp_latch_swing, at most 1.0 V). Status: fixed.
 
@@ -138,7 +141,9 @@ Each finding was shown by a run of an earlier revision (commit 445b37b).
      - 400 um2 input pair; the bench's preamplifier biased from the preregulator's ICMP
      - rows cmp_offset and cmp_offset_bound (sigma at most 0.73 mV, 20 samples at tt)
      - closed: sigma 0.460 mV, upper bound 0.630 mV (``signoff sim signoff/gembar.toml
-       cmp_offset --corner tt``)
+       cmp_offset --corner tt``, offset read on VREFT ramps); 0.436 mV with the offset
+       found by an 8-bit search of VREFT (``signoff sim signoff/gembar.toml cmp_offset
+       --corner tt --samples 20``)
    * - R3
      - deck benches accepted ngspice's transient operating point: psrr at slow_cold fell
        back in 7 of 20 samples with VOUT 1.040 to 1.115 V; the trim_mc false point at
@@ -162,7 +167,7 @@ Each finding was shown by a run of an earlier revision (commit 445b37b).
      - row cmp_latch_swing (at most 1.0 V at every corner)
      - closed: 0.726 / 0.667 / 0.814 V at tt / slow_cold / fast_hot (run of record), at
        most 0.949 V over 20 samples at slow_cold (``signoff sim signoff/gembar.toml
-       cmp_offset --corner slow_cold --samples 20``)
+       cmp_offset --corner slow_cold --samples 20``, the bench now named cmp_swing)
    * - R5
      - trim drivers powered up at code 17 with VDDD absent in 2 of 60 samples at fast_hot
        on a 1 ms VPS ramp

@@ -166,6 +166,14 @@ otherwise; the run that showed each is named.
 - **A DC sweep over the code through a discontinuous behavioural mapping failed** at the
   first code jump. Fix: one operating point a code, with the code lines as plain sources.
 
+- **A nodeset of exactly 0 V acted as none.** Solving the test schematic
+  tests/cases/gembar_op.sch (the macro at the reset code, 13 nodesets), Newton converged
+  in about 85 iterations; with one nodeset at 0 V it fell to gmin stepping, as with that
+  nodeset left out. The schematic sets 1 mV instead. Run: `make views-check`, and the same
+  deck edited by hand.
+- **The kit's xschemrc follows PDK.** With PDK=sky130A in the environment, its model paths
+  point at that kit; the views check sets PDK=ihp-sg13g2 for xschem.
+
 ## Buffer and filter (gembar_buf, gembar_filt)
 
 - **Systematic offset +0.8 mV.** The mirror's V_SG was 1.54 V against 1.05 V for the second
@@ -331,6 +339,17 @@ otherwise; the run that showed each is named.
   appended across it (`alter` of the source, `resume`): 19.4 s a run at tt, same
   resolution.
 
+- **The offset bench took a minute a sample.** cmp_offset read the offset on a coarse and a
+  fine VREFT ramp, 165 us of transient after VDDD, EN and VREFT steps, 61 s a run in the
+  sign-off of commit b5b6aa0 (20 samples and three corners). Fix: cmp_offset now finds the
+  trip by an 8-bit search of VREFT over 8 mV under d_cosim (benches/offset_sar.v), eight
+  1 MHz decisions 16 us after EN, and takes the offset midway between the largest input
+  difference read as low and the smallest read as high, each read 20 ns ahead of its clock
+  edge; the bracket is 28 to 41 uV. Sigma of 20 samples at tt: 0.436 mV, against 0.460 mV
+  from the ramps; 19 s a run. The old deck stays as cmp_swing at the three corners for the
+  latch's swing and power-up state. Run: `signoff sim signoff/gembar.toml cmp_offset
+  --corner tt --samples 20`.
+
 ## Trim logic and drivers
 
 - **The reset code rested on a sizing imbalance.** On a 1 ms VPS ramp through 1 kOhm with
@@ -418,6 +437,13 @@ otherwise; the run that showed each is named.
   1.1716 to 1.2234 V at the end of the run (untrimmed), settled within 1 % at 60 us in
   every sample. Run: `signoff sim signoff/gembar.toml startup --corner tt --samples 20`.
 
+- **startup and startup_slow held their step to 50 and 100 ns.** With 100 ns and 1 us,
+  the start-up figures are the same to the digits printed at the three corners, and
+  startup_mc and startup_state_mc the same over 20 samples at tt (1.18401 V at sample 5);
+  startup runs 28 s instead of 39 at tt, startup_slow 23 s instead of 100. Runs:
+  `signoff sim signoff/gembar.toml startup --corner tt --samples 20`, and startup_slow at
+  the three corners.
+
 ## Range crossings
 
 doc/crossings.md holds the runs of the schematic before the core was drawn (R3 and R4 of
@@ -477,6 +503,28 @@ its extraction.
   second power-up; KLU in transients, which gained under 10 % on two decks. The miss
   stands on signoff/pending.
 
+- **Fourth attempt.** Measured on one deck or one run at tt:
+  - every operating-point deck set HALF by alterparam and reset, which reloads the circuit:
+    1.6 s a deck, 1.0 s with the parameter written in the deck (the same VOUT to the digits
+    printed at codes 0, 5, 16 and 31, HALF shorted, and 16 with HALF in);
+  - drift powered the macro up a second time at the code found: the trimmed state is now
+    solved from the search's power-up, each changed bit seeded from a bit already in that
+    state, and checked by the HALF step (0.5 to 2.5 mV); drift at tt 59 s to 36 s, the
+    same code and 5.303 ppm/C (5.3077 once the sweep is printed in microvolts instead of
+    six digits of volts);
+  - trim_mc's tester: its decisions cost about 4 s each in the whole macro while the
+    other 21 us cost 6.5 s; 7 bits over 4 mV (31 uV, +-2 mV, 4.3 sigma of the
+    comparator) instead of 8 over 8 mV; trim_mc at tt 109 s to 91 s, the same figures;
+  - cmp_offset, startup and startup_slow as in the sections above;
+  - buffer_loop solved each of its five DC points by gmin stepping (12 s each): with
+    nodesets at the typical point on the preregulator's, core's and buffer's nets, none at
+    tt, and the same margins at the three corners (80.374, 85.535 and 73.835 deg); at
+    slow_cold and fast_hot gmin stepping still runs;
+  - what did not help: a DC sweep through the codes in Gray order (Newton alone missed at
+    the first bit flip, at code 16 to 0; with gmin and source stepping the 34 points took
+    115 s), the power-up with a 250 ns to 1 us step limit (10 % faster), and trim_mc's
+    tester at 1 MHz (the cost is per decision).
+
 ## Co-simulation
 
 - **A search under d_cosim found code 0 with no error.** drift's search transient at
@@ -489,6 +537,22 @@ its extraction.
   $ROOT/build/cosim/gembar_sar.vvp, so a checkout path with a capital letter stops their
   search (DONE never rises and their rows fail). Run: `signoff sim signoff/gembar.toml
   drift --corner slow_cold --out build/explore/drR` before and after the fix.
+
+## Planted faults
+
+Each is a patch in tests/faults/ that the sign-off applies to a copy of the project.
+
+| Fault | Patch | Caught by | Seen |
+|---|---|---|---|
+| Q11 short of one row of 12 units (emitter ratio 5): the row drawn as dummies and the schematic at 60 units, so LVS still matches | q11_short_group.patch, build `make netlists layout extract` | row trim_tt | trim at tt: code 31, 16.77 mV off 1.2 V; the model's fit at tt gives a0 = 3.694 instead of 4.111 (the ratio ln 5 / ln 6) and VOUT at 25 C 1.1468 V instead of 1.1989 V, the model still within 0.32 mV of the transistors |
+| the core's start-up injector MPSU with its gate on VPS, in the schematic and the layout | core_startup_off.patch (signoff/gembar_core.toml) | row core_startup | 2.5 to 36.2 % off the final VBG 50 us after the VPS ramp at the three corners |
+| the search's comparator sense inverted | cmp_sense_inverted.patch | row logic_bench | 234 failures in each corner's run of the logic bench |
+| one npn unit's emitter via left out | q11_emitter_open.patch (signoff/gembar_core.toml) | lvs | |
+
+Runs: `signoff sim signoff/gembar.toml trim --corner tt` and `signoff sim
+signoff/gembar.toml model --corner tt` on a copy with the Q11 patch applied; `signoff run
+signoff/gembar_core.toml --only faults` (both core faults caught); `signoff run
+signoff/gembar.toml --only faults` with the comparator fault alone.
 
 ## Flow
 
