@@ -140,8 +140,10 @@ The release bars, `signoff run --release` on both configurations at commit 8092c
     SIGNOFF PASS gembar_core: 6 passed; not applicable: lef, rebuilt, goals
 
 No row of the specification is open. One project item stays on `signoff/pending`: the
-sign-off's CPU time is over the 100 CPU-minutes that CI is allowed (@CITIME@; the design
-notes, section Sign-off time, give the four attempts and the measurements).
+sign-off's CPU time is over the 100 CPU-minutes that CI is allowed (131.3
+CPU-minutes and 19 min 28 s on 8 cores for `bash .ci/run` on a clean clone of commit
+d05152b, with SIGNOFF PASS on both configurations; the design notes, section Sign-off
+time, give the four attempts and the measurements).
 
 ## Commands
 

@@ -520,6 +520,16 @@ its extraction.
     nodesets at the typical point on the preregulator's, core's and buffer's nets, none at
     tt, and the same margins at the three corners (80.374, 85.535 and 73.835 deg); at
     slow_cold and fast_hot gmin stepping still runs;
+  - result: `bash .ci/run` on a clean clone of commit d05152b took 131.3 CPU-minutes
+    (19 min 28 s on 8 cores), SIGNOFF PASS on both configurations with the three faults
+    of the macro and the two of the core. Per bench, in seconds of wall time summed over
+    its runs (the release run of commit 8092cf3): trim_mc 2444, drift 1174, headroom 874,
+    startup 775, model 444, cmp_offset 399, trim 392, trimdrv_preset 297, vddd_loss 195,
+    buffer_loop 193, cmp_swing 180, flow 112, psrr 89, core_loop 70, startup_slow 64. The
+    20-sample rows at tt (trim_mc, drift_mc, startup_mc, cmp_offset) and at slow_cold
+    (headroom) carry most of it, each sample with its own power-up of the whole macro
+    (17 to 20 s, most of it in the first 20 us: a power-up that ends at 30 us instead of
+    50 us costs 16 s instead of 20);
   - what did not help: a DC sweep through the codes in Gray order (Newton alone missed at
     the first bit flip, at code 16 to 0; with gmin and source stepping the 34 points took
     115 s), the power-up with a 250 ns to 1 us step limit (10 % faster), and trim_mc's
