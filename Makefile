@@ -7,7 +7,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all netlists layout extract clean test trim blocks crossings plots
-all: netlists layout extract cosim build/model/tb_model_sweep.vvp
+all: netlists layout extract cosim build/model/tb_model_sweep.vvp seeds
 
 include rtl/rtl.mk
 include flow/flow.mk
@@ -37,6 +37,16 @@ extract: build/extracted/gembar_core_sim.spice
 build/extracted/gembar_core_sim.spice: build/gds/gembar_core.gds build/cells/gembar_core.spice layout/extraction.py
 	signoff extract signoff/gembar_core.toml gembar_core
 	python3 layout/extraction.py build/extracted/gembar_core.spice $@
+
+# the seeds of the command benches' working points: each corner's nominal power-up at 27 C
+SEED_CORNERS := tt slow_cold fast_hot
+.PHONY: seeds
+seeds: $(SEED_CORNERS:%=build/seeds/%.txt)
+
+build/seeds/%.txt: build/extracted/gembar_core_sim.spice $(NETLISTS) cells/gembar.spice \
+  cells/gembar_logic_io.spice benches/seeds.py benches/gembar_run.py
+	signoff sim benches/seeds.toml seeds --corner $* --samples 0 --out build/seeds/$*
+	cp build/seeds/$*/spec/seeds/$*/seed.txt $@
 
 # The main job: the whole circuit trims itself at the typical corner (transistors, the
 # logic under d_cosim); prints the code found and VOUT after trim.

@@ -51,7 +51,7 @@ def curve_at_code(nodes, code):
 def main():
     folder = gr.env("SIGNOFF_DIR")
     vddd = float(gr.env("SIGNOFF_VDDD"))
-    nodes = gr.power_up("curves_up", gm.RESET_CODE, hs=0, temp=27)
+    nodes = gr.settled("curves_up")
 
     by_code = [vout_at_code(nodes, code, vddd) for code in range(gm.NCODES)]
     gr.check_agrees("curves", by_code[gm.RESET_CODE], nodes)

@@ -81,7 +81,7 @@ def sweep(code, nodes, nodesets, vddd, tag):
 
 def main():
     vddd = float(gr.env("SIGNOFF_VDDD"))
-    nodes = gr.power_up("drift_up", gm.RESET_CODE, hs=1, temp=27)
+    nodes = gr.settled("drift_up", gm.RESET_CODE, hs=1)
     code, v_shorted = search(nodes, vddd)
 
     # the trimmed state seeded from the search's power-up, each changed bit from a bit

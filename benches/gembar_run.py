@@ -245,6 +245,54 @@ def power_up(tag, code=RESET_CODE, hs=0, temp=None):
     return nodes
 
 
+# The corner's nominal power-up at 27 C (reset code, HALF in), written by make seeds, seeds
+# a Newton solve of each run's working point in a second instead of a 20 s power-up; a
+# point outside WORKING_V is not the working state, and the run powers up after all.
+SEEDS = os.path.join(ROOT, "build", "seeds")
+WORKING_V = (1.1, 1.3)
+
+
+def write_seed(nodes, path):
+    with open(path, "w") as f:
+        f.writelines(f"{net} {v:.9g}\n" for net, v in sorted(nodes.items()))
+
+
+def read_seed(path):
+    if not os.path.isfile(path):
+        raise RunError(f"missing {path}: make seeds writes it")
+    nodes = {}
+    with open(path) as f:
+        for line in f:
+            parts = line.split()
+            try:
+                nodes[parts[0]] = float(parts[1])
+            except (IndexError, ValueError):
+                raise RunError(f"{path}: not a 'net volts' line: {line.strip()}")
+            if len(parts) != 2 or not math.isfinite(nodes[parts[0]]):
+                raise RunError(f"{path}: not a 'net volts' line: {line.strip()}")
+    if "vout" not in nodes:
+        raise RunError(f"{path}: no vout")
+    return nodes
+
+
+def settled(tag, code=RESET_CODE, hs=0):
+    """The macro's node voltages at 27 C, CODE and HALF setting HS: solved by Newton from
+    the corner's seed, or from the macro's own power-up where Newton misses or lands
+    outside the working state."""
+    seed = read_seed(os.path.join(SEEDS, env("SIGNOFF_CORNER") + ".txt"))
+    vddd = float(env("SIGNOFF_VDDD"))
+    control = (["option temp=27", NEWTON_ONLY] + code_alters(code, vddd) +
+               ["op", "if $sim_status eq 0", "set filetype=ascii", f"write {tag}.raw",
+                'echo "vop = $&v(vout)"', "else", '  echo "op_missed = 1"', "end"])
+    out = run_deck(tag, "", "\n".join(control), nodesets=code_nodesets(seed, code, hs, RESET_CODE, 0),
+                   pins=pins_at(hs), op_misses=True, dc_only=True)
+    if "op_missed = 1" not in out:
+        nodes = read_last_point(os.path.join(env("SIGNOFF_DIR"), tag + ".raw"))
+        if WORKING_V[0] < nodes.get("vout", 0.0) < WORKING_V[1]:
+            return nodes
+    return power_up(tag + "_up", code, hs, temp=27)
+
+
 STEP_US = 12
 EDGE_NS = 1
 

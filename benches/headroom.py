@@ -25,7 +25,7 @@ def sweep(tag, stop):
 
 
 def main():
-    nodes = gr.power_up("headroom_up", gm.RESET_CODE, hs=0, temp=27)
+    nodes = gr.settled("headroom_up")
     control = ["option temp=27"] + gr.op_lines("v27") + sweep("cold", COLD) + sweep("hot", HOT)
     out = gr.run_deck("headroom", "", "\n".join(control),
                       nodesets=gr.nodesets(nodes, same_state=True), dc_only=True)

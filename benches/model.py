@@ -228,7 +228,7 @@ def fit_line(vddd):
     fresh("line_up.txt", "line_dn.txt")
     a, b, s = VDD_LINE
     start = float(gr.env("SIGNOFF_VDD"))
-    nodes = gr.power_up("model_line_up", CODE, hs=1 - HALF_IN, temp=27)
+    nodes = gr.settled("model_line_up", CODE, hs=1 - HALF_IN)
     gr.run_deck("model_line", "", line_control(vddd, start),
                 nodesets=gr.nodesets(nodes, same_state=True), dc_only=True)
     x_up, v_up = read_table("line_up.txt", 1, int(round((b - start) / s)) + 1)

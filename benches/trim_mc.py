@@ -75,7 +75,7 @@ def offset_control(vddd, end_us, integration):
 def main():
     vddd = float(gr.env("SIGNOFF_VDDD"))
     reset = gm.RESET_CODE
-    nodes = gr.power_up("trim_mc_up", reset, hs=1, temp=27)
+    nodes = gr.settled("trim_mc_up", reset, hs=1)
     vs, half_in = code_sweep(nodes, vddd)
     gr.check_agrees("trim_mc_codes", vs[reset], nodes)
 
