@@ -535,6 +535,20 @@ its extraction.
     115 s), the power-up with a 250 ns to 1 us step limit (10 % faster), and trim_mc's
     tester at 1 MHz (the cost is per decision).
 
+- **Fifth attempt.** Every command bench powered the macro up from a VDD ramp to find its
+  working point at 27 C: 17 to 20 s a run, in 67 runs of trim_mc, drift and headroom. Now
+  `make seeds` (in `make all`) powers the macro up once a corner at 27 C, reset code, HALF
+  in (benches/seeds.py, 22 s each), and each run solves its own working point by Newton
+  from that seed in about a second, each changed bit seeded from a bit already in its
+  state (gembar_run.settled). A point that Newton misses, or one outside 1.1 to 1.3 V,
+  falls back to the run's own power-up; none did in 20 samples of trim_mc and drift at tt
+  and of headroom at slow_cold, which gave the same figures as the run with power-ups
+  (trim_mc worst 1.94 mV, codes 6 to 22; drift_mc worst 20.719 ppm/C; mirror V_SD
+  0.3832 V, pass V_SD 0.302 V). trim_mc at tt 91 s to 73 s, drift 39 s to 21 s, headroom
+  at slow_cold 34 s to 16 s. The trim deck with a 100 ns step limit was tried and left at
+  50 ns: it saved a quarter of its time but its widest CMP_CLK pulse read 1.0065 us
+  instead of 1.0015 us, against the row's 1.01 us. Result: @CI5@.
+
 ## Co-simulation
 
 - **A search under d_cosim found code 0 with no error.** drift's search transient at
