@@ -150,8 +150,10 @@ Each finding was shown by a run of an earlier revision (commit 445b37b).
        code 1
      - medium
      - ``optran 1 1 1 0 10u 0`` in every deck that takes an operating point; the command
-       benches fail on a fall-back line in the log and check their points against the
-       sample's own power-up within 0.2 mV
+       benches fail on a fall-back line in the log and checked their points against the
+       sample's own power-up within 0.2 mV; since commit 22ed3fe they solve the working
+       point by Newton from the corner's nominal power-up, hold it within 1.1 to 1.3 V and
+       power the sample up where it is not
      - tests/test_meas.py (the log scan and the power-up's retry); psrr at slow_cold under 20
        samples; trim_mc under 20 samples at tt
      - closed: psrr ran all 20 samples at slow_cold, VOUT at the operating point 1.1818 to
