@@ -51,7 +51,7 @@ fixes `doc/design-notes.md`.
 ## Results
 
 Every row of the specification's locked limits and every project row, from one run:
-`signoff run signoff/gembar.toml --release -j 8` on commit 8092cf3, at the corners tt
+`signoff run signoff/gembar.toml --release -j 8` on commit fa983cd, at the corners tt
 (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and npn) and fast_hot (ff,
 3.6 V, 125 C, bcs), with 20 fixed-seed mismatch samples where a row asks for them. "With
 the core extracted" marks a row whose bench simulates gembar_core from its extracted
@@ -62,54 +62,54 @@ by `doc/results_table.py` from that run's `spec/table.md`.
 
 | Row | Limit | Worst | Where | Trim | View, status | Run |
 |---|---|---|---|---|---|---|
-| trim_tt | at most 5 mV | 1.127 mV | tt temp=27 | after | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| trim | at most 5 mV | 1.127 mV | tt temp=27 | after | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| trim_mc | at most 5 mV | 1.94 mV | tt sample 16 | after | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| drift | at most 50 ppm/C | 7.7515 ppm/C | fast_hot | after | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| drift_mc | at most 50 ppm/C | 20.719 ppm/C | tt sample 18 | after | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| drift_tt_stretch | at most 25 ppm/C | 5.3077 ppm/C | tt | after | met on the schematic with the core extracted (stretch) | release run of commit 8092cf3 |
-| psrr_1k | at least 60 dB | 131.54 dB | slow_cold | before (code 10000) | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| psrr_10m | at least 30 dB | 86.92 dB | fast_hot | before (code 10000) | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| psrr_1k_stretch | at least 70 dB | 131.54 dB | slow_cold | before (code 10000) | met on the schematic with the core extracted (stretch) | release run of commit 8092cf3 |
-| buffer_pm | at least 55 deg | 73.835 deg | fast_hot | before (code 10000) | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| prereg_pm | at least 45 deg | 61.344 deg | fast_hot | no trim | met on the schematic | release run of commit 8092cf3 |
-| core_pm | at least 45 deg | 89.858 deg | fast_hot | before (code 10000) | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| startup | at most 1 % | 0 % | tt | before (code 10000) | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| startup_state | at least 1.1 V | 1.1934 V | fast_hot | before (code 10000) | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| idd | at most 60 uA | 30.392 uA | tt | before (code 10000) | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| npn_vce | at most 1.2 V | 0.7574 V | slow_cold | before (code 10000) | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| cmp_offset | at most 1 mV | 0.43643 mV | tt, sigma of 20 samples | no trim | met on the schematic | release run of commit 8092cf3 |
-| model | at most 2 mV | 0.6243 mV | slow_cold | before (code 10000) | met (model against transistors) | release run of commit 8092cf3 |
-| logic_bench | at most 0  | 0  | tt | no trim | met (RTL in Icarus) | release run of commit 8092cf3 |
-| logic_reset | at most 0  | 0  | tt | no trim | met (RTL in Icarus) | release run of commit 8092cf3 |
-| flow_violations | at most 0  | 0  | tt | no trim | met (routed netlist) | release run of commit 8092cf3 |
-| flow_slack_slow | at least 0 ns | 0.2784 ns | tt | no trim | met (routed netlist) | release run of commit 8092cf3 |
-| flow_slack_fast | at least 0 ns | 0.1173 ns | tt | no trim | met (routed netlist) | release run of commit 8092cf3 |
+| trim_tt | at most 5 mV | 1.127 mV | tt temp=27 | after | met on the schematic with the core extracted | release run of commit fa983cd |
+| trim | at most 5 mV | 1.127 mV | tt temp=27 | after | met on the schematic with the core extracted | release run of commit fa983cd |
+| trim_mc | at most 5 mV | 1.94 mV | tt sample 16 | after | met on the schematic with the core extracted | release run of commit fa983cd |
+| drift | at most 50 ppm/C | 7.7515 ppm/C | fast_hot | after | met on the schematic with the core extracted | release run of commit fa983cd |
+| drift_mc | at most 50 ppm/C | 20.719 ppm/C | tt sample 18 | after | met on the schematic with the core extracted | release run of commit fa983cd |
+| drift_tt_stretch | at most 25 ppm/C | 5.307 ppm/C | tt | after | met on the schematic with the core extracted (stretch) | release run of commit fa983cd |
+| psrr_1k | at least 60 dB | 131.54 dB | slow_cold | before (code 10000) | met on the schematic with the core extracted | release run of commit fa983cd |
+| psrr_10m | at least 30 dB | 86.92 dB | fast_hot | before (code 10000) | met on the schematic with the core extracted | release run of commit fa983cd |
+| psrr_1k_stretch | at least 70 dB | 131.54 dB | slow_cold | before (code 10000) | met on the schematic with the core extracted (stretch) | release run of commit fa983cd |
+| buffer_pm | at least 55 deg | 73.835 deg | fast_hot | before (code 10000) | met on the schematic with the core extracted | release run of commit fa983cd |
+| prereg_pm | at least 45 deg | 61.344 deg | fast_hot | no trim | met on the schematic | release run of commit fa983cd |
+| core_pm | at least 45 deg | 89.858 deg | fast_hot | before (code 10000) | met on the schematic with the core extracted | release run of commit fa983cd |
+| startup | at most 1 % | 0 % | tt | before (code 10000) | met on the schematic with the core extracted | release run of commit fa983cd |
+| startup_state | at least 1.1 V | 1.1934 V | fast_hot | before (code 10000) | met on the schematic with the core extracted | release run of commit fa983cd |
+| idd | at most 60 uA | 30.392 uA | tt | before (code 10000) | met on the schematic with the core extracted | release run of commit fa983cd |
+| npn_vce | at most 1.2 V | 0.7574 V | slow_cold | before (code 10000) | met on the schematic with the core extracted | release run of commit fa983cd |
+| cmp_offset | at most 1 mV | 0.43643 mV | tt, sigma of 20 samples | no trim | met on the schematic | release run of commit fa983cd |
+| model | at most 2 mV | 0.6243 mV | slow_cold | before (code 10000) | met (model against transistors) | release run of commit fa983cd |
+| logic_bench | at most 0  | 0  | tt | no trim | met (RTL in Icarus) | release run of commit fa983cd |
+| logic_reset | at most 0  | 0  | tt | no trim | met (RTL in Icarus) | release run of commit fa983cd |
+| flow_violations | at most 0  | 0  | tt | no trim | met (routed netlist) | release run of commit fa983cd |
+| flow_slack_slow | at least 0 ns | 0.2784 ns | tt | no trim | met (routed netlist) | release run of commit fa983cd |
+| flow_slack_fast | at least 0 ns | 0.1173 ns | tt | no trim | met (routed netlist) | release run of commit fa983cd |
 
 | Project row | Limit | Worst | Where | Status | Run |
 |---|---|---|---|---|---|
-| trim_done_cycles | at least -0.1, at most 0.1 cycles | 0.0038 cycles | slow_cold temp=27 | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| trim_cmp_clk_pulses | at least 5, at most 5 pulses | 5 pulses | tt temp=27 | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| trim_cmp_clk_narrowest | at least 0.99 us | 1 us | tt temp=27 | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| trim_cmp_clk_widest | at most 1.01 us | 1.0015 us | tt temp=27 | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| psrr_min | at least 50 dB | 56.998 dB | fast_hot | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| startup_mc | at most 1 % | 0 % | tt sample 1 | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| startup_state_mc | at least 1.1 V | 1.184 V | tt sample 5 | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| startup_slow_state | at least 1.1 V | 1.1934 V | fast_hot | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| startup_slow_vce | at most 1.2 V | 0.74336 V | slow_cold | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| headroom_cold_mc | at least 0.25 V | 0.3832 V | slow_cold sample 19 | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| headroom_hot_mc | at least 0.2 V | 0.302 V | slow_cold sample 20 | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| cmp_offset_bound | at most 0.73 mV | 0.43643 mV | tt, sigma of 20 samples | met on the schematic | release run of commit 8092cf3 |
-| cmp_latch_swing | at most 1 V | 0.81383 V | fast_hot | met on the schematic | release run of commit 8092cf3 |
-| cmp_latch_powerup | at most 0.1 V | 2.0768e-05 V | fast_hot | met on the schematic | release run of commit 8092cf3 |
-| trimdrv_preset_mc | at most 1.5 V | 0.58283 V | fast_hot sample 4 | met on the schematic | release run of commit 8092cf3 |
-| trimdrv_force_mc | at most 1.8 V | 1 V | fast_hot sample 1 | met on the schematic | release run of commit 8092cf3 |
-| trimdrv_force | at most 1.8 V | 1.4639 V | slow_cold | met on the schematic | release run of commit 8092cf3 |
-| vddd_loss_drivers | at most 0  | 0  | tt | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| vddd_loss_vout | at most 0.5 mV | 0.00030878 mV | fast_hot | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| vddd_loss_surge | at most 5 uA | 0.99883 uA | fast_hot | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| vddd_loss_iddd | at most 2 uA | 0.37377 uA | fast_hot | met on the schematic with the core extracted | release run of commit 8092cf3 |
-| vddd_loss_latch | at most 0.1 V | 2.0768e-05 V | fast_hot | met on the schematic with the core extracted | release run of commit 8092cf3 |
+| trim_done_cycles | at least -0.1, at most 0.1 cycles | 0.0038 cycles | slow_cold temp=27 | met on the schematic with the core extracted | release run of commit fa983cd |
+| trim_cmp_clk_pulses | at least 5, at most 5 pulses | 5 pulses | tt temp=27 | met on the schematic with the core extracted | release run of commit fa983cd |
+| trim_cmp_clk_narrowest | at least 0.99 us | 1 us | tt temp=27 | met on the schematic with the core extracted | release run of commit fa983cd |
+| trim_cmp_clk_widest | at most 1.01 us | 1.0015 us | tt temp=27 | met on the schematic with the core extracted | release run of commit fa983cd |
+| psrr_min | at least 50 dB | 56.998 dB | fast_hot | met on the schematic with the core extracted | release run of commit fa983cd |
+| startup_mc | at most 1 % | 0 % | tt sample 1 | met on the schematic with the core extracted | release run of commit fa983cd |
+| startup_state_mc | at least 1.1 V | 1.184 V | tt sample 5 | met on the schematic with the core extracted | release run of commit fa983cd |
+| startup_slow_state | at least 1.1 V | 1.1934 V | fast_hot | met on the schematic with the core extracted | release run of commit fa983cd |
+| startup_slow_vce | at most 1.2 V | 0.74336 V | slow_cold | met on the schematic with the core extracted | release run of commit fa983cd |
+| headroom_cold_mc | at least 0.25 V | 0.3832 V | slow_cold sample 19 | met on the schematic with the core extracted | release run of commit fa983cd |
+| headroom_hot_mc | at least 0.2 V | 0.302 V | slow_cold sample 20 | met on the schematic with the core extracted | release run of commit fa983cd |
+| cmp_offset_bound | at most 0.73 mV | 0.43643 mV | tt, sigma of 20 samples | met on the schematic | release run of commit fa983cd |
+| cmp_latch_swing | at most 1 V | 0.81383 V | fast_hot | met on the schematic | release run of commit fa983cd |
+| cmp_latch_powerup | at most 0.1 V | 2.0768e-05 V | fast_hot | met on the schematic | release run of commit fa983cd |
+| trimdrv_preset_mc | at most 1.5 V | 0.58283 V | fast_hot sample 4 | met on the schematic | release run of commit fa983cd |
+| trimdrv_force_mc | at most 1.8 V | 1 V | fast_hot sample 1 | met on the schematic | release run of commit fa983cd |
+| trimdrv_force | at most 1.8 V | 1.4639 V | slow_cold | met on the schematic | release run of commit fa983cd |
+| vddd_loss_drivers | at most 0  | 0  | tt | met on the schematic with the core extracted | release run of commit fa983cd |
+| vddd_loss_vout | at most 0.5 mV | 0.00030878 mV | fast_hot | met on the schematic with the core extracted | release run of commit fa983cd |
+| vddd_loss_surge | at most 5 uA | 0.99883 uA | fast_hot | met on the schematic with the core extracted | release run of commit fa983cd |
+| vddd_loss_iddd | at most 2 uA | 0.37377 uA | fast_hot | met on the schematic with the core extracted | release run of commit fa983cd |
+| vddd_loss_latch | at most 0.1 V | 2.0768e-05 V | fast_hot | met on the schematic with the core extracted | release run of commit fa983cd |
 
 The drawn core's own configuration passed in the same release: zero DRC errors, a unique
 LVS match, core_startup met at the three corners on signoff's extraction of the core
@@ -122,28 +122,27 @@ design notes, section Planted faults, give what each one moves.
 
 ### Release
 
-The release bars, `signoff run --release` on both configurations at commit 8092cf3, end
+The release bars, `signoff run --release` on both configurations at commit fa983cd, end
 (the lines other than N/A and notes):
 
     PASS  lock         2 of 2 items passed, 0 s
-    PASS  spec         43 of 43 items passed, 1037 s
+    PASS  spec         43 of 43 items passed, 784 s
     PASS  faults       2 of 2 items passed, 104 s
     SIGNOFF PASS gembar: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
     PASS  lock         2 of 2 items passed, 0 s
     PASS  pex          1 of 1 items passed, 3 s
     PASS  lvs          2 of 2 items passed, 3 s
-    PASS  drc          1 of 1 items passed, 10 s
+    PASS  drc          1 of 1 items passed, 9 s
     PASS  spec         2 of 2 items passed, 12 s
     PASS  faults       2 of 2 items passed, 13 s
     figures: gembar_core.area_um2=77146
     SIGNOFF PASS gembar_core: 6 passed; not applicable: lef, rebuilt, goals
 
-No row of the specification is open. One project item stays on `signoff/pending`: the
-sign-off's CPU time is over the 100 CPU-minutes that CI is allowed (131.3
-CPU-minutes and 19 min 28 s on 8 cores for `bash .ci/run` on a clean clone of commit
-d05152b, with SIGNOFF PASS on both configurations; the design notes, section Sign-off
-time, give the four attempts and the measurements).
+Nothing is open: `signoff/pending` is empty. `bash .ci/run` on a clean clone of commit
+8114352, with an empty HOME, ended SIGNOFF PASS on both configurations in 15 min 51 s on
+8 cores and 96.1 CPU-minutes, within the 100 that CI is allowed (the design notes, section
+Sign-off time, give the five attempts).
 
 ## Commands
 

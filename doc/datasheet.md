@@ -7,7 +7,7 @@ drivers run from a preregulated pseudo-supply, VPS (about 2.4 V), so the rail's 
 reaches the reference only through the preregulator's loop and the output filter.
 
 Every figure below comes from one run, `signoff run signoff/gembar.toml --release` on
-commit 8092cf3 (last line in the README), unless the line names another run. It is a
+commit fa983cd (last lines in the README), unless the line names another run. It is a
 transistor-level figure with the core, gembar_core, simulated from its extracted layout
 and every other block from its schematic with estimated wire loads, except where the
 table says model or logic.
@@ -220,6 +220,5 @@ on every npn13G2, the shorted dummies dropped and each rppd body joined to one o
 - The VDDD-loss thresholds in the section Use, the VDD step response (+53 and -28 uV for
   100 mV at tt) and the range crossings are from schematic runs before the core was drawn
   (commit 6d96e6d).
-- The sign-off's CPU time misses the project's budget of 100 CPU-minutes. It is the one
-  open item on signoff/pending, with its best figure and its four attempts in the design
-  notes, section Sign-off time. No row of the specification is open.
+- No row of the specification and no item of the project is open: signoff/pending is
+  empty.

@@ -547,7 +547,12 @@ its extraction.
   0.3832 V, pass V_SD 0.302 V). trim_mc at tt 91 s to 73 s, drift 39 s to 21 s, headroom
   at slow_cold 34 s to 16 s. The trim deck with a 100 ns step limit was tried and left at
   50 ns: it saved a quarter of its time but its widest CMP_CLK pulse read 1.0065 us
-  instead of 1.0015 us, against the row's 1.01 us. Result: @CI5@.
+  instead of 1.0015 us, against the row's 1.01 us. Result: `bash .ci/run` on a clean
+  clone of commit 8114352 took 96.1 CPU-minutes (15 min 51 s on 8 cores), SIGNOFF PASS on
+  both configurations with every fault caught. Its spec table is the release run's of
+  commit 8092cf3 but for drift in the fourth digit (5.307 against 5.3077 ppm/C at tt,
+  5.7834 against 5.7842 at slow_cold), the trimmed point now being solved from another
+  seed.
 
 ## Co-simulation
 
