@@ -7,7 +7,8 @@ module tb_gembar_sar;
   localparam int  POWER_CYC  = 32;
   localparam int  SETTLE_CYC = 16;
 
-  // comparator offsets: none, and 3 sigma either way (sigma 0.46 mV in bench cmp_offset)
+  // comparator offsets: none, and 1.38 mV either way (3 times the 0.46 mV sigma that
+  // cmp_offset read on VREFT ramps; 3.2 times the 0.44 mV of its 8-bit search)
   real OFFSETS[3] = '{0.0, 1.38e-3, -1.38e-3};
 
   // threshold positions in codes with HALF shorted (7.25 is a quarter of a step above

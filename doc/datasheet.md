@@ -158,8 +158,9 @@ to 125 C:
 
 The row model holds the model within 2 mV of the transistors over temperature at each
 corner. The logic's self-checking bench, rtl/tb/tb_gembar_sar.sv, runs the search around
-the model with each corner's parameters and a comparator offset of 0 and ±1.38 mV (three
-sigma), and checks the code found against the model's best code.
+the model with each corner's parameters and a comparator offset of 0 and ±1.38 mV (more
+than three sigma of the comparator), and checks the code found against the model's best
+code.
 
 ## Plots
 
