@@ -140,9 +140,11 @@ The release bars, `signoff run --release` on both configurations at commit fa983
     SIGNOFF PASS gembar_core: 6 passed; not applicable: lef, rebuilt, goals
 
 Nothing is open: `signoff/pending` is empty. `bash .ci/run` on a clean clone of commit
-8114352, with an empty HOME, ended SIGNOFF PASS on both configurations in 15 min 51 s on
-8 cores and 96.1 CPU-minutes, within the 100 that CI is allowed (the design notes, section
-Sign-off time, give the five attempts).
+82d019b, with an empty HOME, ended SIGNOFF PASS on both configurations in 27 min 9 s on
+8 cores and 95.6 CPU-minutes, within the 100 that CI is allowed; its figures are those of
+the release run. The margin is small: the same code took 96.1 and 106.8 CPU-minutes in two
+earlier runs with eight simulations at once instead of four (the design notes, section
+Sign-off time, give the attempts and the measurements).
 
 ## Commands
 
@@ -167,7 +169,8 @@ Sign-off time, give the five attempts).
       make test
 
 - The sign-off, as CI runs it: `bash .ci/run` (builds everything, runs `make test`, then
-  `signoff run` on signoff/gembar.toml and signoff/gembar_core.toml, and prints its wall
+  `signoff run` on signoff/gembar.toml and signoff/gembar_core.toml with at most four
+  simulations at once, and prints its wall
   and CPU time at the end).
 
 - The blocks' own benches (preregulator, core, VPS margin, buffer, trim drivers, logic

@@ -554,6 +554,18 @@ its extraction.
   5.7834 against 5.7842 at slow_cold), the trimmed point now being solved from another
   seed.
 
+- **The same commit measured twice.** `bash .ci/run` on clean clones of 8114352 and
+  c9caea3 (the same code) took 96.1 and 106.8 CPU-minutes. Summed over the runs, trim_mc
+  took 1698 and 1973 s, drift 484 and 566 s, trim 337 and 417 s; trim_mc alone at tt
+  takes 73 s, and 81 to 94 s a run when eight run at once. CI now runs at most four at
+  once. Also tried: headroom's sweeps in 11 C steps instead of 3 C, since only their ends
+  are read; Newton lost the point in 19 of 20 samples at slow_cold and the runs fell to
+  gmin stepping (26 CPU-minutes for the 20). Result: `bash .ci/run` on a clean clone of
+  commit 82d019b with four runs at once took 95.6 CPU-minutes (27 min 9 s on 8 cores),
+  5300 s summed over the runs against 5404 and 6031 s with eight; its values.csv is the
+  same as that of 8114352. The margin is small against the spread seen between runs of
+  the same code.
+
 ## Co-simulation
 
 - **A search under d_cosim found code 0 with no error.** drift's search transient at
