@@ -10,11 +10,6 @@ SWEPT = [0, 8, 16, 24, 31]
 AGREE_V = gr.SWEEP_AGREE_V
 
 
-def code_pins(code):
-    return gr.SUPPLIES + gr.replace_lines(gr.PINS, {
-        gr.code_line(k): f"vl{k} lc{k} 0 {{{(code >> k) & 1}*vddd}}" for k in range(gm.NBITS)})
-
-
 def vout_at_code(nodes, code, vddd):
     vout = gr.op_at_code(f"curves_op_{code}", nodes, code, 0, (gm.RESET_CODE, 0), vddd)
     if vout is None:
@@ -30,7 +25,7 @@ def sweep(name, code, seeds):
     27 C. The sweeps may step gmin, as drift's do; the point at 27 C may not."""
     control = (["option temp=27", gr.NEWTON_ONLY] + gr.op_lines("v27") + [gr.NO_FALLBACK] +
                gr.sweep_lines("up", gr.T_UP) + gr.sweep_lines("dn", gr.T_DOWN))
-    out = gr.run_deck(name, "", "\n".join(control), nodesets=seeds, pins=code_pins(code),
+    out = gr.run_deck(name, "", "\n".join(control), nodesets=seeds, pins=gr.code_pins(code),
                       op_misses=True, dc_only=True)
     if "op_missed = 1" in out:
         return None

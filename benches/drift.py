@@ -68,13 +68,12 @@ def search_transient(nodes, vddd):
     return int(round(gr.read_figures(out, ["code"])["code"]))
 
 
-def sweep(code, nodes, nodesets, vddd, tag):
+def sweep(code, nodesets, tag):
     """VOUT at 27 C and {temperature: VOUT} at CODE with HALF in."""
     control = (["option temp=27", "op", "let x = 1e6*(v(vout) - 1.2)", 'echo "v27 = $&x"'] +
                gr.sweep_lines("up", gr.T_UP) + gr.sweep_lines("dn", gr.T_DOWN))
-    pins = gr.SUPPLIES + gr.replace_lines(gr.PINS, {
-        gr.code_line(k): f"vl{k} lc{k} 0 {{{(code >> k) & 1}*vddd}}" for k in range(gm.NBITS)})
-    out = gr.run_deck(tag, "", "\n".join(control), nodesets=nodesets, dc_only=True, pins=pins)
+    out = gr.run_deck(tag, "", "\n".join(control), nodesets=nodesets, dc_only=True,
+                      pins=gr.code_pins(code))
     v27 = 1.2 + 1e-6 * gr.read_figures(out, ["v27"])["v27"]
     return v27, gr.temperature_sweeps(out, v27, tag)
 
@@ -87,15 +86,13 @@ def main():
     # the trimmed state seeded from the search's power-up, each changed bit from a bit
     # already in that state; where Newton misses, a power-up at the code found
     try:
-        v27, curve = sweep(code, nodes, gr.code_nodesets(nodes, code, 0, gm.RESET_CODE, 1),
-                           vddd, "drift")
+        v27, curve = sweep(code, gr.code_nodesets(nodes, code, 0, gm.RESET_CODE, 1), "drift")
         half = v27 - v_shorted
         if not HALF_V[0] < half < HALF_V[1]:
             raise gr.RunError(f"drift: HALF in moves VOUT by {half * 1e3:.3f} mV at code {code}")
     except gr.RunError:
         trimmed = gr.power_up("drift_trimmed", code, hs=0, temp=27)
-        v27, curve = sweep(code, trimmed, gr.nodesets(trimmed, same_state=True), vddd,
-                           "drift_again")
+        v27, curve = sweep(code, gr.nodesets(trimmed, same_state=True), "drift_again")
         gr.check_agrees("drift", v27, trimmed)
 
     temps = gr.T_UP + gr.T_DOWN

@@ -184,6 +184,12 @@ def run_retried(tag, body, control_of, **kw):
                 raise
 
 
+def code_pins(code):
+    """SUPPLIES and PINS with the code lines held at CODE."""
+    return SUPPLIES + replace_lines(PINS, {
+        code_line(k): f"vl{k} lc{k} 0 {{{(code >> k) & 1}*vddd}}" for k in range(5)})
+
+
 def code_line(k):
     """The line of PINS that holds code line K at the reset code."""
     return f"vl{k} lc{k} 0 {{vddd}}" if (RESET_CODE >> k) & 1 else f"vl{k} lc{k} 0 0"
@@ -265,11 +271,12 @@ def read_seed(path):
         for line in f:
             parts = line.split()
             try:
-                nodes[parts[0]] = float(parts[1])
+                net, volts = parts[0], float(parts[1])
             except (IndexError, ValueError):
+                volts = math.nan
+            if len(parts) != 2 or not math.isfinite(volts):
                 raise RunError(f"{path}: not a 'net volts' line: {line.strip()}")
-            if len(parts) != 2 or not math.isfinite(nodes[parts[0]]):
-                raise RunError(f"{path}: not a 'net volts' line: {line.strip()}")
+            nodes[net] = volts
     if "vout" not in nodes:
         raise RunError(f"{path}: no vout")
     return nodes
@@ -280,16 +287,10 @@ def settled(tag, code=RESET_CODE, hs=0):
     the corner's seed, or from the macro's own power-up where Newton misses or lands
     outside the working state."""
     seed = read_seed(os.path.join(SEEDS, env("SIGNOFF_CORNER") + ".txt"))
-    vddd = float(env("SIGNOFF_VDDD"))
-    control = (["option temp=27", NEWTON_ONLY] + code_alters(code, vddd) +
-               ["op", "if $sim_status eq 0", "set filetype=ascii", f"write {tag}.raw",
-                'echo "vop = $&v(vout)"', "else", '  echo "op_missed = 1"', "end"])
-    out = run_deck(tag, "", "\n".join(control), nodesets=code_nodesets(seed, code, hs, RESET_CODE, 0),
-                   pins=pins_at(hs), op_misses=True, dc_only=True)
-    if "op_missed = 1" not in out:
-        nodes = read_last_point(os.path.join(env("SIGNOFF_DIR"), tag + ".raw"))
-        if WORKING_V[0] < nodes.get("vout", 0.0) < WORKING_V[1]:
-            return nodes
+    vout = op_at_code(tag, seed, code, hs, (RESET_CODE, 0), float(env("SIGNOFF_VDDD")),
+                      raw=tag + ".raw")
+    if vout is not None and WORKING_V[0] < vout < WORKING_V[1]:
+        return read_last_point(os.path.join(env("SIGNOFF_DIR"), tag + ".raw"))
     return power_up(tag + "_up", code, hs, temp=27)
 
 
@@ -403,12 +404,12 @@ def code_nodesets(nodes, code, hs, up_code, up_hs):
     return out
 
 
-def op_at_code(name, nodes, code, hs, up, vddd, temp=27):
+def op_at_code(name, nodes, code, hs, up, vddd, temp=27, raw=None):
     """VOUT at an operating point at CODE and HALF setting HS, solved by Newton in a deck of
-    its own (NAME) from the power-up NODES taken at UP = (code, hs); None where it does
-    not converge."""
+    its own (NAME) from the power-up NODES taken at UP = (code, hs), with RAW its node
+    voltages; None where it does not converge."""
     control = [f"option temp={temp}", NEWTON_ONLY]
-    out = run_deck(name, "", "\n".join(control + code_alters(code, vddd) + op_lines("vop")),
+    out = run_deck(name, "", "\n".join(control + code_alters(code, vddd) + op_lines("vop", raw)),
                    nodesets=code_nodesets(nodes, code, hs, *up), pins=pins_at(hs),
                    op_misses=True, dc_only=True)
     if "op_missed = 1" in out:
@@ -424,10 +425,12 @@ def nodesets(nodes, same_state=False):
     return {n: v for n, v in nodes.items() if not NO_NODESET.search(n)}
 
 
-def op_lines(tag):
-    """An operating point that prints VOUT as TAG, or op_missed = 1 and stops the deck."""
-    return ["op", "if $sim_status eq 0", f'  echo "{tag} = $&v(vout)"', "else",
-            '  echo "op_missed = 1"', "  quit", "end"]
+def op_lines(tag, raw=None):
+    """An operating point that prints VOUT as TAG (and with RAW writes its node voltages
+    there), or op_missed = 1 and stops the deck."""
+    write = ["  set filetype=ascii", f"  write {raw}"] if raw else []
+    return (["op", "if $sim_status eq 0"] + write + [f'  echo "{tag} = $&v(vout)"', "else",
+            '  echo "op_missed = 1"', "  quit", "end"])
 
 
 def read_figures(text, names):
