@@ -140,9 +140,9 @@ The release bars, `signoff run --release` on both configurations at commit fa983
     SIGNOFF PASS gembar_core: 6 passed; not applicable: lef, rebuilt, goals
 
 Nothing is open: `signoff/pending` is empty. `bash .ci/run` on a clean clone of commit
-82d019b, with an empty HOME, ended SIGNOFF PASS on both configurations in 27 min 9 s on
-8 cores and 95.6 CPU-minutes, within the 100 that CI is allowed; its figures are those of
-the release run. The margin is small: the same code took 96.1 and 106.8 CPU-minutes in two
+93b26ed, with an empty HOME, ended SIGNOFF PASS on both configurations in 27 min 10 s on
+8 cores and 94.5 CPU-minutes, within the 100 that CI is allowed (82d019b: 95.6); its
+figures are those of the release run. The margin is small: the same code took 96.1 and 106.8 CPU-minutes in two
 earlier runs with eight simulations at once instead of four (the design notes, section
 Sign-off time, give the attempts and the measurements).
 

@@ -563,8 +563,9 @@ its extraction.
   gmin stepping (26 CPU-minutes for the 20). Result: `bash .ci/run` on a clean clone of
   commit 82d019b with four runs at once took 95.6 CPU-minutes (27 min 9 s on 8 cores),
   5300 s summed over the runs against 5404 and 6031 s with eight; its values.csv is the
-  same as that of 8114352. The margin is small against the spread seen between runs of
-  the same code.
+  same as that of 8114352; commit 93b26ed, the same benches refactored, took 94.5
+  CPU-minutes (27 min 10 s) with the same values.csv. The margin is small against the
+  spread seen between runs of the same code.
 
 ## Co-simulation
 
