@@ -64,10 +64,10 @@ T {why: compensation zero near the VPS pole} 1560 -250 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 1760 -300 0 0 {name=RZ2 w=0.5e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 -330 0 0 {name=l29 lab=RZ_1}
 C {lab_pin.sym} 1760 -270 0 0 {name=l30 lab=XZ}
-C {sg13g2_pr/cap_cmim.sym} 1920 -300 0 0 {name=CC model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1920 -300 0 0 {name=CC model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1920 -330 0 0 {name=l31 lab=XZ}
 C {lab_pin.sym} 1920 -270 0 0 {name=l32 lab=VSS}
-T {why: dominant pole on XA, 2 pF} 1880 -250 0 0 0.12 0.12 {}
+T {why: dominant pole on XA, 4 pF; sized on the macro's VPS load, whose buffer supply current stops following VPS above about 60 kHz and leaves VPS on its capacitors alone near crossover} 1880 -250 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} 2080 -300 0 0 {name=CVPS model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2080 -330 0 0 {name=l33 lab=VPS}
 C {lab_pin.sym} 2080 -270 0 0 {name=l34 lab=VSS}

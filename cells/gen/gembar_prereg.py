@@ -107,7 +107,9 @@ pmos("MPPASS", "VPS", "PG", "VDD", "VDD", "40u", "2u", 4,
 nmos("MNC", "PG", "XAG", "SC", "1u", "2u", why="error node to pass control current; long device")
 chain("RDEG", "SC", "VSS", 7, RES_L, "degeneration 0.73 MOhm bounds the loop gain and lifts XA to about 1.2 V")
 chain("RZ", "XA", "XZ", 2, RES_L, "compensation zero near the VPS pole")
-cmim("CC", "XZ", "VSS", "36.5e-6", "36.5e-6", why="dominant pole on XA, 2 pF")
+cmim("CC", "XZ", "VSS", "51.6e-6", "51.6e-6",
+     why="dominant pole on XA, 4 pF; sized on the macro's VPS load, whose buffer supply current stops "
+         "following VPS above about 60 kHz and leaves VPS on its capacitors alone near crossover")
 cmim("CVPS", "VPS", "VSS", "58e-6", "58e-6", why="VPS decoupling 5 pF, rejection at 10 MHz")
 cmim("CK", "VDD", "K", "14e-6", "14e-6", why="start-up: K follows a VDD ramp while I0 is absent")
 nmos("MS", "VDD", "K", "XA", "2u", "1u", why="start-up follower lifts XA while K is high; off with K at VSS")
