@@ -10,21 +10,28 @@ import gembar_run as gr
 HALF_V = (0.5e-3, 2.5e-3)
 
 
+class Missed(Exception):
+    """An operating point of the search that Newton did not find."""
+
+
 def search(nodes, vddd):
     """The code found with HALF shorted and VOUT there, one operating point a deck for each
     trial; where one does not converge, the search runs in a transient."""
-    code, solved = 0, {}
-    for bit in reversed(range(gm.NBITS)):
-        trial = code + (1 << bit)
-        vout = gr.op_at_code(f"drift_vsearch_{bit}", nodes, trial, 1, (gm.RESET_CODE, 1), vddd)
+    solved = {}
+
+    def vout_at(trial):
+        vout = gr.op_at_code(f"drift_vsearch_{trial}", nodes, trial, 1, (gm.RESET_CODE, 1), vddd)
         if vout is None:
-            code, solved = search_transient(nodes, vddd), {}
-            break
-        solved[trial] = vout
+            raise Missed
         if trial == gm.RESET_CODE:
             gr.check_agrees("drift_search", vout, nodes)
-        if vout <= 1.2:
-            code = trial
+        solved[trial] = vout
+        return vout
+
+    try:
+        code = gm.sar_search(vout_at, 1.2)
+    except Missed:
+        code, solved = search_transient(nodes, vddd), {}
     if code not in solved:
         solved[code] = gr.op_at_code("drift_vfound", nodes, code, 1, (gm.RESET_CODE, 1), vddd)
         if solved[code] is None:

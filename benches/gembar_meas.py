@@ -23,19 +23,36 @@ def _finite(values, what):
     return out
 
 
-def sar_code(vout_by_code, vref, vos=0.0):
-    """Code that the search picks from VOUT at codes 0..31 with HALF shorted: each bit is
-    cleared where VOUT - vos > vref, vos being the comparator's offset, VOUT side positive."""
-    v = _finite(vout_by_code, "vout_by_code")
-    if len(v) != NCODES:
-        raise MeasureError(f"vout_by_code: {len(v)} values, want {NCODES}")
+def sar_search(vout_at, vref, vos=0.0):
+    """Code that the search picks, asking vout_at(code) for VOUT with HALF shorted at each
+    trial code only: each bit is cleared where VOUT - vos > vref, vos being the comparator's
+    offset, VOUT side positive."""
     vref, vos = _finite([vref, vos], "vref/vos")
     code = 0
     for bit in reversed(range(NBITS)):
-        code |= 1 << bit
-        if v[code] - vos > vref:
-            code &= ~(1 << bit)
+        trial = code | 1 << bit
+        if _finite([vout_at(trial)], f"vout at code {trial}")[0] - vos <= vref:
+            code = trial
     return code
+
+
+def sar_code(vout_by_code, vref, vos=0.0):
+    """sar_search over VOUT at codes 0..31 with HALF shorted."""
+    v = _finite(vout_by_code, "vout_by_code")
+    if len(v) != NCODES:
+        raise MeasureError(f"vout_by_code: {len(v)} values, want {NCODES}")
+    return sar_search(v.__getitem__, vref, vos)
+
+
+def superposed(vout_at_bits):
+    """VOUT at codes 0..31 from VOUT at code 0 and at each bit alone (codes 0, 1, 2, 4, 8,
+    16): each bit adds its own step, since VOUT follows R4 linearly and a bit puts its own
+    segment into R4."""
+    v = _finite(vout_at_bits, "vout_at_bits")
+    if len(v) != NBITS + 1:
+        raise MeasureError(f"vout_at_bits: {len(v)} values, want {NBITS + 1}")
+    steps = [x - v[0] for x in v[1:]]
+    return [v[0] + sum(w for k, w in enumerate(steps) if code >> k & 1) for code in range(NCODES)]
 
 
 def box_drift_ppm(temps, vout, vnom=1.2):

@@ -12,6 +12,9 @@ SAMPLE_US = 0.7
 # the comparator is powered as the search powers it; its kick on VOUT reaches VREFT too,
 # since the tester's VREFT is VOUT less the search's offset code
 SETTLE_US = 20
+# the latch's decisions take nine tenths of the run's time steps; at reltol 1e-3 the trip
+# code agreed with 1e-4 within two steps of 31 uV in 60 samples, in 16 s instead of 37 s
+OFFSET_RELTOL = "option reltol=1e-3"
 
 
 def tester(vddd, start_us, image):
@@ -40,19 +43,30 @@ def tester(vddd, start_us, image):
     return changes, control, saves, lsb
 
 
-def code_sweep(nodes, vddd):
-    """VOUT for every code with HALF shorted, and at the reset code with HALF in: one
-    operating point a deck, each from the power-up's nets set to its code; where one does
-    not converge, a transient through the codes."""
+# VOUT at code 0, at each bit alone and at code 31 with HALF shorted; every other code is
+# their superposition, checked at code 31 and at each code that the search visits
+BASIS = [0] + [1 << k for k in range(gm.NBITS)]
+SUPERPOSE_V = 0.2e-3
+
+
+def basis_points(nodes, vddd):
+    """{code: VOUT} with HALF shorted at the BASIS codes and code 31, and VOUT at the reset
+    code with HALF in: one operating point a deck, each from the power-up's nets set to
+    its code; None where one does not converge."""
     reset = gm.RESET_CODE
-    points = [(c, 1, f"vs_{c}") for c in range(gm.NCODES)] + [(reset, 0, "vi_16")]
     found = {}
-    for code, hs, tag in points:
-        found[tag] = gr.op_at_code(f"trim_mc_{tag}", nodes, code, hs, (reset, 1), vddd)
-        if found[tag] is None:
-            break
-    else:
-        return [found[f"vs_{c}"] for c in range(gm.NCODES)], found["vi_16"]
+    for code in BASIS + [gm.NCODES - 1]:
+        found[code] = gr.op_at_code(f"trim_mc_vs_{code}", nodes, code, 1, (reset, 1), vddd)
+        if found[code] is None:
+            return None, None
+    half_in = gr.op_at_code("trim_mc_vi_16", nodes, reset, 0, (reset, 1), vddd)
+    return (found, half_in) if half_in is not None else (None, None)
+
+
+def stepped_sweep(nodes):
+    """VOUT at every code with HALF shorted and at the reset code with HALF in, from one
+    transient through the codes."""
+    reset = gm.RESET_CODE
     order = list(range(reset + 1)) + [reset] + list(range(reset + 1, gm.NCODES))
     steps = [(c, 0 if k == reset + 1 else 1, 2 * gr.STEP_US if k == 0 else gr.STEP_US)
              for k, c in enumerate(order)]
@@ -63,11 +77,11 @@ def code_sweep(nodes, vddd):
             vs[c] = v
         else:
             half_in = v
-    return vs, half_in
+    return dict(enumerate(vs)), half_in
 
 
 def offset_control(vddd, end_us, integration):
-    return "\n".join(["alterparam hs=1", "reset", "option temp=27"] +
+    return "\n".join(["alterparam hs=1", "reset", "option temp=27", OFFSET_RELTOL] +
                      gr.code_alters(gm.RESET_CODE, vddd) + integration +
                      [f"tran 10n {end_us}u 0 50n"])
 
@@ -76,8 +90,13 @@ def main():
     vddd = float(gr.env("SIGNOFF_VDDD"))
     reset = gm.RESET_CODE
     nodes = gr.settled("trim_mc_up", reset, hs=1)
-    vs, half_in = code_sweep(nodes, vddd)
-    gr.check_agrees("trim_mc_codes", vs[reset], nodes)
+    measured, half_in = basis_points(nodes, vddd)
+    if measured is None:
+        measured, half_in = stepped_sweep(nodes)
+        sweep = [measured[c] for c in range(gm.NCODES)]
+    else:
+        sweep = gm.superposed([measured[c] for c in BASIS])
+    gr.check_agrees("trim_mc_codes", measured[reset], nodes)
 
     start_us = 1 + SETTLE_US
     changes, tail, saves, lsb = tester(vddd, start_us, gr.sar_image("offset_sar", BITS))
@@ -95,13 +114,24 @@ def main():
         raise gr.RunError(f"trim_mc: the comparator's trip lies outside VOUT +- {SPAN_V / 2 * 1e3} mV")
     vos = SPAN_V / 2 - (round(found) + 0.5) * lsb
 
+    def vout_at(code):
+        if code not in measured:
+            measured[code] = gr.op_at_code(f"trim_mc_vs_{code}", nodes, code, 1, (reset, 1), vddd)
+            if measured[code] is None:
+                raise gr.RunError(f"trim_mc: no operating point at code {code} with HALF shorted")
+        return measured[code]
+
+    code = gm.sar_search(vout_at, 1.2, vos)
+    off = max(abs(v - sweep[c]) for c, v in measured.items())
+    if off > SUPERPOSE_V:
+        raise gr.RunError(f"trim_mc: a solved code lies {off * 1e3:.3f} mV off the bits' sum")
+
     # HALF's step is the same at every code: the core's current is V_T ln 6 / R3 whatever
     # R4 is
-    half = half_in - vs[reset]
-    code = gm.sar_code(vs, 1.2, vos)
-    lo, hi = gm.steps_lsb(vs)
-    step = (vs[-1] - vs[0]) / (gm.NCODES - 1)
-    print(f"err_mv = {abs(vs[code] + half - 1.2) * 1e3:.4f}")
+    half = half_in - measured[reset]
+    lo, hi = gm.steps_lsb(sweep)
+    step = (sweep[-1] - sweep[0]) / (gm.NCODES - 1)
+    print(f"err_mv = {abs(measured[code] + half - 1.2) * 1e3:.4f}")
     print(f"code = {code}")
     print(f"vos_mv = {vos * 1e3:.4f}")
     print(f"untrimmed_mv = {(half_in - 1.2) * 1e3:.3f}")
@@ -109,6 +139,8 @@ def main():
     print(f"step_min_lsb = {lo:.3f}")
     print(f"step_max_lsb = {hi:.3f}")
     print(f"half_lsb = {half / step:.3f}")
+    print(f"superposed_uv = {off * 1e6:.1f}")
+    print(f"solved_codes = {len(measured)}")
 
 
 if __name__ == "__main__":

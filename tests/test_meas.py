@@ -49,6 +49,44 @@ def test_sar_code_bad_input():
         gm.sar_code(bad, 1.2)
 
 
+def test_sar_search_asks_only_the_trial_codes():
+    v = ramp(1.16)
+    asked = []
+
+    def vout_at(code):
+        asked.append(code)
+        return v[code]
+
+    assert gm.sar_search(vout_at, 1.2) == 14
+    assert asked == [16, 8, 12, 14, 15]
+    assert gm.sar_search(v.__getitem__, 1.2, vos=LSB) == gm.sar_code(v, 1.2, vos=LSB) == 15
+
+
+def test_sar_search_bad_value():
+    with pytest.raises(gm.MeasureError):
+        gm.sar_search(lambda code: float("nan"), 1.2)
+    with pytest.raises(gm.MeasureError):
+        gm.sar_search(lambda code: "1.2x", 1.2)
+
+
+def test_superposed_known_answer():
+    steps = [0.0026, 0.0027, 0.0055, 0.0108, 0.0217]
+    bits = [1.16] + [1.16 + w for w in steps]
+    v = gm.superposed(bits)
+    assert len(v) == 32
+    assert v[0] == 1.16 and v[16] == pytest.approx(1.16 + 0.0217)
+    assert v[5] == pytest.approx(1.16 + 0.0026 + 0.0055)
+    assert v[31] == pytest.approx(1.16 + sum(steps))
+    assert gm.superposed([1.16 + LSB * c for c in (0, 1, 2, 4, 8, 16)]) == pytest.approx(ramp(1.16))
+
+
+def test_superposed_bad_input():
+    with pytest.raises(gm.MeasureError):
+        gm.superposed([1.16, 1.17, 1.18, 1.19, 1.2])
+    with pytest.raises(gm.MeasureError):
+        gm.superposed([1.16, 1.17, float("nan"), 1.19, 1.2, 1.21])
+
+
 def test_box_drift_known_answer():
     temps = [-40, 27, 125]
     vout = [1.2, 1.2 + 0.00198, 1.2 + 0.001]
