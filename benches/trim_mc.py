@@ -13,7 +13,7 @@ SAMPLE_US = 0.7
 # since the tester's VREFT is VOUT less the search's offset code
 SETTLE_US = 20
 # the latch's decisions take nine tenths of the run's time steps; at reltol 1e-3 the trip
-# code agreed with 1e-4 within two steps of 31 uV in 60 samples, in 16 s instead of 37 s
+# code agreed with 1e-4 within one step of 31 uV in 60 samples, in 16 s instead of 37 s
 OFFSET_RELTOL = "option reltol=1e-3"
 
 

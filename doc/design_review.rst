@@ -75,7 +75,8 @@ From "GEMBAR design review of the plan".
      - trim switch resistance makes the weights non-binary
      - each segment, HALF included, in series with an always-on switch equal to its
        shorting switch
-     - trim_mc prints step_min_lsb, step_max_lsb and half_lsb of each sample's code sweep
+     - trim_mc prints step_min_lsb, step_max_lsb and half_lsb of each sample's code steps
+       (from each bit's own step)
      - closed: steps 0.868 to 1.039 LSB and HALF 0.529 to 0.546 LSB over 20 samples at tt
        (run of record)
 
@@ -104,10 +105,11 @@ design as built.
    0 V with the comparator on and prints the highest latch input voltage (row
    cmp_latch_swing, at most 1.0 V). Status: fixed.
 
-Review of the landed design (R1 to R9)
---------------------------------------
+Review of the landed design (R1 to R10)
+---------------------------------------
 
-Each finding was shown by a run of an earlier revision (commit 445b37b).
+Each finding was shown by a run of an earlier revision (commit 445b37b; R10 of commit
+04cea67).
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +219,10 @@ Each finding was shown by a run of an earlier revision (commit 445b37b).
        trim_cmp_clk_widest; the logic bench's RST_N restart case (cosim)
      - closed: DONE 119.5 us after TRIM_EN, 0.0038 cycles at most from the RTL's count,
        five CMP_CLK pulses 1 to 1.0015 us wide at every corner (run of record)
+   * - R10
+     - prereg_pm met only on a resistive bench load; VPS loaded by the macro's blocks gave
+       39.4 deg at fast_hot
+     - medium
+     - CC 4 pF; the loop bench probes the macro
+     - row prereg_pm
+     - closed: 64.2 deg worst (CI run of 77ba6d5)

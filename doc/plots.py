@@ -107,8 +107,9 @@ def drift_curve(folder):
         start, stop, step = (number(x, deck) for x in (start, stop, step))
         count = int(round((stop - start) / step)) + 1
         values = {}
+        # the sweeps print VOUT - 1.2 V in microvolts
         for m in re.finditer(rf"^{tag}_(\d+) = (\S+)\s*$", text, re.M):
-            values[int(m.group(1))] = number(m.group(2), log)
+            values[int(m.group(1))] = 1.2 + 1e-6 * number(m.group(2), log)
         if sorted(values) != list(range(count)):
             raise PlotError(f"{log}: {len(values)} values of {tag}, want {count}")
         points += [(start + i * step, values[i]) for i in range(count)]

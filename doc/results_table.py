@@ -19,7 +19,7 @@ TRIM = {
     "drift_mc": "after", "drift_tt_stretch": "after",
     "psrr_1k": "before (code 10000)", "psrr_10m": "before (code 10000)",
     "psrr_1k_stretch": "before (code 10000)", "buffer_pm": "before (code 10000)",
-    "prereg_pm": "no trim", "core_pm": "before (code 10000)",
+    "prereg_pm": "before (code 10000)", "core_pm": "before (code 10000)",
     "startup": "before (code 10000)", "startup_state": "before (code 10000)",
     "idd": "before (code 10000)", "npn_vce": "before (code 10000)",
     "cmp_offset": "no trim", "model": "before (code 10000)",

@@ -50,101 +50,101 @@ fixes `doc/design-notes.md`.
 
 ## Results
 
-Every row of the specification's locked limits and every project row, from one run:
-`signoff run signoff/gembar.toml --release -j 8` on commit fa983cd, at the corners tt
-(3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and npn) and fast_hot (ff,
-3.6 V, 125 C, bcs), with 20 fixed-seed mismatch samples where a row asks for them. "With
-the core extracted" marks a row whose bench simulates gembar_core from its extracted
-layout (build/extracted/gembar_core_sim.spice) and the other blocks from their schematics
-with estimated wire loads; "on the schematic" alone marks a bench without the core.
-"Before (code 10000)" is the untrimmed reset code with HALF in. The tables are typed out
-by `doc/results_table.py` from that run's `spec/table.md`.
+Every row of the specification's locked limits and every project row, from one run: `bash
+.ci/run` on a clean clone of commit 77ba6d5 (its `signoff run signoff/gembar.toml -j 4`),
+at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and npn) and
+fast_hot (ff, 3.6 V, 125 C, bcs), with 20 fixed-seed mismatch samples where a row asks for
+them. "With the core extracted" marks a row whose bench simulates gembar_core from its
+extracted layout (build/extracted/gembar_core_sim.spice) and the other blocks from their
+schematics with estimated wire loads; "on the schematic" alone marks a bench without the
+core. "Before (code 10000)" is the untrimmed reset code with HALF in. The tables are typed
+out by `doc/results_table.py` from that run's `spec/table.md`.
 
 | Row | Limit | Worst | Where | Trim | View, status | Run |
 |---|---|---|---|---|---|---|
-| trim_tt | at most 5 mV | 1.127 mV | tt temp=27 | after | met on the schematic with the core extracted | release run of commit fa983cd |
-| trim | at most 5 mV | 1.127 mV | tt temp=27 | after | met on the schematic with the core extracted | release run of commit fa983cd |
-| trim_mc | at most 5 mV | 1.94 mV | tt sample 16 | after | met on the schematic with the core extracted | release run of commit fa983cd |
-| drift | at most 50 ppm/C | 7.7515 ppm/C | fast_hot | after | met on the schematic with the core extracted | release run of commit fa983cd |
-| drift_mc | at most 50 ppm/C | 20.719 ppm/C | tt sample 18 | after | met on the schematic with the core extracted | release run of commit fa983cd |
-| drift_tt_stretch | at most 25 ppm/C | 5.307 ppm/C | tt | after | met on the schematic with the core extracted (stretch) | release run of commit fa983cd |
-| psrr_1k | at least 60 dB | 131.54 dB | slow_cold | before (code 10000) | met on the schematic with the core extracted | release run of commit fa983cd |
-| psrr_10m | at least 30 dB | 86.92 dB | fast_hot | before (code 10000) | met on the schematic with the core extracted | release run of commit fa983cd |
-| psrr_1k_stretch | at least 70 dB | 131.54 dB | slow_cold | before (code 10000) | met on the schematic with the core extracted (stretch) | release run of commit fa983cd |
-| buffer_pm | at least 55 deg | 73.835 deg | fast_hot | before (code 10000) | met on the schematic with the core extracted | release run of commit fa983cd |
-| prereg_pm | at least 45 deg | 61.344 deg | fast_hot | no trim | met on the schematic | release run of commit fa983cd |
-| core_pm | at least 45 deg | 89.858 deg | fast_hot | before (code 10000) | met on the schematic with the core extracted | release run of commit fa983cd |
-| startup | at most 1 % | 0 % | tt | before (code 10000) | met on the schematic with the core extracted | release run of commit fa983cd |
-| startup_state | at least 1.1 V | 1.1934 V | fast_hot | before (code 10000) | met on the schematic with the core extracted | release run of commit fa983cd |
-| idd | at most 60 uA | 30.392 uA | tt | before (code 10000) | met on the schematic with the core extracted | release run of commit fa983cd |
-| npn_vce | at most 1.2 V | 0.7574 V | slow_cold | before (code 10000) | met on the schematic with the core extracted | release run of commit fa983cd |
-| cmp_offset | at most 1 mV | 0.43643 mV | tt, sigma of 20 samples | no trim | met on the schematic | release run of commit fa983cd |
-| model | at most 2 mV | 0.6243 mV | slow_cold | before (code 10000) | met (model against transistors) | release run of commit fa983cd |
-| logic_bench | at most 0  | 0  | tt | no trim | met (RTL in Icarus) | release run of commit fa983cd |
-| logic_reset | at most 0  | 0  | tt | no trim | met (RTL in Icarus) | release run of commit fa983cd |
-| flow_violations | at most 0  | 0  | tt | no trim | met (routed netlist) | release run of commit fa983cd |
-| flow_slack_slow | at least 0 ns | 0.2784 ns | tt | no trim | met (routed netlist) | release run of commit fa983cd |
-| flow_slack_fast | at least 0 ns | 0.1173 ns | tt | no trim | met (routed netlist) | release run of commit fa983cd |
+| trim_tt | at most 5 mV | 1.127 mV | tt temp=27 | after | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| trim | at most 5 mV | 1.127 mV | tt temp=27 | after | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| trim_mc | at most 5 mV | 1.94 mV | tt sample 16 | after | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| drift | at most 50 ppm/C | 7.7515 ppm/C | fast_hot | after | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| drift_mc | at most 50 ppm/C | 20.719 ppm/C | tt sample 18 | after | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| drift_tt_stretch | at most 25 ppm/C | 5.307 ppm/C | tt | after | met on the schematic with the core extracted (stretch) | CI run of commit 77ba6d5 |
+| psrr_1k | at least 60 dB | 125.7 dB | slow_cold | before (code 10000) | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| psrr_10m | at least 30 dB | 86.902 dB | fast_hot | before (code 10000) | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| psrr_1k_stretch | at least 70 dB | 125.7 dB | slow_cold | before (code 10000) | met on the schematic with the core extracted (stretch) | CI run of commit 77ba6d5 |
+| buffer_pm | at least 55 deg | 73.784 deg | fast_hot | before (code 10000) | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| prereg_pm | at least 45 deg | 64.23 deg | fast_hot | before (code 10000) | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| core_pm | at least 45 deg | 89.838 deg | fast_hot | before (code 10000) | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| startup | at most 1 % | 0 % | tt | before (code 10000) | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| startup_state | at least 1.1 V | 1.1934 V | fast_hot | before (code 10000) | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| idd | at most 60 uA | 30.392 uA | tt | before (code 10000) | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| npn_vce | at most 1.2 V | 0.75738 V | slow_cold | before (code 10000) | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| cmp_offset | at most 1 mV | 0.43643 mV | tt, sigma of 20 samples | no trim | met on the schematic | CI run of commit 77ba6d5 |
+| model | at most 2 mV | 0.6243 mV | slow_cold | before (code 10000) | met (model against transistors) | CI run of commit 77ba6d5 |
+| logic_bench | at most 0  | 0  | tt | no trim | met (RTL in Icarus) | CI run of commit 77ba6d5 |
+| logic_reset | at most 0  | 0  | tt | no trim | met (RTL in Icarus) | CI run of commit 77ba6d5 |
+| flow_violations | at most 0  | 0  | tt | no trim | met (routed netlist) | CI run of commit 77ba6d5 |
+| flow_slack_slow | at least 0 ns | 0.2784 ns | tt | no trim | met (routed netlist) | CI run of commit 77ba6d5 |
+| flow_slack_fast | at least 0 ns | 0.1173 ns | tt | no trim | met (routed netlist) | CI run of commit 77ba6d5 |
 
 | Project row | Limit | Worst | Where | Status | Run |
 |---|---|---|---|---|---|
-| trim_done_cycles | at least -0.1, at most 0.1 cycles | 0.0038 cycles | slow_cold temp=27 | met on the schematic with the core extracted | release run of commit fa983cd |
-| trim_cmp_clk_pulses | at least 5, at most 5 pulses | 5 pulses | tt temp=27 | met on the schematic with the core extracted | release run of commit fa983cd |
-| trim_cmp_clk_narrowest | at least 0.99 us | 1 us | tt temp=27 | met on the schematic with the core extracted | release run of commit fa983cd |
-| trim_cmp_clk_widest | at most 1.01 us | 1.0015 us | tt temp=27 | met on the schematic with the core extracted | release run of commit fa983cd |
-| psrr_min | at least 50 dB | 56.998 dB | fast_hot | met on the schematic with the core extracted | release run of commit fa983cd |
-| startup_mc | at most 1 % | 0 % | tt sample 1 | met on the schematic with the core extracted | release run of commit fa983cd |
-| startup_state_mc | at least 1.1 V | 1.184 V | tt sample 5 | met on the schematic with the core extracted | release run of commit fa983cd |
-| startup_slow_state | at least 1.1 V | 1.1934 V | fast_hot | met on the schematic with the core extracted | release run of commit fa983cd |
-| startup_slow_vce | at most 1.2 V | 0.74336 V | slow_cold | met on the schematic with the core extracted | release run of commit fa983cd |
-| headroom_cold_mc | at least 0.25 V | 0.3832 V | slow_cold sample 19 | met on the schematic with the core extracted | release run of commit fa983cd |
-| headroom_hot_mc | at least 0.2 V | 0.302 V | slow_cold sample 20 | met on the schematic with the core extracted | release run of commit fa983cd |
-| cmp_offset_bound | at most 0.73 mV | 0.43643 mV | tt, sigma of 20 samples | met on the schematic | release run of commit fa983cd |
-| cmp_latch_swing | at most 1 V | 0.81383 V | fast_hot | met on the schematic | release run of commit fa983cd |
-| cmp_latch_powerup | at most 0.1 V | 2.0768e-05 V | fast_hot | met on the schematic | release run of commit fa983cd |
-| trimdrv_preset_mc | at most 1.5 V | 0.58283 V | fast_hot sample 4 | met on the schematic | release run of commit fa983cd |
-| trimdrv_force_mc | at most 1.8 V | 1 V | fast_hot sample 1 | met on the schematic | release run of commit fa983cd |
-| trimdrv_force | at most 1.8 V | 1.4639 V | slow_cold | met on the schematic | release run of commit fa983cd |
-| vddd_loss_drivers | at most 0  | 0  | tt | met on the schematic with the core extracted | release run of commit fa983cd |
-| vddd_loss_vout | at most 0.5 mV | 0.00030878 mV | fast_hot | met on the schematic with the core extracted | release run of commit fa983cd |
-| vddd_loss_surge | at most 5 uA | 0.99883 uA | fast_hot | met on the schematic with the core extracted | release run of commit fa983cd |
-| vddd_loss_iddd | at most 2 uA | 0.37377 uA | fast_hot | met on the schematic with the core extracted | release run of commit fa983cd |
-| vddd_loss_latch | at most 0.1 V | 2.0768e-05 V | fast_hot | met on the schematic with the core extracted | release run of commit fa983cd |
+| trim_done_cycles | at least -0.1, at most 0.1 cycles | 0.0038 cycles | slow_cold temp=27 | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| trim_cmp_clk_pulses | at least 5, at most 5 pulses | 5 pulses | tt temp=27 | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| trim_cmp_clk_narrowest | at least 0.99 us | 1 us | tt temp=27 | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| trim_cmp_clk_widest | at most 1.01 us | 1.0015 us | tt temp=27 | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| psrr_min | at least 50 dB | 57.402 dB | fast_hot | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| startup_mc | at most 1 % | 0 % | tt sample 1 | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| startup_state_mc | at least 1.1 V | 1.184 V | tt sample 5 | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| startup_slow_state | at least 1.1 V | 1.1934 V | fast_hot | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| startup_slow_vce | at most 1.2 V | 0.74398 V | slow_cold | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| headroom_cold_mc | at least 0.25 V | 0.3832 V | slow_cold sample 19 | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| headroom_hot_mc | at least 0.2 V | 0.302 V | slow_cold sample 20 | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| cmp_offset_bound | at most 0.73 mV | 0.43643 mV | tt, sigma of 20 samples | met on the schematic | CI run of commit 77ba6d5 |
+| cmp_latch_swing | at most 1 V | 0.81385 V | fast_hot | met on the schematic | CI run of commit 77ba6d5 |
+| cmp_latch_powerup | at most 0.1 V | 2.0768e-05 V | fast_hot | met on the schematic | CI run of commit 77ba6d5 |
+| trimdrv_preset_mc | at most 1.5 V | 0.58283 V | fast_hot sample 4 | met on the schematic | CI run of commit 77ba6d5 |
+| trimdrv_force_mc | at most 1.8 V | 1 V | fast_hot sample 1 | met on the schematic | CI run of commit 77ba6d5 |
+| trimdrv_force | at most 1.8 V | 1.4639 V | slow_cold | met on the schematic | CI run of commit 77ba6d5 |
+| vddd_loss_drivers | at most 0  | 0  | tt | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| vddd_loss_vout | at most 0.5 mV | 0.00030876 mV | fast_hot | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| vddd_loss_surge | at most 5 uA | 0.8643 uA | fast_hot | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| vddd_loss_iddd | at most 2 uA | 0.37377 uA | fast_hot | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| vddd_loss_latch | at most 0.1 V | 2.0768e-05 V | fast_hot | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
 
-The drawn core's own configuration passed in the same release: zero DRC errors, a unique
-LVS match, core_startup met at the three corners on signoff's extraction of the core
-alone, and both of its planted faults caught.
+The drawn core's own configuration passed in the same run: zero DRC errors, a unique LVS
+match, core_startup met at the three corners on signoff's extraction of the core alone,
+and both of its planted faults caught.
 
 Every planted fault is caught: Q11 short of one row of 12 units (row trim_tt), the
 comparator's sense inverted in the logic (row logic_bench), the core's start-up injector
 tied off (row core_startup) and an npn emitter left unconnected in the layout (lvs). The
 design notes, section Planted faults, give what each one moves.
 
-### Release
+### Sign-off run and release
 
-The release bars, `signoff run --release` on both configurations at commit fa983cd, end
-(the lines other than N/A and notes):
+That run ends (the lines other than N/A and notes):
 
-    PASS  lock         2 of 2 items passed, 0 s
-    PASS  spec         43 of 43 items passed, 784 s
-    PASS  faults       2 of 2 items passed, 104 s
-    SIGNOFF PASS gembar: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+    PASS  spec         43 of 43 items passed, 1446 s
+    PASS  faults       2 of 2 items passed, 108 s
+    SIGNOFF PASS gembar: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 
-    PASS  lock         2 of 2 items passed, 0 s
     PASS  pex          1 of 1 items passed, 3 s
     PASS  lvs          2 of 2 items passed, 3 s
-    PASS  drc          1 of 1 items passed, 9 s
-    PASS  spec         2 of 2 items passed, 12 s
-    PASS  faults       2 of 2 items passed, 13 s
+    PASS  drc          1 of 1 items passed, 10 s
+    PASS  spec         2 of 2 items passed, 15 s
+    PASS  faults       2 of 2 items passed, 22 s
     figures: gembar_core.area_um2=77146
-    SIGNOFF PASS gembar_core: 6 passed; not applicable: lef, rebuilt, goals
+    SIGNOFF PASS gembar_core: 5 passed; not applicable: lock, lef, rebuilt, goals
+    CI time: wall 28 min 5 s, CPU 100.2 min (6012 s)
 
-Nothing is open: `signoff/pending` is empty. `bash .ci/run` on a clean clone of commit
-93b26ed, with an empty HOME, ended SIGNOFF PASS on both configurations in 27 min 10 s on
-8 cores and 94.5 CPU-minutes, within the 100 that CI is allowed (82d019b: 95.6); its
-figures are those of the release run. The margin is small: the same code took 96.1 and 106.8 CPU-minutes in two
-earlier runs with eight simulations at once instead of four (the design notes, section
-Sign-off time, give the attempts and the measurements).
+A clean clone has no ../shared/lock, so its lock check is not applicable; `signoff lock` in
+the working tree passes. The run took 100.2 CPU-minutes of the 120 that CI is allowed
+(the design notes, section Sign-off time, give the attempts and the measurements).
+
+signoff/pending lists the blocks still to be drawn and the assembled macro, each with its
+locked row, so no release is cut until they are built. The last release bars,
+`signoff run --release` on both configurations at commit fa983cd, passed before
+prereg_pm's bench loaded VPS with the macro's own blocks.
 
 ## Commands
 

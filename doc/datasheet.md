@@ -6,11 +6,11 @@ within 5 mV of 1.2 V after a production trim at 27 C, from -40 to 125 C, on a 3.
 drivers run from a preregulated pseudo-supply, VPS (about 2.4 V), so the rail's ripple
 reaches the reference only through the preregulator's loop and the output filter.
 
-Every figure below comes from one run, `signoff run signoff/gembar.toml --release` on
-commit fa983cd (last lines in the README), unless the line names another run. It is a
-transistor-level figure with the core, gembar_core, simulated from its extracted layout
-and every other block from its schematic with estimated wire loads, except where the
-table says model or logic.
+Every figure below comes from one run, `bash .ci/run` on a clean clone of commit 77ba6d5
+(its `signoff run signoff/gembar.toml`, last lines in the README), unless the line names
+another run. It is a transistor-level figure with the core, gembar_core, simulated from
+its extracted layout and every other block from its schematic with estimated wire loads,
+except where the table says model or logic.
 
 ## Pins
 
@@ -61,35 +61,35 @@ the other blocks from their schematics; "schematic" marks a bench without the co
 | Parameter | Condition | Trim | View | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|---|---|---|
 | VOUT | search in the whole circuit's transient, 27 C | after | extracted, logic under d_cosim | 1.19887 | 1.19953 | 1.20075 | V |
-| \|VOUT - 1.2 V\| | same | after | same | 1.127 | 0.471 | 0.753 | mV |
+| \|VOUT - 1.2 V\| | same | after | same | 1.127 | 0.472 | 0.753 | mV |
 | Code found | same | | same | 16 | 14 | 18 | |
-| \|VOUT - 1.2 V\| under mismatch, worst of 20 | tt, 27 C, the code the search picks with the sample's comparator offset | after | extracted | 1.94 | | | mV |
+| \|VOUT - 1.2 V\| under mismatch, worst of 20 | 27 C, the code the search picks with the sample's comparator offset | after | extracted | 1.94 | 1.80 | 1.80 | mV |
 | VOUT - 1.2 V | 27 C, code 10000, HALF in | before | extracted | -1.13 | +2.56 | -6.61 | mV |
-| VOUT - 1.2 V under mismatch | tt, 27 C, code 10000, 20 samples | before | extracted | -16.0 to +26.8 | | | mV |
-| Code found under mismatch | tt, 20 samples | | extracted | 6 to 22 | | | |
-| Code step | tt, 20 samples, in mean LSBs (about 2.7 mV) | | extracted | 0.914 to 1.027 | | | LSB |
+| VOUT - 1.2 V under mismatch | 27 C, code 10000, 20 samples | before | extracted | -16.0 to +26.8 | -9.9 to +32.8 | -19.6 to +23.2 | mV |
+| Code found under mismatch | 20 samples | | extracted | 6 to 22 | 4 to 20 | 8 to 24 | |
+| Code step | 20 samples, in mean LSBs (about 2.7 mV), from each bit's own step | | extracted | 0.906 to 1.030 | 0.907 to 1.030 | 0.906 to 1.025 | LSB |
 | Drift, box method | -40 to 125 C | after | extracted | 5.31 | 5.78 | 7.75 | ppm/C |
-| Drift under mismatch, worst of 20 | tt, -40 to 125 C | after | extracted | 20.7 | | | ppm/C |
-| PSRR, VDD to VOUT | 1 kHz, 10 pF | before | extracted | 136.1 | 131.5 | 142.0 | dB |
+| Drift under mismatch, worst of 20 | -40 to 125 C | after | extracted | 20.7 | 15.2 | 18.2 | ppm/C |
+| PSRR, VDD to VOUT | 1 kHz, 10 pF | before | extracted | 130.3 | 125.7 | 136.2 | dB |
 | PSRR, VDD to VOUT | 10 MHz, 10 pF | before | extracted | 87.5 | 87.9 | 86.9 | dB |
-| PSRR, lowest from 10 Hz to 10 MHz | at the frequency given | before | extracted | 58.7 (335 kHz) | 59.7 (282 kHz) | 57.0 (422 kHz) | dB |
+| PSRR, lowest from 10 Hz to 10 MHz | at the frequency given | before | extracted | 58.7 (266 kHz) | 59.4 (211 kHz) | 57.4 (316 kHz) | dB |
 | Supply current | VDD and VDDD, comparator off | before | extracted | 30.4 | 22.6 | 43.0 | uA |
 | Settling after a 10 us VDD ramp | 50 us after its end | before | extracted | < 0.001 | < 0.001 | < 0.001 | % |
 | Largest npn13G2 V_CE | 10 us and 1 ms VDD ramps, steady state | before | extracted | 0.66 | 0.76 | 0.51 | V |
-| Buffer phase margin | filter, 10 pF and the comparator's input | before | extracted | 80.4 | 85.5 | 73.8 | deg |
-| Core loop phase margin | | before | extracted | 90.2 | 90.5 | 89.9 | deg |
-| Preregulator loop phase margin | | | schematic | 66.9 | 71.1 | 61.3 | deg |
+| Buffer phase margin | filter, 10 pF and the comparator's input | before | extracted | 80.3 | 85.5 | 73.8 | deg |
+| Core loop phase margin | | before | extracted | 90.2 | 90.5 | 89.8 | deg |
+| Preregulator loop phase margin | VPS loaded by the core, buffer and trim drivers, 10 pF on VOUT | before | extracted | 71.8 | 77.7 | 64.2 | deg |
 | Comparator offset, sigma | tt, 20 samples, comparator alone | | schematic | 0.44 | | | mV |
-| Comparator offset in the macro | tt, 20 samples | | extracted | -0.80 to +0.89 | | | mV |
+| Comparator offset in the macro | 20 samples | | extracted | -0.80 to +0.89 | -0.64 to +0.89 | -1.11 to +0.83 | mV |
 | Comparator kick on VOUT | EN edges, largest and 10 us later | | schematic | 51.8 and 0.12 | 52.6 and 0.12 | 50.3 and 0.12 | mV |
 | Model against transistors | -40 to 125 C, code 10000 | before | model | 0.42 | 0.62 | 0.32 | mV |
 | Trim time | TRIM_EN to DONE, 1 MHz clock | | extracted, logic under d_cosim | 119.5 | 119.5 | 119.5 | us |
 | Core area | gembar_core drawn | | layout | 77,146 | | | um² |
 
 The settling figure prints as 0: VOUT at 60 us and at 115 us agree to the six digits that
-ngspice's echo prints. HALF moves VOUT by 0.527 to 0.535 LSB (20 samples at tt), so the
-search rounds to the nearest code. The range crossings, ten corners beyond these three,
-are in doc/crossings.md; they were run on the schematic before the core was drawn.
+ngspice's echo prints. HALF moves VOUT by 0.527 to 0.538 LSB (20 samples at each corner),
+so the search rounds to the nearest code. The range crossings, ten corners beyond these
+three, are in doc/crossings.md; they were run on the schematic before the core was drawn.
 
 ## Trim procedure
 
@@ -164,7 +164,7 @@ code.
 
 ## Plots
 
-The curves are drawn by doc/plots.py from the runs of `make plots` (commit 116b80c): the
+The curves are drawn by doc/plots.py from the runs of `make plots` (commit 77ba6d5): the
 sign-off's drift and psrr benches at the three corners, and the benches curves and
 trim_wave of benches/plots.toml at tt. Each is transistor-level with the core extracted.
 
@@ -176,7 +176,7 @@ trim_wave of benches/plots.toml at tt. Each is transistor-level with the core ex
 
 ![PSRR against frequency](psrr.png)
 
-The rejection is least, 57 to 60 dB, between 280 and 420 kHz, where the preregulator's
+The rejection is least, 57 to 60 dB, between 210 and 320 kHz, where the preregulator's
 loop runs out of gain and the RC filter has not yet taken over. The buffer's cascode
 compensation keeps its output stage referred to VPS there, and an RC at its input keeps
 the core's own VPS ripple on VBG from reaching VOUT.
@@ -221,5 +221,5 @@ on every npn13G2, the shorted dummies dropped and each rppd body joined to one o
 - The VDDD-loss thresholds in the section Use, the VDD step response (+53 and -28 uV for
   100 mV at tt) and the range crossings are from schematic runs before the core was drawn
   (commit 6d96e6d).
-- No row of the specification and no item of the project is open: signoff/pending is
-  empty.
+- Every row of the specification and of the project is met. signoff/pending lists the
+  blocks still to be drawn and the assembled macro.

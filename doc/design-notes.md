@@ -127,6 +127,24 @@ otherwise; the run that showed each is named.
   up (startup_leak_na 1.9 to 4.5 nA over 20 samples at tt).
 - **Loop probe by editing the netlist at run time.** Fragile on any other netlist. Fix: the
   error node XA and MNC's gate XAG are pins; the top ties them, the loop bench probes them.
+- **Phase margin met on a load that the macro does not have.** The loop bench loaded VPS
+  with an rppd resistor, a 2 pF cap_cmim and a diode-connected NMOS and gave 66.9 / 71.1 /
+  61.3 deg at tt / slow_cold / fast_hot. With VPS loaded by the macro's own blocks the
+  same probe gives 46.9 / 52.8 / 39.4 deg, crossover 396 / 338 / 460 kHz. Cause: the
+  buffer draws a supply current that follows VPS (14 uS at fast_hot, read through a 0 V
+  source in each block's VPS pin in a copy of the loop deck) only up to about 60 kHz, and
+  the core and the trim drivers look capacitive. Above 60 kHz VPS hangs on its capacitors
+  alone, so the loop has two integrators there, and the RZ-CC zero at about 380 kHz lay
+  just under the crossover. The old bench's resistor kept VPS resistive up to the
+  crossover. Fix: the bench probes the macro netlist with PXA and PXAG apart
+  (benches/prereg_loop.py), and CC is 4 pF, which puts the zero an octave lower while the
+  crossover moves little (399 kHz at fast_hot): 71.8 / 77.7 / 64.2 deg, and 67.2 to 87.2
+  deg at the ten range crossings and at fast_hot at -40 C. The loop gain between XA's
+  pole and the zero falls by 6 dB (47.3 to 41.4 dB at 1 kHz at tt), and psrr_1k with it
+  (125.7 dB worst). Runs: `signoff sim
+  signoff/gembar.toml prereg_loop --corner tt` (and slow_cold, fast_hot) at commits
+  2bc383d and 9dcac9c, `signoff sim benches/crossings.toml prereg_loop --corner
+  ss_cold_3v6` (and the nine others).
 
 ## Whole-circuit operating points
 
@@ -139,7 +157,8 @@ otherwise; the run that showed each is named.
   working point given as nodesets; DC sweeps over temperature started at 27 C and stepped
   1 C at a time; an operating point that still fails is run once more with a 1e12 shunt.
   A 1e13 shunt once converged to a wrong point (VOUT 1.166 V at 0 C), so a shunt is never
-  trusted silently: the code sweep's steps are printed (trim_mc) and the drift would show it.
+  trusted silently: trim_mc holds every solved code within 0.2 mV of the bits' sum and
+  prints the code steps, and the drift would show it.
 - **A transient fall-back accepted as an operating point.** Where Newton, gmin and source
   stepping failed, ngspice ran its transient operating point and carried on with no error.
   The supply-rejection deck at slow_cold fell back in 7 of 20 samples and printed VOUT from
@@ -566,6 +585,29 @@ its extraction.
   same as that of 8114352; commit 93b26ed, the same benches refactored, took 94.5
   CPU-minutes (27 min 10 s) with the same values.csv. The margin is small against the
   spread seen between runs of the same code.
+
+- **trim_mc and drift_mc at every corner.** With both rows at the three corners (60
+  samples each instead of 20), `bash .ci/run` on a clean clone of commit 9dcac9c took
+  156.3 CPU-minutes (42 min 40 s on 8 cores), against 120. Per bench, in seconds of wall
+  time summed over its runs: trim_mc 4901 (60 runs), drift 1185 (63), startup 631, trim
+  587, trimdrv_preset 283, model 266, headroom 265, vddd_loss 233, cmp_swing 154,
+  buffer_loop 139, flow 82; the rest under 65 each. A trim_mc run spent about 27 s in its
+  33 operating-point decks, 0.67 s of each loading the circuit and 0.13 s solving it, and
+  37 s in the comparator-offset transient, nine tenths of whose 3842 time steps fell in
+  the latch's seven decisions (trtol 7 instead of 1 did not change the count). Fixes:
+  trim_mc solves code 0, each bit alone and code 31, takes every other code as the bits'
+  sum, and solves the codes that the search visits as it visits them (9 to 11 decks a
+  run). VOUT follows R4 linearly and each bit puts its own segment into R4, and in the 60
+  full sweeps of that run the sum lay within 70 uV of every code; a solved code more than
+  0.2 mV off the sum fails the run. The offset transient runs at reltol 1e-3, 16 s instead
+  of 37 s. Over the 60 samples err_mv and the code are unchanged, vos_mv moved by one 31
+  uV step in 8, and step_min_lsb and step_max_lsb by at most 0.012 LSB (each solved point
+  is printed to 10 uV). Tried and not kept: the offset search's 20 us settle cut to 10 us
+  and its step limit raised from 50 to 200 ns, which changed neither its time nor its
+  code. trim_mc at -j 2, 4 and 8 took 34, 29.5 and 29.5 CPU-seconds a run, so CI keeps
+  four runs at once. Result: `bash .ci/run` on a clean clone of commit 77ba6d5 took 100.2
+  CPU-minutes (28 min 5 s on 8 cores) with the same values.csv as 9dcac9c; trim_mc 2312 s,
+  drift 1097 s.
 
 ## Co-simulation
 
