@@ -105,11 +105,11 @@ design as built.
    0 V with the comparator on and prints the highest latch input voltage (row
    cmp_latch_swing, at most 1.0 V). Status: fixed.
 
-Review of the landed design (R1 to R10)
+Review of the landed design (R1 to R11)
 ---------------------------------------
 
-Each finding was shown by a run of an earlier revision (commit 445b37b; R10 of commit
-04cea67).
+Each finding was shown by a run of an earlier revision (commit 445b37b; R10 and R11 of
+commit 04cea67).
 
 .. list-table::
    :header-rows: 1
@@ -226,3 +226,10 @@ Each finding was shown by a run of an earlier revision (commit 445b37b; R10 of c
      - CC 4 pF; the loop bench probes the macro
      - row prereg_pm
      - closed: 64.2 deg worst (CI run of 77ba6d5)
+   * - R11
+     - the datasheet let VDDD rise with a code other than 10000 (VPS and VOUT fall); its
+       27 C untrimmed row gave -40 and 125 C figures
+     - medium
+     - RST_N low below 1.08 V; 27 C figures from make seeds
+     - datasheet
+     - closed

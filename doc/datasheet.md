@@ -7,10 +7,10 @@ drivers run from a preregulated pseudo-supply, VPS (about 2.4 V), so the rail's 
 reaches the reference only through the preregulator's loop and the output filter.
 
 Every figure below comes from one run, `bash .ci/run` on a clean clone of commit 77ba6d5
-(its `signoff run signoff/gembar.toml`, last lines in the README), unless the line names
-another run. It is a transistor-level figure with the core, gembar_core, simulated from
-its extracted layout and every other block from its schematic with estimated wire loads,
-except where the table says model or logic.
+(its `signoff run signoff/gembar.toml` and `make seeds`, last lines in the README), unless
+the line names another run. It is a transistor-level figure with the core, gembar_core,
+simulated from its extracted layout and every other block from its schematic with
+estimated wire loads, except where the table says model or logic.
 
 ## Pins
 
@@ -64,7 +64,8 @@ the other blocks from their schematics; "schematic" marks a bench without the co
 | \|VOUT - 1.2 V\| | same | after | same | 1.127 | 0.472 | 0.753 | mV |
 | Code found | same | | same | 16 | 14 | 18 | |
 | \|VOUT - 1.2 V\| under mismatch, worst of 20 | 27 C, the code the search picks with the sample's comparator offset | after | extracted | 1.94 | 1.80 | 1.80 | mV |
-| VOUT - 1.2 V | 27 C, code 10000, HALF in | before | extracted | -1.13 | +2.56 | -6.61 | mV |
+| VOUT - 1.2 V | 27 C, code 10000, HALF in (`make seeds`) | before | extracted | -1.13 | +4.91 | -4.74 | mV |
+| VOUT - 1.2 V | the corner's temperature, code 10000, HALF in | before | extracted | -1.13 | +2.56 | -6.61 | mV |
 | VOUT - 1.2 V under mismatch | 27 C, code 10000, 20 samples | before | extracted | -16.0 to +26.8 | -9.9 to +32.8 | -19.6 to +23.2 | mV |
 | Code found under mismatch | 20 samples | | extracted | 6 to 22 | 4 to 20 | 8 to 24 | |
 | Code step | 20 samples, in mean LSBs (about 2.7 mV), from each bit's own step | | extracted | 0.906 to 1.030 | 0.907 to 1.030 | 0.906 to 1.025 | LSB |
@@ -117,13 +118,19 @@ sample's own offset into its error.
 
 - **Power-up.** VDD may rise first. With VDDD absent the trim drivers hold the reset code
   10000 with HALF in, so VOUT starts untrimmed, within the untrimmed spread of the table.
-  When VDDD comes up the logic resets to 10000 as well and VOUT does not move. The die
-  then applies its stored code by LOAD.
+  RST_N must be held low whenever VDDD is below its range (1.08 V). A code other than
+  10000 at the trim drivers while VDDD rises makes them draw more current from VPS than
+  the preregulator supplies, and VPS and VOUT then fall until VDDD is above about 0.9 V.
+  With RST_N low the logic holds 10000 as VDDD comes up and VOUT does not move. Once VDDD
+  is in range and RST_N is released, the die applies its stored code by LOAD.
 - **VDDD lost.** When VDDD falls below about 0.4 V (0.37 to 0.52 V over the corners) while
   VDD stays up, the trim drivers return to 10000 with HALF in and VOUT to its untrimmed
   value, with no lasting supply current. They follow the logic again once VDDD is back
-  above about 0.9 V. The logic restarts from its reset code, CMP_OUT is 0 while the
-  comparator is off, and the die applies its stored code again by LOAD.
+  above about 0.9 V. A logic that still held a code other than 10000 would then make VPS
+  and VOUT fall as VDDD returns, and so would a shallower dip into the region between
+  about 0.4 and 0.9 V. With RST_N held low while VDDD is below its range, the logic
+  restarts from its reset code, CMP_OUT is 0 while the comparator is off, and the die
+  applies its stored code again by LOAD.
 - **Normal operation.** The code holds until reset, a new LOAD edge or a new search. LOAD
   may be tied high, since it acts only on its rising edge.
 
