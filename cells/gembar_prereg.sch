@@ -57,11 +57,11 @@ C {lab_pin.sym} 1280 -270 0 0 {name=l24 lab=RDEG_6}
 C {sg13g2_pr/rppd.sym} 1440 -300 0 0 {name=RDEG7 w=0.5e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1440 -330 0 0 {name=l25 lab=RDEG_6}
 C {lab_pin.sym} 1440 -270 0 0 {name=l26 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1600 -300 0 0 {name=RZ1 w=0.5e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 -300 0 0 {name=RZ1 w=0.5e-6 l=350e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -330 0 0 {name=l27 lab=XA}
 C {lab_pin.sym} 1600 -270 0 0 {name=l28 lab=RZ_1}
-T {why: compensation zero near the VPS pole} 1560 -250 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 1760 -300 0 0 {name=RZ2 w=0.5e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {why: zero at about 110 kHz, under the crossover; 0.36 MOhm also sets the loop gain past the zero, which holds the supply rejection from 100 to 300 kHz} 1560 -250 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 1760 -300 0 0 {name=RZ2 w=0.5e-6 l=350e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 -330 0 0 {name=l29 lab=RZ_1}
 C {lab_pin.sym} 1760 -270 0 0 {name=l30 lab=XZ}
 C {sg13g2_pr/cap_cmim.sym} 1920 -300 0 0 {name=CC model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}

@@ -106,7 +106,9 @@ pmos("MPPASS", "VPS", "PG", "VDD", "VDD", "40u", "2u", 4,
      why="pass, 50 x MPPD; 12-40 uA with V_SD >= 0.25 V at 3.0 V, 125 C and VPS 4 sigma high")
 nmos("MNC", "PG", "XAG", "SC", "1u", "2u", why="error node to pass control current; long device")
 chain("RDEG", "SC", "VSS", 7, RES_L, "degeneration 0.73 MOhm bounds the loop gain and lifts XA to about 1.2 V")
-chain("RZ", "XA", "XZ", 2, RES_L, "compensation zero near the VPS pole")
+chain("RZ", "XA", "XZ", 2, "350e-6",
+      "zero at about 110 kHz, under the crossover; 0.36 MOhm also sets the loop gain past the zero, "
+      "which holds the supply rejection from 100 to 300 kHz")
 cmim("CC", "XZ", "VSS", "51.6e-6", "51.6e-6",
      why="dominant pole on XA, 4 pF; sized on the macro's VPS load, whose buffer supply current stops "
          "following VPS above about 60 kHz and leaves VPS on its capacitors alone near crossover")
