@@ -81,7 +81,7 @@ plots: all
 # exit status for doc/crossings.md, so the recipe never stops on it.
 CROSSING_JOBS ?= 2
 CROSSING_CORNERS := ss_cold_3v6 ff_hot_3v0 ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot sf_cold sf_hot fs_cold fs_hot
-CROSSING_BENCHES := prereg_loop core_loop core buffer_loop psrr cmp_offset latch_start trimdrv_preset startup trim
+CROSSING_BENCHES := prereg_loop core_loop core buffer_loop psrr cmp_offset cmp_swing latch_start trimdrv_preset startup trim
 CROSSING_RUNS    := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSING_CORNERS),build/crossings/$(b)/$(c).out))
 
 crossings: all
