@@ -220,12 +220,12 @@ commit 04cea67).
      - closed: DONE 119.5 us after TRIM_EN, 0.0038 cycles at most from the RTL's count,
        five CMP_CLK pulses 1 to 1.0015 us wide at every corner (run of record)
    * - R10
-     - prereg_pm met only on a resistive bench load; VPS loaded by the macro's blocks gave
-       39.4 deg at fast_hot
+     - prereg_pm met on a resistive bench load; the macro's own load gave 39.4 deg at
+       fast_hot
      - medium
-     - CC 4 pF; the loop bench probes the macro
+     - CC 4 pF, RZ 0.36 MOhm; the bench probes the macro
      - row prereg_pm
-     - closed: 64.2 deg worst (CI run of 77ba6d5)
+     - closed: 60.2 deg worst (CI run of 853b4ab)
    * - R11
      - the datasheet let VDDD rise with a code other than 10000 (VPS and VOUT fall); its
        27 C untrimmed row gave -40 and 125 C figures

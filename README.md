@@ -51,7 +51,7 @@ fixes `doc/design-notes.md`.
 ## Results
 
 Every row of the specification's locked limits and every project row, from one run: `bash
-.ci/run` on a clean clone of commit 77ba6d5 (its `signoff run signoff/gembar.toml -j 4`),
+.ci/run` on a clean clone of commit 853b4ab (its `signoff run signoff/gembar.toml -j 4`),
 at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and npn) and
 fast_hot (ff, 3.6 V, 125 C, bcs), with 20 fixed-seed mismatch samples where a row asks for
 them. "With the core extracted" marks a row whose bench simulates gembar_core from its
@@ -62,54 +62,54 @@ out by `doc/results_table.py` from that run's `spec/table.md`.
 
 | Row | Limit | Worst | Where | Trim | View, status | Run |
 |---|---|---|---|---|---|---|
-| trim_tt | at most 5 mV | 1.127 mV | tt temp=27 | after | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| trim | at most 5 mV | 1.127 mV | tt temp=27 | after | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| trim_mc | at most 5 mV | 1.94 mV | tt sample 16 | after | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| drift | at most 50 ppm/C | 7.7515 ppm/C | fast_hot | after | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| drift_mc | at most 50 ppm/C | 20.719 ppm/C | tt sample 18 | after | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| drift_tt_stretch | at most 25 ppm/C | 5.307 ppm/C | tt | after | met on the schematic with the core extracted (stretch) | CI run of commit 77ba6d5 |
-| psrr_1k | at least 60 dB | 125.7 dB | slow_cold | before (code 10000) | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| psrr_10m | at least 30 dB | 86.902 dB | fast_hot | before (code 10000) | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| psrr_1k_stretch | at least 70 dB | 125.7 dB | slow_cold | before (code 10000) | met on the schematic with the core extracted (stretch) | CI run of commit 77ba6d5 |
-| buffer_pm | at least 55 deg | 73.784 deg | fast_hot | before (code 10000) | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| prereg_pm | at least 45 deg | 64.23 deg | fast_hot | before (code 10000) | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| core_pm | at least 45 deg | 89.838 deg | fast_hot | before (code 10000) | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| startup | at most 1 % | 0 % | tt | before (code 10000) | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| startup_state | at least 1.1 V | 1.1934 V | fast_hot | before (code 10000) | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| idd | at most 60 uA | 30.392 uA | tt | before (code 10000) | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| npn_vce | at most 1.2 V | 0.75738 V | slow_cold | before (code 10000) | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| cmp_offset | at most 1 mV | 0.43643 mV | tt, sigma of 20 samples | no trim | met on the schematic | CI run of commit 77ba6d5 |
-| model | at most 2 mV | 0.6243 mV | slow_cold | before (code 10000) | met (model against transistors) | CI run of commit 77ba6d5 |
-| logic_bench | at most 0  | 0  | tt | no trim | met (RTL in Icarus) | CI run of commit 77ba6d5 |
-| logic_reset | at most 0  | 0  | tt | no trim | met (RTL in Icarus) | CI run of commit 77ba6d5 |
-| flow_violations | at most 0  | 0  | tt | no trim | met (routed netlist) | CI run of commit 77ba6d5 |
-| flow_slack_slow | at least 0 ns | 0.2784 ns | tt | no trim | met (routed netlist) | CI run of commit 77ba6d5 |
-| flow_slack_fast | at least 0 ns | 0.1173 ns | tt | no trim | met (routed netlist) | CI run of commit 77ba6d5 |
+| trim_tt | at most 5 mV | 1.127 mV | tt temp=27 | after | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| trim | at most 5 mV | 1.127 mV | tt temp=27 | after | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| trim_mc | at most 5 mV | 1.94 mV | tt sample 16 | after | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| drift | at most 50 ppm/C | 7.7515 ppm/C | fast_hot | after | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| drift_mc | at most 50 ppm/C | 20.719 ppm/C | tt sample 18 | after | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| drift_tt_stretch | at most 25 ppm/C | 5.307 ppm/C | tt | after | met on the schematic with the core extracted (stretch) | CI run of commit 853b4ab |
+| psrr_1k | at least 60 dB | 125.64 dB | slow_cold | before (code 10000) | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| psrr_10m | at least 30 dB | 87.822 dB | fast_hot | before (code 10000) | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| psrr_1k_stretch | at least 70 dB | 125.64 dB | slow_cold | before (code 10000) | met on the schematic with the core extracted (stretch) | CI run of commit 853b4ab |
+| buffer_pm | at least 55 deg | 73.626 deg | fast_hot | before (code 10000) | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| prereg_pm | at least 45 deg | 60.22 deg | fast_hot | before (code 10000) | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| core_pm | at least 45 deg | 90.018 deg | fast_hot | before (code 10000) | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| startup | at most 1 % | 0 % | tt | before (code 10000) | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| startup_state | at least 1.1 V | 1.1934 V | fast_hot | before (code 10000) | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| idd | at most 60 uA | 30.392 uA | tt | before (code 10000) | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| npn_vce | at most 1.2 V | 0.75739 V | slow_cold | before (code 10000) | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| cmp_offset | at most 1 mV | 0.43643 mV | tt, sigma of 20 samples | no trim | met on the schematic | CI run of commit 853b4ab |
+| model | at most 2 mV | 0.6243 mV | slow_cold | before (code 10000) | met (model against transistors) | CI run of commit 853b4ab |
+| logic_bench | at most 0  | 0  | tt | no trim | met (RTL in Icarus) | CI run of commit 853b4ab |
+| logic_reset | at most 0  | 0  | tt | no trim | met (RTL in Icarus) | CI run of commit 853b4ab |
+| flow_violations | at most 0  | 0  | tt | no trim | met (routed netlist) | CI run of commit 853b4ab |
+| flow_slack_slow | at least 0 ns | 0.2784 ns | tt | no trim | met (routed netlist) | CI run of commit 853b4ab |
+| flow_slack_fast | at least 0 ns | 0.1173 ns | tt | no trim | met (routed netlist) | CI run of commit 853b4ab |
 
 | Project row | Limit | Worst | Where | Status | Run |
 |---|---|---|---|---|---|
-| trim_done_cycles | at least -0.1, at most 0.1 cycles | 0.0038 cycles | slow_cold temp=27 | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| trim_cmp_clk_pulses | at least 5, at most 5 pulses | 5 pulses | tt temp=27 | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| trim_cmp_clk_narrowest | at least 0.99 us | 1 us | tt temp=27 | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| trim_cmp_clk_widest | at most 1.01 us | 1.0015 us | tt temp=27 | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| psrr_min | at least 50 dB | 57.402 dB | fast_hot | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| startup_mc | at most 1 % | 0 % | tt sample 1 | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| startup_state_mc | at least 1.1 V | 1.184 V | tt sample 5 | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| startup_slow_state | at least 1.1 V | 1.1934 V | fast_hot | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| startup_slow_vce | at most 1.2 V | 0.74398 V | slow_cold | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| headroom_cold_mc | at least 0.25 V | 0.3832 V | slow_cold sample 19 | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| headroom_hot_mc | at least 0.2 V | 0.302 V | slow_cold sample 20 | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| cmp_offset_bound | at most 0.73 mV | 0.43643 mV | tt, sigma of 20 samples | met on the schematic | CI run of commit 77ba6d5 |
-| cmp_latch_swing | at most 1 V | 0.81385 V | fast_hot | met on the schematic | CI run of commit 77ba6d5 |
-| cmp_latch_powerup | at most 0.1 V | 2.0768e-05 V | fast_hot | met on the schematic | CI run of commit 77ba6d5 |
-| trimdrv_preset_mc | at most 1.5 V | 0.58283 V | fast_hot sample 4 | met on the schematic | CI run of commit 77ba6d5 |
-| trimdrv_force_mc | at most 1.8 V | 1 V | fast_hot sample 1 | met on the schematic | CI run of commit 77ba6d5 |
-| trimdrv_force | at most 1.8 V | 1.4639 V | slow_cold | met on the schematic | CI run of commit 77ba6d5 |
-| vddd_loss_drivers | at most 0  | 0  | tt | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| vddd_loss_vout | at most 0.5 mV | 0.00030876 mV | fast_hot | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| vddd_loss_surge | at most 5 uA | 0.8643 uA | fast_hot | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| vddd_loss_iddd | at most 2 uA | 0.37377 uA | fast_hot | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
-| vddd_loss_latch | at most 0.1 V | 2.0768e-05 V | fast_hot | met on the schematic with the core extracted | CI run of commit 77ba6d5 |
+| trim_done_cycles | at least -0.1, at most 0.1 cycles | 0.0038 cycles | slow_cold temp=27 | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| trim_cmp_clk_pulses | at least 5, at most 5 pulses | 5 pulses | tt temp=27 | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| trim_cmp_clk_narrowest | at least 0.99 us | 1 us | tt temp=27 | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| trim_cmp_clk_widest | at most 1.01 us | 1.0015 us | tt temp=27 | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| psrr_min | at least 50 dB | 61.022 dB | fast_hot | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| startup_mc | at most 1 % | 0 % | tt sample 1 | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| startup_state_mc | at least 1.1 V | 1.184 V | tt sample 5 | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| startup_slow_state | at least 1.1 V | 1.1934 V | fast_hot | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| startup_slow_vce | at most 1.2 V | 0.74395 V | slow_cold | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| headroom_cold_mc | at least 0.25 V | 0.3832 V | slow_cold sample 19 | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| headroom_hot_mc | at least 0.2 V | 0.302 V | slow_cold sample 20 | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| cmp_offset_bound | at most 0.73 mV | 0.43643 mV | tt, sigma of 20 samples | met on the schematic | CI run of commit 853b4ab |
+| cmp_latch_swing | at most 1 V | 0.81372 V | fast_hot | met on the schematic | CI run of commit 853b4ab |
+| cmp_latch_powerup | at most 0.1 V | 2.0768e-05 V | fast_hot | met on the schematic | CI run of commit 853b4ab |
+| trimdrv_preset_mc | at most 1.5 V | 0.58283 V | fast_hot sample 4 | met on the schematic | CI run of commit 853b4ab |
+| trimdrv_force_mc | at most 1.8 V | 1 V | fast_hot sample 1 | met on the schematic | CI run of commit 853b4ab |
+| trimdrv_force | at most 1.8 V | 1.4639 V | slow_cold | met on the schematic | CI run of commit 853b4ab |
+| vddd_loss_drivers | at most 0  | 0  | tt | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| vddd_loss_vout | at most 0.5 mV | 0.00030878 mV | fast_hot | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| vddd_loss_surge | at most 5 uA | 0.56289 uA | slow_cold | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| vddd_loss_iddd | at most 2 uA | 0.37377 uA | fast_hot | met on the schematic with the core extracted | CI run of commit 853b4ab |
+| vddd_loss_latch | at most 0.1 V | 2.0768e-05 V | fast_hot | met on the schematic with the core extracted | CI run of commit 853b4ab |
 
 The drawn core's own configuration passed in the same run: zero DRC errors, a unique LVS
 match, core_startup met at the three corners on signoff's extraction of the core alone,
@@ -124,22 +124,23 @@ design notes, section Planted faults, give what each one moves.
 
 That run ends (the lines other than N/A and notes):
 
-    PASS  spec         43 of 43 items passed, 1446 s
-    PASS  faults       2 of 2 items passed, 108 s
+    PASS  spec         43 of 43 items passed, 1568 s
+    PASS  faults       2 of 2 items passed, 98 s
     SIGNOFF PASS gembar: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 
     PASS  pex          1 of 1 items passed, 3 s
     PASS  lvs          2 of 2 items passed, 3 s
     PASS  drc          1 of 1 items passed, 10 s
-    PASS  spec         2 of 2 items passed, 15 s
-    PASS  faults       2 of 2 items passed, 22 s
+    PASS  spec         2 of 2 items passed, 14 s
+    PASS  faults       2 of 2 items passed, 16 s
     figures: gembar_core.area_um2=77146
     SIGNOFF PASS gembar_core: 5 passed; not applicable: lock, lef, rebuilt, goals
-    CI time: wall 28 min 5 s, CPU 100.2 min (6012 s)
+    CI time: wall 30 min 16 s, CPU 108.4 min (6507 s)
 
 A clean clone has no ../shared/lock, so its lock check is not applicable; `signoff lock` in
-the working tree passes. The run took 100.2 CPU-minutes of the 120 that CI is allowed
-(the design notes, section Sign-off time, give the attempts and the measurements).
+the working tree passes. The run took 108.4 CPU-minutes of the 120 that CI is allowed;
+commit 77ba6d5, whose benches are the same, took 100.2 (the design notes, section
+Sign-off time, give the attempts and the measurements).
 
 signoff/pending lists the blocks still to be drawn and the assembled macro, each with its
 locked row, so no release is cut until they are built. The last release bars,

@@ -6,7 +6,7 @@ within 5 mV of 1.2 V after a production trim at 27 C, from -40 to 125 C, on a 3.
 drivers run from a preregulated pseudo-supply, VPS (about 2.4 V), so the rail's ripple
 reaches the reference only through the preregulator's loop and the output filter.
 
-Every figure below comes from one run, `bash .ci/run` on a clean clone of commit 77ba6d5
+Every figure below comes from one run, `bash .ci/run` on a clean clone of commit 853b4ab
 (its `signoff run signoff/gembar.toml` and `make seeds`, last lines in the README), unless
 the line names another run. It is a transistor-level figure with the core, gembar_core,
 simulated from its extracted layout and every other block from its schematic with
@@ -71,15 +71,15 @@ the other blocks from their schematics; "schematic" marks a bench without the co
 | Code step | 20 samples, in mean LSBs (about 2.7 mV), from each bit's own step | | extracted | 0.906 to 1.030 | 0.907 to 1.030 | 0.906 to 1.025 | LSB |
 | Drift, box method | -40 to 125 C | after | extracted | 5.31 | 5.78 | 7.75 | ppm/C |
 | Drift under mismatch, worst of 20 | -40 to 125 C | after | extracted | 20.7 | 15.2 | 18.2 | ppm/C |
-| PSRR, VDD to VOUT | 1 kHz, 10 pF | before | extracted | 130.3 | 125.7 | 136.2 | dB |
-| PSRR, VDD to VOUT | 10 MHz, 10 pF | before | extracted | 87.5 | 87.9 | 86.9 | dB |
-| PSRR, lowest from 10 Hz to 10 MHz | at the frequency given | before | extracted | 58.7 (266 kHz) | 59.4 (211 kHz) | 57.4 (316 kHz) | dB |
+| PSRR, VDD to VOUT | 1 kHz, 10 pF | before | extracted | 130.3 | 125.6 | 136.2 | dB |
+| PSRR, VDD to VOUT | 10 MHz, 10 pF | before | extracted | 88.4 | 88.7 | 87.8 | dB |
+| PSRR, lowest from 10 Hz to 10 MHz | at the frequency given | before | extracted | 62.0 (237 kHz) | 62.6 (188 kHz) | 61.0 (282 kHz) | dB |
 | Supply current | VDD and VDDD, comparator off | before | extracted | 30.4 | 22.6 | 43.0 | uA |
 | Settling after a 10 us VDD ramp | 50 us after its end | before | extracted | < 0.001 | < 0.001 | < 0.001 | % |
 | Largest npn13G2 V_CE | 10 us and 1 ms VDD ramps, steady state | before | extracted | 0.66 | 0.76 | 0.51 | V |
-| Buffer phase margin | filter, 10 pF and the comparator's input | before | extracted | 80.3 | 85.5 | 73.8 | deg |
-| Core loop phase margin | | before | extracted | 90.2 | 90.5 | 89.8 | deg |
-| Preregulator loop phase margin | VPS loaded by the core, buffer and trim drivers, 10 pF on VOUT | before | extracted | 71.8 | 77.7 | 64.2 | deg |
+| Buffer phase margin | filter, 10 pF and the comparator's input | before | extracted | 80.2 | 85.4 | 73.6 | deg |
+| Core loop phase margin | | before | extracted | 90.4 | 90.6 | 90.0 | deg |
+| Preregulator loop phase margin | VPS loaded by the core, buffer and trim drivers, 10 pF on VOUT | before | extracted | 66.5 | 71.4 | 60.2 | deg |
 | Comparator offset, sigma | tt, 20 samples, comparator alone | | schematic | 0.44 | | | mV |
 | Comparator offset in the macro | 20 samples | | extracted | -0.80 to +0.89 | -0.64 to +0.89 | -1.11 to +0.83 | mV |
 | Comparator kick on VOUT | EN edges, largest and 10 us later | | schematic | 51.8 and 0.12 | 52.6 and 0.12 | 50.3 and 0.12 | mV |
@@ -90,7 +90,7 @@ the other blocks from their schematics; "schematic" marks a bench without the co
 The settling figure prints as 0: VOUT at 60 us and at 115 us agree to the six digits that
 ngspice's echo prints. HALF moves VOUT by 0.527 to 0.538 LSB (20 samples at each corner),
 so the search rounds to the nearest code. The range crossings, ten corners beyond these
-three, are in doc/crossings.md; they were run on the schematic before the core was drawn.
+three, are in doc/crossings.md; they were run with the core extracted at commit 853b4ab.
 
 ## Trim procedure
 
@@ -171,7 +171,7 @@ code.
 
 ## Plots
 
-The curves are drawn by doc/plots.py from the runs of `make plots` (commit 77ba6d5): the
+The curves are drawn by doc/plots.py from the runs of `make plots` (commit 853b4ab): the
 sign-off's drift and psrr benches at the three corners, and the benches curves and
 trim_wave of benches/plots.toml at tt. Each is transistor-level with the core extracted.
 
@@ -183,7 +183,7 @@ trim_wave of benches/plots.toml at tt. Each is transistor-level with the core ex
 
 ![PSRR against frequency](psrr.png)
 
-The rejection is least, 57 to 60 dB, between 210 and 320 kHz, where the preregulator's
+The rejection is least, 61 to 63 dB, between 190 and 280 kHz, where the preregulator's
 loop runs out of gain and the RC filter has not yet taken over. The buffer's cascode
 compensation keeps its output stage referred to VPS there, and an RC at its input keeps
 the core's own VPS ripple on VBG from reaching VOUT.
@@ -225,8 +225,7 @@ on every npn13G2, the shorted dummies dropped and each rppd body joined to one o
   coupling are not modelled.
 - No row checks noise. ngspice has no periodic noise analysis, and the buffer's 104 kOhm
   input RC adds noise that is not estimated here.
-- The VDDD-loss thresholds in the section Use, the VDD step response (+53 and -28 uV for
-  100 mV at tt) and the range crossings are from schematic runs before the core was drawn
-  (commit 6d96e6d).
+- The VDDD-loss thresholds in the section Use and the VDD step response (+53 and -28 uV
+  for 100 mV at tt) are from schematic runs before the core was drawn (commit 6d96e6d).
 - Every row of the specification and of the project is met. signoff/pending lists the
   blocks still to be drawn and the assembled macro.

@@ -137,14 +137,17 @@ otherwise; the run that showed each is named.
   alone, so the loop has two integrators there, and the RZ-CC zero at about 380 kHz lay
   just under the crossover. The old bench's resistor kept VPS resistive up to the
   crossover. Fix: the bench probes the macro netlist with PXA and PXAG apart
-  (benches/prereg_loop.py), and CC is 4 pF, which puts the zero an octave lower while the
-  crossover moves little (399 kHz at fast_hot): 71.8 / 77.7 / 64.2 deg, and 67.2 to 87.2
-  deg at the ten range crossings and at fast_hot at -40 C. The loop gain between XA's
-  pole and the zero falls by 6 dB (47.3 to 41.4 dB at 1 kHz at tt), and psrr_1k with it
-  (125.7 dB worst). Runs: `signoff sim
-  signoff/gembar.toml prereg_loop --corner tt` (and slow_cold, fast_hot) at commits
-  2bc383d and 9dcac9c, `signoff sim benches/crossings.toml prereg_loop --corner
-  ss_cold_3v6` (and the nine others).
+  (benches/prereg_loop.py); CC 4 pF and RZ 0.36 MOhm put the zero at 110 kHz with 4.9 dB
+  more loop gain past it: 66.5 / 71.4 / 60.2 deg, crossover 476 / 414 / 541 kHz, 59.5 to
+  61.1 deg over 20 samples at fast_hot and 63.6 to 76.5 deg at the ten range crossings. CC
+  alone at 4 pF gave 71.8 / 77.7 / 64.2 deg but took 6 dB of loop gain up to the zero, and
+  psrr_min at the crossing ss_bcs_hot fell from 52.55 to 50.67 dB at 178 kHz. With RZ
+  raised psrr_min reads 52.66 dB there and 62.0 / 62.6 / 61.0 dB at the three corners
+  (58.7 / 59.7 / 57.0 dB before). The loop gain up to the zero stays 6 dB lower (47.3 to
+  41.3 dB at 1 kHz at tt), and psrr_1k with it (125.6 dB worst). Runs: `signoff sim
+  signoff/gembar.toml prereg_loop --corner tt` (and slow_cold, fast_hot, and psrr) at
+  commits 2bc383d, 9dcac9c and 853b4ab, `signoff sim benches/crossings.toml prereg_loop
+  psrr --corner ss_bcs_hot` (and the nine others).
 
 ## Whole-circuit operating points
 
@@ -465,9 +468,10 @@ otherwise; the run that showed each is named.
 
 ## Range crossings
 
-doc/crossings.md holds the runs of the schematic before the core was drawn (R3 and R4 of
-44 um units, segments of 4 um units); they were not run again on the drawn core's units or
-its extraction.
+doc/crossings.md holds the runs of commit 853b4ab with the core extracted (`make crossings
+CROSSING_JOBS=7`). The first two notes below were found on the schematic before the core
+was drawn. cmp_swing joined the crossing benches when the comparator's offset search left
+its other states to that bench.
 
 - **The supply-rejection deck's operating point failed at ss and -40 C** at two crossings
   (3.6 V with wcs passives, 3.0 V with bcs), where gmin and source stepping both failed and
@@ -480,8 +484,9 @@ its extraction.
   `signoff sim benches/crossings.toml startup --corner ff_wcs_hot`, `make crossings`.
 - **Margins seen at the crossings, no row missed.** VPS reaches 2.59 V at ss with bcs
   passives and 125 C (VDD - VPS 0.41 V at 3.0 V, against the 0.2 V of headroom_hot_mc under
-  mismatch at slow_cold), and the lowest supply rejection is 52.8 dB (db_min) there; every
-  figure of doc/crossings.md is within its rows.
+  mismatch at slow_cold), and the lowest supply rejection is 52.7 dB (db_min, at 150 kHz)
+  there, against at least 59.8 dB at the other crossings; every figure of doc/crossings.md
+  is within its rows.
 
 ## Sign-off time
 
@@ -607,7 +612,9 @@ its extraction.
   code. trim_mc at -j 2, 4 and 8 took 34, 29.5 and 29.5 CPU-seconds a run, so CI keeps
   four runs at once. Result: `bash .ci/run` on a clean clone of commit 77ba6d5 took 100.2
   CPU-minutes (28 min 5 s on 8 cores) with the same values.csv as 9dcac9c; trim_mc 2312 s,
-  drift 1097 s.
+  drift 1097 s. Commit 853b4ab, with the preregulator's RZ changed and the same benches,
+  took 108.4 CPU-minutes (30 min 16 s); drift, whose DC decks the change leaves alone,
+  took 1214 s against 1097 s, so most of that spread is the machine's.
 
 ## Co-simulation
 
