@@ -138,9 +138,10 @@ That run ends (the lines other than N/A and notes):
     CI time: wall 30 min 16 s, CPU 108.4 min (6507 s)
 
 A clean clone has no ../shared/lock, so its lock check is not applicable; `signoff lock` in
-the working tree passes. The run took 108.4 CPU-minutes of the 120 that CI is allowed;
-commit 77ba6d5, whose benches are the same, took 100.2 (the design notes, section
-Sign-off time, give the attempts and the measurements).
+the working tree passes. The run took 108.4 CPU-minutes of the 120 that CI is allowed.
+The same benches took 100.2 on commit 77ba6d5 and 87.6 on commit 3441224 (24 min 39 s, the
+same values.csv as 853b4ab); the design notes, section Sign-off time, give the attempts and
+the measurements.
 
 signoff/pending lists the blocks still to be drawn and the assembled macro, each with its
 locked row, so no release is cut until they are built. The last release bars,

@@ -614,7 +614,9 @@ its other states to that bench.
   CPU-minutes (28 min 5 s on 8 cores) with the same values.csv as 9dcac9c; trim_mc 2312 s,
   drift 1097 s. Commit 853b4ab, with the preregulator's RZ changed and the same benches,
   took 108.4 CPU-minutes (30 min 16 s); drift, whose DC decks the change leaves alone,
-  took 1214 s against 1097 s, so most of that spread is the machine's.
+  took 1214 s against 1097 s, so most of that spread is the machine's. Commit 3441224
+  (documents and the crossing list after 853b4ab) took 87.6 CPU-minutes (24 min 39 s) with
+  the same values.csv as 853b4ab.
 
 ## Co-simulation
 
