@@ -49,6 +49,12 @@ BASIS = [0] + [1 << k for k in range(gm.NBITS)]
 SUPERPOSE_V = 0.2e-3
 
 
+def shorted(nodes, vddd, code):
+    """VOUT at CODE with HALF shorted, in a deck of its own from the power-up's nets set to
+    the code; None where it does not converge."""
+    return gr.op_at_code(f"trim_mc_vs_{code}", nodes, code, 1, (gm.RESET_CODE, 1), vddd)
+
+
 def basis_points(nodes, vddd):
     """{code: VOUT} with HALF shorted at the BASIS codes and code 31, and VOUT at the reset
     code with HALF in: one operating point a deck, each from the power-up's nets set to
@@ -56,7 +62,7 @@ def basis_points(nodes, vddd):
     reset = gm.RESET_CODE
     found = {}
     for code in BASIS + [gm.NCODES - 1]:
-        found[code] = gr.op_at_code(f"trim_mc_vs_{code}", nodes, code, 1, (reset, 1), vddd)
+        found[code] = shorted(nodes, vddd, code)
         if found[code] is None:
             return None, None
     half_in = gr.op_at_code("trim_mc_vi_16", nodes, reset, 0, (reset, 1), vddd)
@@ -116,7 +122,7 @@ def main():
 
     def vout_at(code):
         if code not in measured:
-            measured[code] = gr.op_at_code(f"trim_mc_vs_{code}", nodes, code, 1, (reset, 1), vddd)
+            measured[code] = shorted(nodes, vddd, code)
             if measured[code] is None:
                 raise gr.RunError(f"trim_mc: no operating point at code {code} with HALF shorted")
         return measured[code]
