@@ -139,9 +139,10 @@ That run ends (the lines other than N/A and notes):
 
 A clean clone has no ../shared/lock, so its lock check is not applicable; `signoff lock` in
 the working tree passes. The run took 108.4 CPU-minutes of the 120 that CI is allowed.
-The same benches took 100.2 on commit 77ba6d5 and 87.6 on commit 3441224 (24 min 39 s, the
-same values.csv as 853b4ab); the design notes, section Sign-off time, give the attempts and
-the measurements.
+The same benches took 100.2 on commit 77ba6d5, 87.6 on commit 3441224 and 114.6 on commit
+780286e (32 min 6 s), each with the same values.csv as 853b4ab, so the margin to 120 can be
+as small as 5 %; the design notes, section Sign-off time, give the attempts and the
+measurements.
 
 signoff/pending lists the blocks still to be drawn and the assembled macro, each with its
 locked row, so no release is cut until they are built. The last release bars,

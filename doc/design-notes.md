@@ -616,7 +616,10 @@ its other states to that bench.
   took 108.4 CPU-minutes (30 min 16 s); drift, whose DC decks the change leaves alone,
   took 1214 s against 1097 s, so most of that spread is the machine's. Commit 3441224
   (documents and the crossing list after 853b4ab) took 87.6 CPU-minutes (24 min 39 s) with
-  the same values.csv as 853b4ab.
+  the same values.csv as 853b4ab. Commit 780286e (one helper in trim_mc, the same decks)
+  took 114.6 CPU-minutes (32 min 6 s), again with the same values.csv: the runs of these
+  benches spread from 87.6 to 114.6 CPU-minutes on this machine, and the margin to 120 is
+  small.
 
 ## Co-simulation
 
